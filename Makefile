@@ -1,0 +1,32 @@
+# VALSET build
+SHELL := /bin/bash
+KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_V   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
+KIT_SP  := $(KIT)/spice/sg13g2_stdcell.spice
+SEQ_RUN := build/run_seq
+SEQ_PORTS := phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
+
+.PHONY: seq logic clean
+
+# sequencer: RTL to kit cells to SPICE
+seq: build/valset_seq.spice
+
+build/valset_seq.v: rtl/valset_seq.sv syn/valset_seq.tcl
+	@mkdir -p $(SEQ_RUN)
+	TMPDIR=/tmp SEQ_OUT=build/valset_seq SEQ_RUN=$(SEQ_RUN) yosys -q -l $(SEQ_RUN)/yosys.log -c syn/valset_seq.tcl
+	@grep -m1 "cells$$" $(SEQ_RUN)/valset_seq.stat
+
+build/valset_seq.spice: build/valset_seq.v syn/v2spice.py
+	python3 syn/v2spice.py build/valset_seq.v $(KIT_SP) $@ --top valset_seq --ports "$(SEQ_PORTS)"
+
+# sequencer logic bench: RTL and mapped netlist against the model
+logic: build/valset_seq.v
+	@mkdir -p $(SEQ_RUN)
+	@sed 's/^module valset_seq(/module valset_seq_gl(/' build/valset_seq.v > $(SEQ_RUN)/valset_seq_gl.v
+	@iverilog -g2012 -DGATE -o $(SEQ_RUN)/logic.vvp -s valset_seq_tb \
+	  tests/logic/valset_seq_tb.sv rtl/valset_seq.sv $(SEQ_RUN)/valset_seq_gl.v $(KIT_V) \
+	  2> $(SEQ_RUN)/iverilog.log || { cat $(SEQ_RUN)/iverilog.log; exit 1; }
+	@vvp -n $(SEQ_RUN)/logic.vvp
+
+clean:
+	rm -rf $(SEQ_RUN) build/valset_seq.v build/valset_seq.spice

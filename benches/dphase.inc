@@ -1,0 +1,81 @@
+* VALSET small-signal frame: the blocks joined at their ports, switches held at DC levels
+* The c_* parameters (0 or 1) set the phase. The summing nodes, the outputs and vcmfb have no
+* DC path through capacitors, so each gets a very large resistor to its level for the bias only.
+* vcmfb's level is where the SC CMFB holds it in steady state (vap CM - vcmfb = VCM - vbref),
+* through a 0.16 Hz filter and 100 Mohm, so that path holds under 1% of the loop gain from 1 MHz,
+* where the analysis starts. rshunt gives the floating plates of the open switches a DC path,
+* without which the operating point falls back to a pseudo-transient one that never charges the
+* filter.
+.param c_phi1=0 c_phi1e=0 c_phi2=1 c_ls=1 c_comp=1 c_holdc=0 c_en=0 c_en1=1
+.param vdm=0 idm=0 vcmac=0 icmac=0 rbias=10Meg
+
+* supplies, bias and pins
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref vdda iref 10u
+Vrp rp0 0 0.8
+Rrp rp0 vrefp 25
+Vrn rn0 0 0.4
+Rrn rn0 vrefn 25
+Vcm cm0 0 0.6
+Rcm cm0 vcm 25
+Vcmi cmi0 0 0.65
+Rcmi cmi0 vcmi 25
+Vip vip0 0 0.6
+Rip vip0 vinp 100
+Vin vin0 0 0.6
+Rin vin0 vinn 100
+
+* switch controls at the phase's levels
+Vc1 phi1 0 {c_phi1*vddd}
+Vc1e phi1e 0 {c_phi1e*vddd}
+Vc2 phi2 0 {c_phi2*vddd}
+Vcls ls 0 {c_ls*vddd}
+Vccp comp 0 {c_comp*vddd}
+Vch holdc 0 {c_holdc*vddd}
+Vcen en 0 {c_en*vddd}
+Vce1 en1 0 {c_en1*vddd}
+Vdp dp 0 0
+Vdn dn 0 0
+
+* the blocks, broken at vx (differential loop) and at vcmfb (common-mode loop)
+Xbias iref vbz vbp vbcn vbcp vcm1ref vbref vdda 0 valset_bias
+Xsw vinp vinn xps xns voutp voutn clsbp clsbn vcm vcmi vrefp vrefn phi1 phi1e phi2 dp dn
++ vdda vddd 0 valset_swnet
+Xcore xpc xnc vap van voutp voutn clsbp clsbn fbc iref vbp vbcn vbcp vcm1ref phi1 comp holdc ls
++ vcm vdda vddd 0 valset_core
+Xcmfb vap van vcm vbref fbs phi1 phi2 vdda vddd 0 valset_cmfb
+Xzcd xps xns en en1 zcdo vbz vdda 0 valset_zcd
+Xzl zcdl zcdo vddd 0 sg13g2_inv_1
+
+* next stage, its switch closed in PHI2
+Vns nsg 0 {c_phi2*vddd}
+Vnsb nsgb 0 {(1-c_phi2)*vddd}
+XMnp voutp nsg nsp 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMpp voutp nsgb nsp vddd sg13_lv_pmos w=8u l=0.13u ng=1
+XMnn voutn nsg nsn 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMpn voutn nsgb nsn vddd sg13_lv_pmos w=8u l=0.13u ng=1
+XCnp nsp vcm cap_cmim w=18.26u l=18.26u
+XCnn nsn vcm cap_cmim w=18.26u l=18.26u
+Rnp nsp vcm 1G
+Rnn nsn vcm 1G
+
+* loop breaks: voltage and current injection
+Vzp xpc xps DC 0 AC {vdm}
+Vzn xnc xns DC 0 AC {vdm} 180
+Izp 0 xpc DC 0 AC {idm}
+Izn 0 xnc DC 0 AC {idm} 180
+Vzc fbc fbs DC 0 AC {vcmac}
+Izc 0 fbc DC 0 AC {icmac}
+
+* bias-only DC paths
+Rxp xps vcmi {rbias}
+Rxn xns vcmi {rbias}
+Rop voutp vcm {rbias}
+Ron voutn vcm {rbias}
+Bfb vfbn 0 V=(v(vap)+v(van))/2-v(vcm)+v(vbref)
+Rff vfbn vfbf 1k
+Cff vfbf 0 1m
+Rfb fbs vfbf 100Meg
+.option rshunt=1e12
+

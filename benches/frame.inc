@@ -1,0 +1,53 @@
+* VALSET bench frame: supplies, references, clocks and the next stage
+* t = 0 starts in PHI1; conversion k has PHI2 rising at 50 + 50k ns. The caller defines the
+* supplies vdda, vddd and vbuf (bench drivers, outside the supply current), IREF, the input
+* sources vip0 and vin0 (ideal levels), and instantiates the stage through Xtop.
+
+* references and common modes, each through its pin resistance
+Vrp rp0 0 0.8
+Rrp rp0 vrefp 25
+Vrn rn0 0 0.4
+Rrn rn0 vrefn 25
+Vcm cm0 0 0.6
+Rcm cm0 vcm 25
+Vcmi cmi0 0 0.65
+Rcmi cmi0 vcmi 25
+
+* input through 100 ohm a side
+Rip vip0 vinp 100
+Rin vin0 vinn 100
+
+* clocks with real edges through kit buffers
+Vp1 p1s 0 PULSE({vddd} 0 48.5n 0.1n 0.1n 24.9n 50n)
+Vp1e p1es 0 PULSE({vddd} 0 48.0n 0.1n 0.1n 25.4n 50n)
+Vp2 p2s 0 PULSE(0 {vddd} 50n 0.1n 0.1n 22.3n 50n)
+Vp2n p2ns 0 PULSE(0 {vddd} 50n 0.1n 0.1n 21.9n 50n)
+Vclk clks 0 PULSE(0 {vddd} 1.5625n 0.1n 0.1n 1.4625n 3.125n)
+Vrst rsts 0 PWL(0 0 5n 0 5.1n {vddd})
+Xb1 phi1 p1s vbuf 0 sg13g2_buf_2
+Xb2 phi1e p1es vbuf 0 sg13g2_buf_2
+Xb3 phi2 p2s vbuf 0 sg13g2_buf_2
+Xb4 phi2n p2ns vbuf 0 sg13g2_buf_2
+Xb5 clk320 clks vbuf 0 sg13g2_buf_2
+Xb6 rst_n rsts vbuf 0 sg13g2_buf_2
+Xb7 phi1n phi1 vbuf 0 sg13g2_inv_2
+Xb8 phi2nb phi2n vbuf 0 sg13g2_inv_2
+
+* static pins
+Vdc2 dcnt2 0 0
+Vdc1 dcnt1 0 0
+Vdc0 dcnt0 0 0
+
+* next stage: sampling switch and 0.5 pF per output, reset while it would amplify
+XSnp voutp phi2n phi2nb nsp vbuf vss_ns valset_bench_tg
+XSnn voutn phi2n phi2nb nsn vbuf vss_ns valset_bench_tg
+XRnp nsp phi1 phi1n vcm vbuf vss_ns valset_bench_tg
+XRnn nsn phi1 phi1n vcm vbuf vss_ns valset_bench_tg
+XCnp nsp vcm cap_cmim w=18.26u l=18.26u
+XCnn nsn vcm cap_cmim w=18.26u l=18.26u
+Vns vss_ns 0 0
+
+.subckt valset_bench_tg a en enb b vpos vneg
+XMn a en b vneg sg13_lv_nmos w=4u l=0.13u ng=1
+XMp a enb b vpos sg13_lv_pmos w=8u l=0.13u ng=1
+.ends valset_bench_tg

@@ -1,0 +1,89 @@
+VALSET loop: differential and common-mode loop gain, by double injection
+.include $ROOT/benches/dphase.inc
+
+.control
+* phases: D (differential), D, E and PHI1 (common mode), E with HOLDC (differential)
+compose p_phi1 values 0 0 0 1 0
+compose p_phi1e values 0 0 0 1 0
+compose p_phi2 values 1 1 1 0 1
+compose p_ls values 1 1 0 0 0
+compose p_comp values 1 1 0 1 1
+compose p_holdc values 0 0 0 0 1
+compose p_en values 0 0 1 0 0
+compose p_en1 values 1 1 1 0 0
+compose p_dm values 1 0 0 0 1
+set wr_singlescale
+set wr_vecnames
+set k = 0
+repeat 5
+  let idx = $k
+  let tmp = const.p_phi1[idx]
+  alterparam c_phi1 = $&tmp
+  let tmp = const.p_phi1e[idx]
+  alterparam c_phi1e = $&tmp
+  let tmp = const.p_phi2[idx]
+  alterparam c_phi2 = $&tmp
+  let tmp = const.p_ls[idx]
+  alterparam c_ls = $&tmp
+  let tmp = const.p_comp[idx]
+  alterparam c_comp = $&tmp
+  let tmp = const.p_holdc[idx]
+  alterparam c_holdc = $&tmp
+  let tmp = const.p_en[idx]
+  alterparam c_en = $&tmp
+  let tmp = const.p_en1[idx]
+  alterparam c_en1 = $&tmp
+  let tmp = const.p_dm[idx]
+  set dm = "$&tmp"
+
+  alterparam vdm = 0
+  alterparam idm = 0
+  alterparam vcmac = 0
+  alterparam icmac = 0
+  reset
+  op
+  let vapcm = (v(vap)+v(van))/2
+  let s1cm = (v(xcore.s1p)+v(xcore.s1n))/2
+  let fb = v(fbs)
+  echo "# phase $k: vcmfb $&fb V, vap CM $&vapcm V, stage-1 CM $&s1cm V"
+
+  * voltage injection, then current injection
+  if $dm > 0.5
+    alterparam vdm = 1
+  else
+    alterparam vcmac = 1
+  end
+  reset
+  ac dec 20 1e6 1e11
+  if $dm > 0.5
+    let tv = -(v(xps)-v(xns))/(v(xpc)-v(xnc))
+  else
+    let tv = -v(fbs)/v(fbc)
+  end
+  let re = real(tv)
+  let im = imag(tv)
+  wrdata loopv$k re im
+  alterparam vdm = 0
+  alterparam vcmac = 0
+  if $dm > 0.5
+    alterparam idm = 1
+  else
+    alterparam icmac = 1
+  end
+  reset
+  ac dec 20 1e6 1e11
+  if $dm > 0.5
+    let iy = i(vzp) - i(vzn)
+    let ti = iy/(2 - iy)
+  else
+    let iy = i(vzc)
+    let ti = iy/(1 - iy)
+  end
+  let re = real(ti)
+  let im = imag(ti)
+  wrdata loopi$k re im
+  let kk = $k + 1
+  set k = "$&kk"
+end
+.endc
+.end

@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+"""VALSET whole-stage measurements, read from a bench's wrdata file."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+VREF = 0.4
+THRESHOLD = VREF / 4
+SETTLE_BAND = 0.8e-3
+FUNCTION_ERR = 4e-3
+THRESHOLD_GUARD = 25e-3
+TIMEOUT_RESIDUE = 50e-3
+EARLY_LS_ALLOWANCE = 20e-3
+SAMPLE_NS = 22.0
+MARGIN_NS = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2 or header[0] != scale:
+            raise MeasureError(f"{path}: header does not start with {scale}")
+        header[0] = "time"
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})")
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(wave, name):
+    if name not in wave:
+        raise MeasureError(f"waveform has no column {name}")
+    return wave[name]
+
+
+def at(wave, name, t):
+    time = wave["time"]
+    if t < time[0] or t > time[-1]:
+        raise MeasureError(f"{name} asked at {t * 1e9:.3f} ns, outside the run")
+    return float(np.interp(t, time, column(wave, name)))
+
+
+def rising_edges(wave, name, level):
+    """Times where a signal rises through level, interpolated."""
+    time, value = wave["time"], column(wave, name)
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])) for i in index]
+
+
+def first_after(edges, start, stop):
+    for edge in edges:
+        if start <= edge < stop:
+            return edge
+    return None
+
+
+def conversions(wave, skip):
+    """Start times of the amplification phases, skipping the first conversions."""
+    logic_high = float(np.max(column(wave, "phi2")))
+    if logic_high < 0.5:
+        raise MeasureError("phi2 never goes high")
+    starts = [t for t in rising_edges(wave, "phi2", logic_high / 2) if t + (SAMPLE_NS + 1.0) * 1e-9 <= wave["time"][-1]]
+    if len(starts) <= skip:
+        raise MeasureError(f"{len(starts)} whole conversions, {skip} to skip")
+    return starts[skip:], logic_high
+
+
+def differential(wave, positive, negative):
+    return column(wave, positive) - column(wave, negative)
+
+
+def convert(wave, start, logic_high, tmo_edge):
+    """One conversion: input, code, residue and the LS edge."""
+    half = logic_high / 2
+    vin = at(wave, "vin", start - 2.0e-9)
+    vref = at(wave, "vref", start + 10e-9)
+    dp = at(wave, "dp", start + 0.5e-9) > half
+    dn = at(wave, "dn", start + 0.5e-9) > half
+    if dp and dn:
+        code = None
+    else:
+        code = int(dp) - int(dn)
+    ls_edge = first_after(rising_edges(wave, "ls", half), start, start + SAMPLE_NS * 1e-9)
+    clock = [t for t in rising_edges(wave, "clk320", half) if t > start]
+    timeout = clock[tmo_edge - 1] if len(clock) >= tmo_edge else None
+    held = at(wave, "res", start + (SAMPLE_NS + 0.6) * 1e-9)
+    return {"start": start, "vin": vin, "vref": vref, "code": code, "ls": ls_edge, "timeout": timeout, "res": held}
+
+
+def expected_code(vin):
+    if vin > THRESHOLD:
+        return 1
+    if vin < -THRESHOLD:
+        return -1
+    return 0
+
+
+def judge(wave, item):
+    """Faults of one conversion, as a list of words."""
+    faults = []
+    if item["code"] is None:
+        return ["both code bits high"]
+    ideal = 2 * item["vin"] - item["code"] * item["vref"]
+    item["ideal"] = ideal
+    item["err"] = item["res"] - ideal
+    far = min(abs(item["vin"] - THRESHOLD), abs(item["vin"] + THRESHOLD)) > THRESHOLD_GUARD
+    if far and item["code"] != expected_code(item["vin"]):
+        faults.append("wrong code")
+    if abs(item["err"]) > FUNCTION_ERR:
+        faults.append("residue off")
+    if item["ls"] is None:
+        faults.append("no LS")
+    elif abs(ideal) > TIMEOUT_RESIDUE:
+        if item["timeout"] is not None and abs(item["ls"] - item["timeout"]) < 0.5e-9:
+            faults.append("LS from the timeout")
+        out = at(wave, "vout", item["ls"])
+        if (out - ideal) * math.copysign(1, ideal) < -EARLY_LS_ALLOWANCE:
+            faults.append("LS before the output reached its target")
+    return faults
+
+
+def settle_time(wave, start):
+    """Time from PHI2 until vout stays within the band of its value at the end of the phase."""
+    final_t = start + (SAMPLE_NS - MARGIN_NS) * 1e-9
+    time = wave["time"]
+    window = (time >= start) & (time <= final_t)
+    final = at(wave, "vout", final_t)
+    outside = np.nonzero(np.abs(column(wave, "vout")[window] - final) > SETTLE_BAND)[0]
+    if len(outside) == 0:
+        raise MeasureError(f"vout never left the band after {start * 1e9:.1f} ns: no step")
+    last = time[window][outside[-1]]
+    return (last - start) * 1e9, final
+
+
+def supply(wave, starts):
+    """Average supply current over whole conversions, in uA."""
+    period = 50e-9
+    time = wave["time"]
+    window = (time >= starts[0]) & (time <= starts[-1] + period)
+    if time[-1] < starts[-1] + period:
+        window = (time >= starts[0]) & (time <= starts[0] + period * (len(starts) - 1))
+        if len(starts) < 2:
+            raise MeasureError("supply current needs a whole conversion")
+    current = column(wave, "isupply")[window]
+    return float(np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0]) * 1e6)
+
+
+def report(name, value, unit=""):
+    print(f"{name} = {value:.6g}")
+
+
+def run_residue(wave, args):
+    starts, high = conversions(wave, args.skip)
+    items = [convert(wave, start, high, args.tmo) for start in starts]
+    faults = 0
+    worst = 0.0
+    for item in items:
+        found = judge(wave, item)
+        faults += len(found)
+        if "err" in item:
+            worst = max(worst, abs(item["err"]))
+        code = "?" if item["code"] is None else f"{item['code']:+d}"
+        err = f"{item['err'] * 1e3:+.3f} mV" if "err" in item else "-"
+        ls = f"{(item['ls'] - item['start']) * 1e9:.2f} ns" if item["ls"] else "none"
+        print(f"# vin {item['vin']:+.4f} D {code} res {item['res']:+.5f} err {err} LS {ls} {'; '.join(found)}")
+    report("residue_err_mv", worst * 1e3)
+    report("function_faults", faults)
+    if args.supply:
+        report("supply_ua", supply(wave, starts))
+    return items
+
+
+def run_settle(wave, args):
+    starts, high = conversions(wave, args.skip)
+    worst_settle = 0.0
+    worst_overshoot = -math.inf
+    worst_vap = 0.0
+    for start in starts:
+        settle, final = settle_time(wave, start)
+        ls_edge = first_after(rising_edges(wave, "ls", high / 2), start, start + SAMPLE_NS * 1e-9)
+        if ls_edge is None:
+            raise MeasureError(f"no LS in the conversion at {start * 1e9:.1f} ns")
+        overshoot = (at(wave, "vout", ls_edge) - final) * math.copysign(1, final)
+        vap = at(wave, "vap", start + (SAMPLE_NS - MARGIN_NS) * 1e-9)
+        print(f"# start {start * 1e9:.1f} ns final {final:+.5f} settle {settle:.3f} ns overshoot {overshoot * 1e3:.2f} mV")
+        worst_settle = max(worst_settle, settle)
+        worst_overshoot = max(worst_overshoot, overshoot)
+        worst_vap = max(worst_vap, abs(vap))
+    report(f"{args.prefix}settle_ns", worst_settle)
+    if not args.prefix:
+        report("overshoot_mv", worst_overshoot * 1e3)
+        report("vap_mv", worst_vap * 1e3)
+    return worst_settle
+
+
+def run_held(wave, args):
+    times = {}
+    for mode in ("sct", "held"):
+        renamed = dict(wave)
+        for name in ("vout", "ls"):
+            renamed[name] = column(wave, f"{name}_{mode}")
+        args.prefix = f"{mode}_"
+        times[mode] = run_settle(renamed, args)
+    report("slowdown_pct", (times["held"] / times["sct"] - 1) * 100)
+
+
+def run_gain(wave, args):
+    items = run_residue(wave, args)
+    points = [(item["vin"], item["res"]) for item in items if item.get("code") == 0]
+    if len(points) < 2:
+        raise MeasureError("gain needs two conversions with D = 0")
+    vin, res = np.array(points).T
+    if np.ptp(vin) < 1e-3:
+        raise MeasureError("gain needs distinct inputs")
+    slope = np.polyfit(vin, res, 1)[0]
+    report("gain_err_pct", (slope / 2 - 1) * 100)
+    starts, _ = conversions(wave, args.skip)
+    report("vap_phi1_mv", max(abs(at(wave, "vap", start - 2.1e-9)) for start in starts) * 1e3)
+
+
+def run_startup(wave, args):
+    starts, high = conversions(wave, 0)
+    right = []
+    for start in starts:
+        item = convert(wave, start, high, args.tmo)
+        found = judge(wave, item)
+        right.append(not found)
+        err = f"{item['err'] * 1e3:+.3f} mV" if "err" in item else "-"
+        print(f"# start {start * 1e9:.1f} ns err {err} {'; '.join(found)}")
+    if not right[-1]:
+        report("startup_cycles", len(right) + 1)
+        return
+    cycles = len(right)
+    while cycles > 0 and right[cycles - 1]:
+        cycles -= 1
+    if len(right) - cycles < 3:
+        raise MeasureError("fewer than three right conversions at the end: no proof that it stays right")
+    report("startup_cycles", cycles)
+
+
+def loop_gain(voltage, current):
+    """Loop gain from voltage and current injection (Middlebrook): 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)."""
+    if not np.allclose(voltage["time"], current["time"]):
+        raise MeasureError("the two injections have different frequencies")
+    tv = column(voltage, "re") + 1j * column(voltage, "im")
+    ti = column(current, "re") + 1j * column(current, "im")
+    return voltage["time"], (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin at the first unity crossing, with the phase there taken in (-360, 0] degrees.
+
+    A switched-capacitor loop has no DC path, so its gain at low frequency is not a real number;
+    only the crossing is judged. A loop whose phase there lies below -180 degrees gets a negative
+    margin.
+    """
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz never exceeds one")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to one")
+    i = below[0]
+    share = np.log(magnitude[i - 1]) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
+    crossing = np.exp(np.log(frequency[i - 1]) + share * (np.log(frequency[i]) - np.log(frequency[i - 1])))
+    step = np.degrees(np.angle(gain[i] / gain[i - 1]))
+    phase = np.degrees(np.angle(gain[i - 1])) + share * step
+    phase = (phase % 360) - 360 if phase % 360 else 0.0
+    return 180 + phase, crossing
+
+
+LOOP_PHASES = ("dm_d", "cm_d", "cm_e", "cm_phi1", "dm_hold")
+
+
+def run_loop(directory, args):
+    margins = {}
+    for index, phase in enumerate(LOOP_PHASES):
+        voltage = load(os.path.join(directory, f"loopv{index}"), "frequency")
+        current = load(os.path.join(directory, f"loopi{index}"), "frequency")
+        frequency, gain = loop_gain(voltage, current)
+        margin, crossing = phase_margin(frequency, gain)
+        margins[phase] = margin
+        print(f"# {phase}: phase margin {margin:.1f} deg at {crossing / 1e6:.1f} MHz, DC gain {abs(gain[0]):.3g}")
+    report("pm_dm_deg", margins["dm_d"])
+    report("pm_cm_deg", min(margins["cm_d"], margins["cm_e"], margins["cm_phi1"]))
+    report("pm_hold_deg", margins["dm_hold"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["residue", "settle", "held", "gain", "startup", "loop"])
+    parser.add_argument("file", help="wrdata file (for loop: the folder), relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--skip", type=int, default=0, help="conversions to skip at the start")
+    parser.add_argument("--tmo", type=int, default=4, help="clk320 edge of the timeout")
+    parser.add_argument("--supply", action="store_true", help="also print the average supply current")
+    parser.add_argument("--prefix", default="")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
+    try:
+        if args.kind == "loop":
+            run_loop(path, args)
+            return 0
+        wave = load(path)
+        {"residue": run_residue, "settle": run_settle, "held": run_held,
+         "gain": run_gain, "startup": run_startup}[args.kind](wave, args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

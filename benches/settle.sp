@@ -1,0 +1,34 @@
+VALSET settle: full-scale steps, each after a conversion at the opposite extreme
+.include $ROOT/benches/frame.inc
+.include $ROOT/ip/valset_top.spice
+.include $ROOT/build/valset_seq.spice
+
+* supplies and bias
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vbuf vbuf 0 {vddd}
+Iref vdda iref 10u
+
+* inputs: two warm-up conversions, then -FS, +FS, -FS
+Vd vd 0 PWL(0n -0.4 73n -0.4 73.2n 0.4 123n 0.4 123.2n -0.4 173n -0.4 173.2n 0.4 223n 0.4
++ 223.2n -0.4)
+Bp vip0 0 V=0.6+v(vd)/2
+Bn vin0 0 V=0.6-v(vd)/2
+Vh holdc 0 0
+
+Xtop vinp vinn voutp voutn vrefp vrefn vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
++ dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
+
+.save v(xtop.ls) v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2)
+
+.control
+tran 20p 274n
+let ls = v(xtop.ls)
+let vout = v(voutp)-v(voutn)
+let vap = v(xtop.vap)-v(xtop.van)
+let phi2 = v(phi2)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt ls vout vap phi2
+.endc
+.end

@@ -1,0 +1,217 @@
+"""Known answers for the whole-stage measurements."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+STEP = 10e-12
+HIGH = 1.2
+
+
+def frame(count):
+    """Time axis and PHI2 / CLK320 of count conversions, PHI2 rising at 50 + 50k ns."""
+    time = np.arange(0, (50 + 50 * count) * 1e-9, STEP)
+    local = (time - 50e-9) % 50e-9
+    phi2 = np.where((time >= 50e-9) & (local < 22.4e-9), HIGH, 0.0)
+    clock = np.where(((time - 1.5625e-9) % 3.125e-9) < 1.5625e-9, HIGH, 0.0)
+    clock[time < 1.5625e-9] = 0.0
+    return time, phi2, clock
+
+
+def conversion_wave(cases, tau=1e-9):
+    """cases: (vin, code, residue error, LS delay in ns or None) a conversion."""
+    time, phi2, clock = frame(len(cases))
+    wave = {name: np.zeros_like(time) for name in ("vin", "dp", "dn", "ls", "res", "vout", "vap")}
+    wave.update(time=time, phi2=phi2, clk320=clock, vref=np.full_like(time, 0.4), isupply=np.full_like(time, 1e-3))
+    for k, (vin, code, err, ls_ns) in enumerate(cases):
+        start = 50e-9 + 50e-9 * k
+        span = (time >= start - 27e-9) & (time < start + 23e-9)
+        wave["vin"][span] = vin
+        wave["dp"][span] = HIGH if code == 1 else 0.0
+        wave["dn"][span] = HIGH if code == -1 else 0.0
+        target = 2 * vin - code * 0.4
+        run = (time >= start) & (time < start + 23.5e-9)
+        wave["vout"][run] = target * (1 - np.exp(-(time[run] - start) / tau))
+        held = (time >= start + 22.0e-9) & (time < start + 23.5e-9)
+        wave["res"][held] = target + err
+        if ls_ns is not None:
+            wave["ls"][(time >= start + ls_ns * 1e-9) & (time < start + 23.5e-9)] = HIGH
+    return wave
+
+
+def write(tmp_path, wave, name="wave.txt", names=None):
+    names = names or list(wave)
+    names = ["time"] + [n for n in names if n != "time"]
+    data = np.column_stack([wave[n] for n in names])
+    path = tmp_path / name
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+    return path
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def run(tmp_path, capsys, wave, *args):
+    path = write(tmp_path, wave)
+    code = measure.main([args[0], str(path)] + list(args[1:]))
+    return code, figures(capsys)
+
+
+def test_residue_known_error_and_worst_in_both_orders(tmp_path, capsys):
+    for cases in ([(0.3, 1, 0.3e-3, 3.0), (-0.3, -1, -0.7e-3, 3.0)],
+                  [(-0.3, -1, -0.7e-3, 3.0), (0.3, 1, 0.3e-3, 3.0)]):
+        code, found = run(tmp_path, capsys, conversion_wave(cases), "residue", "--supply")
+        assert code == 0
+        assert found["residue_err_mv"] == pytest.approx(0.7, abs=0.01)
+        assert found["function_faults"] == 0
+        assert found["supply_ua"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_residue_counts_wrong_code_timeout_and_large_error(tmp_path, capsys):
+    cases = [(0.3, 0, 0.0, 6.0),            # wrong code, far from a threshold
+             (0.3, 1, 5e-3, 3.0),           # residue off by 5 mV
+             (0.3, 1, 0.0, 10.94),          # LS at the 4th clock edge: the timeout
+             (0.102, 0, 0.0, 3.0)]          # near a threshold: either code is right
+    code, found = run(tmp_path, capsys, conversion_wave(cases), "residue")
+    assert code == 0
+    assert found["function_faults"] == 3
+
+
+def test_residue_counts_an_early_ls(tmp_path, capsys):
+    # with tau = 5 ns the output is far from its target at 1 ns
+    code, found = run(tmp_path, capsys, conversion_wave([(0.3, 1, 0.0, 1.0)], tau=5e-9), "residue")
+    assert found["function_faults"] == 1
+
+
+def test_settle_known_time_for_both_signs(tmp_path, capsys):
+    tau = 2e-9
+    expected = tau * math.log(0.4 / 0.8e-3) * 1e9
+    for vin, code in ((0.4, 1), (-0.4, -1)):
+        code_, found = run(tmp_path, capsys, conversion_wave([(vin, code, 0.0, 3.0)], tau=tau), "settle")
+        assert code_ == 0
+        assert found["settle_ns"] == pytest.approx(expected, abs=0.05)
+        assert found["overshoot_mv"] < 0
+
+
+def test_settle_picks_the_slower_conversion_in_both_orders(tmp_path, capsys):
+    slow = 2e-9 * math.log(0.4 / 0.8e-3) * 1e9
+    for order in ((1e-9, 2e-9), (2e-9, 1e-9)):
+        waves = [conversion_wave([(0.4, 1, 0.0, 3.0)], tau=t) for t in order]
+        wave = conversion_wave([(0.4, 1, 0.0, 3.0), (-0.4, -1, 0.0, 3.0)])
+        half = len(waves[0]["time"])
+        wave["vout"][:half] = waves[0]["vout"]
+        second = conversion_wave([(0.0, 0, 0.0, 3.0), (-0.4, -1, 0.0, 3.0)], tau=order[1])
+        wave["vout"][half:] = second["vout"][half:]
+        code, found = run(tmp_path, capsys, wave, "settle")
+        assert found["settle_ns"] == pytest.approx(slow, abs=0.05)
+
+
+def test_gain_error_sign(tmp_path, capsys):
+    cases = [(v, 0, 0.005 * 2 * v + 1e-3, 3.0) for v in (-0.08, -0.03, 0.03, 0.08)]
+    code, found = run(tmp_path, capsys, conversion_wave(cases), "gain")
+    assert code == 0
+    assert found["gain_err_pct"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_startup_counts_the_wrong_conversions(tmp_path, capsys):
+    cases = [(0.3, 1, 20e-3, 3.0)] * 3 + [(0.3, 1, 0.0, 3.0)] * 4
+    code, found = run(tmp_path, capsys, conversion_wave(cases), "startup")
+    assert code == 0
+    assert found["startup_cycles"] == 3
+
+
+def test_startup_that_ends_wrong_fails_the_row(tmp_path, capsys):
+    cases = [(0.3, 1, 0.0, 3.0)] * 4 + [(0.3, 1, 20e-3, 3.0)]
+    code, found = run(tmp_path, capsys, conversion_wave(cases), "startup")
+    assert found["startup_cycles"] > len(cases)
+
+
+def test_missing_file_column_and_garbled_line_fail(tmp_path, capsys):
+    wave = conversion_wave([(0.3, 1, 0.0, 3.0)])
+    assert measure.main(["residue", str(tmp_path / "none.txt")]) == 1
+    path = write(tmp_path, wave, names=[n for n in wave if n != "dp"])
+    assert measure.main(["residue", str(path)]) == 1
+    path = write(tmp_path, wave)
+    lines = open(path).read().splitlines()
+    lines[100] = "1.0e-9 garbage"
+    open(path, "w").write("\n".join(lines) + "\n")
+    assert measure.main(["residue", str(path)]) == 1
+    capsys.readouterr()
+
+
+def test_no_conversion_fails(tmp_path, capsys):
+    wave = conversion_wave([(0.3, 1, 0.0, 3.0)])
+    wave["phi2"][:] = 0.0
+    assert measure.main(["residue", str(write(tmp_path, wave))]) == 1
+
+
+def two_pole(frequency, dc, first, second):
+    s = 2j * math.pi * frequency
+    return dc / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def write_injections(tmp_path, index, frequency, tv, ti):
+    for kind, value in (("v", tv), ("i", ti)):
+        with open(tmp_path / f"loop{kind}{index}", "w") as handle:
+            handle.write("frequency re im\n")
+            np.savetxt(handle, np.column_stack([frequency, value.real, value.imag]))
+
+
+def test_loop_phase_margin_known_answer(tmp_path, capsys):
+    # a loop of 1000 with poles at 100 kHz and 100 MHz crosses near 78.6 MHz with 51.8 deg
+    frequency = np.logspace(3, 11, 801)
+    gain = two_pole(frequency, 1000, 1e5, 1e8)
+    crossing = 1e8 * math.sqrt((math.sqrt(1 + 4 * (1000 * 1e5 / 1e8) ** 2) - 1) / 2)
+    expected = 180 - math.degrees(math.atan(crossing / 1e5) + math.atan(crossing / 1e8))
+    # an ideal load on the voltage injection: Tv = T, Ti infinite
+    for index in range(5):
+        write_injections(tmp_path, index, frequency, gain, np.full_like(gain, 1e12))
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["pm_dm_deg"] == pytest.approx(expected, abs=0.3)
+
+
+def test_loop_reports_the_lowest_common_mode_margin_in_every_order(tmp_path, capsys):
+    frequency = np.logspace(3, 11, 801)
+    ideal = np.full(801, 1e12 + 0j)
+    for index in (0, 4):
+        write_injections(tmp_path, index, frequency, two_pole(frequency, 1000, 1e5, 1e9), ideal)
+    worst = None
+    for order in ((1e8, 3e8, 1e9), (1e9, 3e8, 1e8), (3e8, 1e8, 1e9)):
+        for index, second in zip((1, 2, 3), order):
+            write_injections(tmp_path, index, frequency, two_pole(frequency, 1000, 1e5, second), ideal)
+        assert measure.main(["loop", str(tmp_path)]) == 0
+        found = figures(capsys)
+        worst = worst or found["pm_cm_deg"]
+        assert found["pm_cm_deg"] == pytest.approx(worst, abs=0.01)
+        assert found["pm_cm_deg"] == pytest.approx(51.8, abs=0.5)
+        assert found["pm_hold_deg"] > 75
+
+
+def test_loop_positive_feedback_gives_a_negative_margin(tmp_path, capsys):
+    frequency = np.logspace(3, 11, 801)
+    for index in range(5):
+        write_injections(tmp_path, index, frequency, -two_pole(frequency, 1000, 1e5, 1e8), np.full(801, 1e12 + 0j))
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    assert figures(capsys)["pm_dm_deg"] == pytest.approx(51.8 - 180, abs=0.5)
+
+
+def test_loop_missing_file_and_no_crossing_fail(tmp_path, capsys):
+    frequency = np.logspace(3, 11, 801)
+    for index in range(5):
+        write_injections(tmp_path, index, frequency, two_pole(frequency, 1000, 1e5, 1e8), np.full(801, 1e12 + 0j))
+    write_injections(tmp_path, 2, frequency, two_pole(frequency, 0.5, 1e5, 1e8), np.full(801, 1e12 + 0j))
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    (tmp_path / "loopi3").unlink()
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    capsys.readouterr()
