@@ -6,7 +6,9 @@ KIT_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 SEQ_RUN := build/run_seq
 SEQ_PORTS := phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
 
-.PHONY: seq logic clean
+.PHONY: all seq logic clean
+
+all: seq
 
 # sequencer: RTL to kit cells to SPICE
 seq: build/valset_seq.spice
@@ -30,3 +32,21 @@ logic: build/valset_seq.v
 
 clean:
 	rm -rf $(SEQ_RUN) build/valset_seq.v build/valset_seq.spice
+
+# project tests: measurements and the logic bench
+.PHONY: test run sim
+test: build/valset_seq.spice
+	python3 -m pytest -q tests
+	$(MAKE) logic
+
+# whole stage at tt: codes and residues over the residue bench's inputs
+RESIDUE_DIR := build/signoff/valset.sim.residue/spec/residue/tt
+run: build/valset_seq.spice
+	signoff sim signoff/valset.toml residue --corner tt
+	python3 benches/measure.py residue $(RESIDUE_DIR)/residue.txt --skip 1 --supply
+
+# one bench at one corner
+BENCH ?= residue
+CORNER ?= tt
+sim: build/valset_seq.spice
+	signoff sim signoff/valset.toml $(BENCH) --corner $(CORNER)

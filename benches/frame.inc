@@ -3,6 +3,9 @@
 * supplies vdda, vddd and vbuf (bench drivers, outside the supply current), IREF, the input
 * sources vip0 and vin0 (ideal levels), and instantiates the stage through Xtop.
 
+* KLU runs these transients about 1.4 times faster (it is kept out of .noise)
+.option klu
+
 * references and common modes, each through its pin resistance
 Vrp rp0 0 0.8
 Rrp rp0 vrefp 25
@@ -23,7 +26,7 @@ Vp1e p1es 0 PULSE({vddd} 0 48.0n 0.1n 0.1n 25.4n 50n)
 Vp2 p2s 0 PULSE(0 {vddd} 50n 0.1n 0.1n 22.3n 50n)
 Vp2n p2ns 0 PULSE(0 {vddd} 50n 0.1n 0.1n 21.9n 50n)
 Vclk clks 0 PULSE(0 {vddd} 1.5625n 0.1n 0.1n 1.4625n 3.125n)
-Vrst rsts 0 PWL(0 0 5n 0 5.1n {vddd})
+Vrst rsts 0 PWL(0 0 25n 0 25.1n {vddd})
 Xb1 phi1 p1s vbuf 0 sg13g2_buf_2
 Xb2 phi1e p1es vbuf 0 sg13g2_buf_2
 Xb3 phi2 p2s vbuf 0 sg13g2_buf_2
@@ -32,19 +35,25 @@ Xb5 clk320 clks vbuf 0 sg13g2_buf_2
 Xb6 rst_n rsts vbuf 0 sg13g2_buf_2
 Xb7 phi1n phi1 vbuf 0 sg13g2_inv_2
 Xb8 phi2nb phi2n vbuf 0 sg13g2_inv_2
+Xb9 phi2b phi2 vbuf 0 sg13g2_inv_2
 
 * static pins
 Vdc2 dcnt2 0 0
 Vdc1 dcnt1 0 0
 Vdc0 dcnt0 0 0
 
-* next stage: sampling switch and 0.5 pF per output, reset while it would amplify
-XSnp voutp phi2n phi2nb nsp vbuf vss_ns valset_bench_tg
-XSnn voutn phi2n phi2nb nsn vbuf vss_ns valset_bench_tg
+* next stage: 0.5 pF per output, bottom-plate sampled at phi2n falling (22.0 ns), before PHI2
+* opens the stage's own switches and the top-plate switch here; reset while it would amplify
+XSnp voutp phi2 phi2b nsp vbuf vss_ns valset_bench_tg
+XSnn voutn phi2 phi2b nsn vbuf vss_ns valset_bench_tg
+XCnp nsp nbp cap_cmim w=18.26u l=18.26u
+XCnn nsn nbn cap_cmim w=18.26u l=18.26u
+XBnp nbp phi2n phi2nb vcm vbuf vss_ns valset_bench_tg
+XBnn nbn phi2n phi2nb vcm vbuf vss_ns valset_bench_tg
 XRnp nsp phi1 phi1n vcm vbuf vss_ns valset_bench_tg
 XRnn nsn phi1 phi1n vcm vbuf vss_ns valset_bench_tg
-XCnp nsp vcm cap_cmim w=18.26u l=18.26u
-XCnn nsn vcm cap_cmim w=18.26u l=18.26u
+XQnp nbp phi1 phi1n vcm vbuf vss_ns valset_bench_tg
+XQnn nbn phi1 phi1n vcm vbuf vss_ns valset_bench_tg
 Vns vss_ns 0 0
 
 .subckt valset_bench_tg a en enb b vpos vneg

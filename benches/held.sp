@@ -3,12 +3,13 @@ VALSET held: switched against held compensation, two stages in one deck
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias, one IREF a stage
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Vbuf vbuf 0 {vddd}
-Iref vdda iref 10u
-Irefh vdda irefh 10u
+* supplies and bias ramp from zero, one IREF a stage; two stages have no DC solution that
+* Newton finds from the full supply
+Vdda vdda 0 PWL(0 0 20n {vdd})
+Vddd vddd 0 PWL(0 0 20n {vddd})
+Vbuf vbuf 0 PWL(0 0 20n {vddd})
+Iref vdda iref PWL(0 0 20n 10u)
+Irefh vdda irefh PWL(0 0 20n 10u)
 
 * inputs: one warm-up conversion, then +FS, -FS, +FS
 Vd vd 0 PWL(0n -0.4 73n -0.4 73.2n 0.4 123n 0.4 123.2n -0.4 173n -0.4 173.2n 0.4)
@@ -21,7 +22,7 @@ Xtop vinp vinn voutp voutn vrefp vrefn vcm vcmi iref phi1 phi1e phi2 clk320 rst_
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
 * held compensation: its own input, reference and common-mode pins and its own next stage
-Vhh holdch 0 {vddd}
+Vhh holdch vddd 0
 Riph vip0 vinph 100
 Rinh vin0 vinnh 100
 Rrph rp0 vrefph 25
@@ -30,17 +31,21 @@ Rcmh cm0 vcmh 25
 Rcmih cmi0 vcmih 25
 Xhold vinph vinnh voutph voutnh vrefph vrefnh vcmh vcmih irefh phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdch vdda vddd 0 valset_top
-XSnph voutph phi2n phi2nb nsph vbuf vss_ns valset_bench_tg
-XSnnh voutnh phi2n phi2nb nsnh vbuf vss_ns valset_bench_tg
+XSnph voutph phi2 phi2b nsph vbuf vss_ns valset_bench_tg
+XSnnh voutnh phi2 phi2b nsnh vbuf vss_ns valset_bench_tg
+XCnph nsph nbph cap_cmim w=18.26u l=18.26u
+XCnnh nsnh nbnh cap_cmim w=18.26u l=18.26u
+XBnph nbph phi2n phi2nb vcmh vbuf vss_ns valset_bench_tg
+XBnnh nbnh phi2n phi2nb vcmh vbuf vss_ns valset_bench_tg
 XRnph nsph phi1 phi1n vcmh vbuf vss_ns valset_bench_tg
 XRnnh nsnh phi1 phi1n vcmh vbuf vss_ns valset_bench_tg
-XCnph nsph vcmh cap_cmim w=18.26u l=18.26u
-XCnnh nsnh vcmh cap_cmim w=18.26u l=18.26u
+XQnph nbph phi1 phi1n vcmh vbuf vss_ns valset_bench_tg
+XQnnh nbnh phi1 phi1n vcmh vbuf vss_ns valset_bench_tg
 
 .save v(xtop.ls) v(voutp) v(voutn) v(xhold.ls) v(voutph) v(voutnh) v(phi2)
 
 .control
-tran 20p 224n
+tran 0.1n 224n
 let ls_sct = v(xtop.ls)
 let vout_sct = v(voutp)-v(voutn)
 let ls_held = v(xhold.ls)

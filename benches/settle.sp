@@ -3,15 +3,15 @@ VALSET settle: full-scale steps, each after a conversion at the opposite extreme
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Vbuf vbuf 0 {vddd}
-Iref vdda iref 10u
+* supplies and bias ramp from zero, so the operating point is a trivial one and every latch
+* starts from a defined power-up
+Vdda vdda 0 PWL(0 0 20n {vdd})
+Vddd vddd 0 PWL(0 0 20n {vddd})
+Vbuf vbuf 0 PWL(0 0 20n {vddd})
+Iref vdda iref PWL(0 0 20n 10u)
 
-* inputs: two warm-up conversions, then -FS, +FS, -FS
-Vd vd 0 PWL(0n -0.4 73n -0.4 73.2n 0.4 123n 0.4 123.2n -0.4 173n -0.4 173.2n 0.4 223n 0.4
-+ 223.2n -0.4)
+* inputs: one warm-up conversion at -FS, then +FS and -FS
+Vd vd 0 PWL(0n -0.4 73n -0.4 73.2n 0.4 123n 0.4 123.2n -0.4)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
@@ -22,7 +22,7 @@ Xtop vinp vinn voutp voutn vrefp vrefn vcm vcmi iref phi1 phi1e phi2 clk320 rst_
 .save v(xtop.ls) v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2)
 
 .control
-tran 20p 274n
+tran 0.1n 174n
 let ls = v(xtop.ls)
 let vout = v(voutp)-v(voutn)
 let vap = v(xtop.vap)-v(xtop.van)

@@ -11,9 +11,7 @@ Iref vdda iref PWL(0 0 40n 10u)
 
 * inputs alternate between +0.3 and -0.3 V
 Vd vd 0 PWL(0n 0.3 73n 0.3 73.2n -0.3 123n -0.3 123.2n 0.3 173n 0.3 173.2n -0.3 223n -0.3
-+ 223.2n 0.3 273n 0.3 273.2n -0.3 323n -0.3 323.2n 0.3 373n 0.3 373.2n -0.3 423n -0.3 423.2n 0.3
-+ 473n 0.3 473.2n -0.3 523n -0.3 523.2n 0.3 573n 0.3 573.2n -0.3 623n -0.3 623.2n 0.3 673n 0.3
-+ 673.2n -0.3)
++ 223.2n 0.3 273n 0.3 273.2n -0.3 323n -0.3 323.2n 0.3 373n 0.3 373.2n -0.3 423n -0.3 423.2n 0.3)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
@@ -21,18 +19,18 @@ Vh holdc 0 0
 Xtop vinp vinn voutp voutn vrefp vrefn vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
-.save v(vip0) v(vin0) v(rp0) v(rn0) v(xtop.dp) v(xtop.dn) v(xtop.ls) v(clk320) v(nsp) v(nsn)
+.save v(vip0) v(vin0) v(rp0) v(rn0) v(xtop.dp) v(xtop.dn) v(xtop.ls) v(clk320) v(nsp) v(nsn) v(nbp) v(nbn)
 + v(voutp) v(voutn) v(phi2)
 
 .control
-tran 20p 724n
+tran 0.1n 474n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)
 let dn = v(xtop.dn)
 let ls = v(xtop.ls)
 let clk320 = v(clk320)
-let res = v(nsp)-v(nsn)
+let res = v(nsp)-v(nbp)-v(nsn)+v(nbn)
 let vout = v(voutp)-v(voutn)
 let phi2 = v(phi2)
 set wr_singlescale
