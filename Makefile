@@ -50,3 +50,11 @@ BENCH ?= residue
 CORNER ?= tt
 sim: build/valset_seq.spice
 	signoff sim signoff/valset.toml $(BENCH) --corner $(CORNER)
+
+# datasheet plot of a full-scale conversion at tt (not part of CI)
+PLOT_DIR := build/signoff/valset.sim.settle/spec/settle/tt
+.PHONY: plot
+plot: build/valset_seq.spice
+	signoff sim signoff/valset.toml settle --corner tt
+	python3 benches/plot.py $(PLOT_DIR)/settle.txt docs/plots/full_scale_tt.png \
+	  "Schematic, tt, +FS after -FS: make plot ($$(date +%Y-%m-%d))"

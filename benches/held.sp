@@ -11,8 +11,8 @@ Vbuf vbuf 0 PWL(0 0 20n {vddd})
 Iref vdda iref PWL(0 0 20n 10u)
 Irefh vdda irefh PWL(0 0 20n 10u)
 
-* inputs: one warm-up conversion, then +FS, -FS, +FS
-Vd vd 0 PWL(0n -0.4 73n -0.4 73.2n 0.4 123n 0.4 123.2n -0.4 173n -0.4 173.2n 0.4)
+* inputs: one warm-up conversion at -FS, then +FS and -FS
+Vd vd 0 PWL(0n -0.4 73n -0.4 73.2n 0.4 123n 0.4 123.2n -0.4)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 
@@ -45,7 +45,7 @@ XQnnh nbnh phi1 phi1n vcmh vbuf vss_ns valset_bench_tg
 .save v(xtop.ls) v(voutp) v(voutn) v(xhold.ls) v(voutph) v(voutnh) v(phi2)
 
 .control
-tran 0.1n 224n
+tran 0.1n 174n
 let ls_sct = v(xtop.ls)
 let vout_sct = v(voutp)-v(voutn)
 let ls_held = v(xhold.ls)

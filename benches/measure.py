@@ -247,8 +247,7 @@ def run_startup(wave, args):
         err = f"{item['err'] * 1e3:+.3f} mV" if "err" in item else "-"
         print(f"# start {start * 1e9:.1f} ns err {err} {'; '.join(found)}")
     if not right[-1]:
-        report("startup_cycles", len(right) + 1)
-        return
+        raise MeasureError(f"the residue is still wrong after {len(right)} conversions")
     cycles = len(right)
     while cycles > 0 and right[cycles - 1]:
         cycles -= 1

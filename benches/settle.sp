@@ -19,7 +19,9 @@ Vh holdc 0 0
 Xtop vinp vinn voutp voutn vrefp vrefn vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
-.save v(xtop.ls) v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2)
+* vx, COMP and EN_ZCD are saved for the datasheet's plot only
+.save v(xtop.ls) v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) v(xtop.vxp) v(xtop.vxn)
++ v(xtop.comp) v(xtop.en_zcd)
 
 .control
 tran 0.1n 174n
@@ -29,6 +31,9 @@ let vap = v(xtop.vap)-v(xtop.van)
 let phi2 = v(phi2)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt ls vout vap phi2
+let comp = v(xtop.comp)
+let en_zcd = v(xtop.en_zcd)
+let vx = v(xtop.vxp)-v(xtop.vxn)
+wrdata settle.txt ls vout vap phi2 comp en_zcd vx
 .endc
 .end

@@ -133,7 +133,8 @@ def test_startup_counts_the_wrong_conversions(tmp_path, capsys):
 def test_startup_that_ends_wrong_fails_the_row(tmp_path, capsys):
     cases = [(0.3, 1, 0.0, 3.0)] * 4 + [(0.3, 1, 20e-3, 3.0)]
     code, found = run(tmp_path, capsys, conversion_wave(cases), "startup")
-    assert found["startup_cycles"] > len(cases)
+    assert code == 1
+    assert "startup_cycles" not in found
 
 
 def test_missing_file_column_and_garbled_line_fail(tmp_path, capsys):

@@ -60,3 +60,77 @@ Fix: sg13g2_dlygate4sd2_1, 0.35 ns at tt (0.24 to 0.55 ns over the corners).
 Symptom: reset_unknowns = 699.
 Cause: a reset assigned at declaration gives no negative edge, so the asynchronous-reset flops stayed X.
 Fix: the bench starts rst_n at X and drives it low at 10 ps.
+
+## Detector bias kicked at enable
+Symptom: the detector's bias line jumped 47 mV when its tails were enabled and took about 50 ns to
+recover, so tail currents ran 50% high and early delays looked better than they are.
+Cause: the long-channel tail mirrors release channel charge onto the bias gate when their drains
+rise from 0 V, and a 10 uA diode restores it slowly.
+Fix: MOS-capacitor dummies on the bias line whose source and drain take the inverted enables, so
+they return the same charge.
+
+## Detector hysteresis read on a ramp was only delay
+Symptom: 2.4 mV of hysteresis on a 2 mV/ns triangle, 0.7 mV at 0.5 mV/ns and none in DC sweeps.
+Cause: the comparator pair ran in triode under its small, clamped loads and had no bistable state.
+Fix: an output-steered current into the third preamplifier's load; hysteresis is measured by DC
+sweeps in both directions.
+
+## Detector offset from unequal output loads
+Symptom: -4.5 mV of systematic offset on an early sizing.
+Cause: the two output-stage devices had different widths, so the comparator nodes were loaded
+unequally.
+Fix: equal widths.
+
+## Residue read 0.7% high on the next stage's capacitor
+Symptom: the first whole-stage residue run gave errors proportional to the residue, +2.9 mV at +FS.
+Cause: the bench's next stage sampled through a transmission gate onto a grounded capacitor, so the
+gate's signal-dependent channel charge landed on the sample.
+Fix: the next stage is bottom-plate sampled as a real one is: its bottom plates leave VCM at phi2n
+(22.0 ns), before its top-plate switch and the stage's PHI2 open, and the residue is read across
+the capacitor.
+
+## Two stages in one deck had no operating point
+Symptom: the held bench stopped at the first time point ("timestep too small").
+Cause: with two stages of latches, floating plates and an SC CMFB, Newton, gmin and source stepping
+all fail, and the pseudo-transient start failed too.
+Fix: the whole-stage benches ramp the supplies and IREF from zero, so the operating point is the
+trivial one and every latch powers up as it would on the chip; the first conversion is a warm-up.
+
+## Benches stopped at their time-out under load
+Symptom: settle, held and startup gave no value after 10 to 15 minutes with eight runs at once.
+Cause: a whole-stage conversion takes about 1.3 CPU minutes (the sequencer alone is about 650 PSP
+transistors), and the minutes of a bench is its time-out.
+Fix: time-outs set from the measured CPU time with room for a loaded machine, and fewer warm-up
+conversions.
+
+## Sub-ADC decision depended on the previous one
+Symptom: about 1.5 mV of hysteresis, then of anti-hysteresis, in the thresholds.
+Cause: NAND SR latches fed straight from the StrongARM outputs loaded the two sides unequally,
+depending on their state.
+Fix: an inverter on each StrongARM output, then NOR SR latches.
+
+## Sub-ADC thresholds pulled by kickback
+Symptom: thresholds moved by 2 to more than 5 mV with the tap capacitance.
+Cause: the input pair and the reference pair were kicked to different common modes.
+Fix: a tail for each pair, and tap caps that match the tap kick to the input kick.
+
+## Sub-ADC threshold memory after large inputs
+Symptom: a threshold moved after a large input.
+Cause: with precharge in PHI2 the floating tail node charged to the previous input's gate level.
+Fix: precharge only while PHI1E is high and hold the decision through PHI2.
+
+## Sub-ADC series-capacitor thresholds
+Symptom: decisions flipped at a few mV and thresholds moved by more than 5 mV.
+Cause: the floating gates' own kickback acted as negative feedback on the decision.
+Fix: dropped; the gates sit directly on the inputs and the ladder taps.
+
+## Sub-ADC outputs stuck at mid-rail
+Symptom: both outputs at mid-rail and wrong decisions.
+Cause: the precharge release came 0.3 ns late from a heavily loaded NOR2 and fought the tail.
+Fix: one inverter from PHI1E drives the tails and precharge; the window switch sits in series in
+each tail.
+
+## Sub-ADC decision of 1.6 ns at ss_cold
+Symptom: over the 1.2 ns budget.
+Fix: direction selected on the strobe results and latched once, input devices 16/0.25 um instead of
+4/0.5 um, latch devices at L = 0.18 um and a wider window device: 1.05 ns.
