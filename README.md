@@ -94,7 +94,7 @@ means that everything that failed is on the pending list.
 | `make run` | converts the residue bench's inputs at tt with the whole stage and prints each code and residue |
 | `make sim BENCH=settle CORNER=ss_hot` | runs one bench at one corner |
 | `make plot` | redraws docs/plots/full_scale_tt.png from a settle run at tt |
-| `bash .ci/run` | the CI run: install, build, test, and `signoff run` on each configuration |
+| `bash .ci/run` | the CI run: install, build, test, and `signoff run` on each configuration (79 minutes on 8 cores on 2026-12-23) |
 
 The datasheet is docs/datasheet.md, the design failures met so far are in docs/failures.md, and the
 review table is docs/review.md.

@@ -16,7 +16,7 @@ the corners the finding names.
 | R8 noise budget at 27 C | The noise bench at every corner of the configuration, kT/C at the corner's temperature | Bench built; row unmet at tt (see signoff/pending) |
 | R9 HOLDC kept the SCT-sized Cc | An added Cc section closed only by HOLDC; the loop bench prints pm_hold_deg (E phase with HOLDC); the held bench compares the two modes | Covered at tt |
 | R10 LS released while the next stage samples | LS holds through the gap and clears at PHI1; the benches' next stage samples at phi2n falling (22.0 ns), before PHI2 falls | Covered |
-| R11 CI time | Minutes a run set for each bench; the mismatch bench has three conversions; CI prints the minutes of each bench run | Covered; the whole run's time is in the closing note of each landing |
+| R11 CI time | Minutes a run set for each bench; the mismatch bench has three conversions; CI prints the minutes of each bench run | Open: the whole CI run took 79 minutes on 8 cores on 2026-12-23, over the 30-minute aim; a whole-stage conversion costs about 1.3 CPU minutes and the two-stage held deck ran to its 40-minute time-out |
 | R12 loop bench operating point | dphase.inc gives vx, vout and vcmfb very large resistors to their levels, vcmfb's through a 0.16 Hz filter from the SC equilibrium, stated in the file | Covered |
 | R13 output jump at LS | Sense caps of 0.1 pF; the jump is inside the settle figure; a plot of a full-scale conversion in docs/plots | Covered |
 | Second review 1: output not held where the next stage samples | The next stage is bottom-plate sampled at phi2n (22.0 ns) and PHI2 falls at 22.4 ns; the residue is read across the next stage's capacitor after it has sampled | Fixed |
