@@ -134,3 +134,18 @@ each tail.
 Symptom: over the 1.2 ns budget.
 Fix: direction selected on the strobe results and latched once, input devices 16/0.25 um instead of
 4/0.5 um, latch devices at L = 0.18 um and a wider window device: 1.05 ns.
+
+## Start-up figure passed a stage that never came right
+Symptom: at ss_cold and ss_hot the startup bench printed 10 conversions, inside the limit of 10,
+although every conversion was wrong.
+Cause: the measurement printed one more than the conversions simulated when the last one was
+wrong, and the bench simulates nine.
+Fix: the measurement now fails with a message when the residue is still wrong at the end; a test
+covers it.
+
+## Slow corners: loop unstable, stage misconverts
+Symptom: at ss_cold the D-phase margin reads -43.6 deg and 12 of 13 conversions are faulty; at
+ss_hot 39.8 deg and 7 faulty.
+Cause: not found yet. The telescopic stage 1 has about 0.1 to 0.2 V of headroom per device at
+1.08 V, and its local CM loop and the cascode biases were set at tt only.
+Fix: open, listed in signoff/pending.
