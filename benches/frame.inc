@@ -11,6 +11,11 @@ Vrp rp0 0 0.8
 Rrp rp0 vrefp 25
 Vrn rn0 0 0.4
 Rrn rn0 vrefn 25
+
+* sub-ADC ladder references, own pins
+Rrpa rp0 vrefpa 25
+Rrna rn0 vrefna 25
+
 Vcm cm0 0 0.6
 Rcm cm0 vcm 25
 Vcmi cmi0 0 0.65

@@ -18,7 +18,7 @@ Bn vin0 0 V=0.6-v(vd)/2
 
 * switched compensation
 Vh holdc 0 0
-Xtop vinp vinn voutp voutn vrefp vrefn vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
+Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
 * held compensation: its own input, reference and common-mode pins and its own next stage
@@ -27,9 +27,11 @@ Riph vip0 vinph 100
 Rinh vin0 vinnh 100
 Rrph rp0 vrefph 25
 Rrnh rn0 vrefnh 25
+Rrpah rp0 vrefpah 25
+Rrnah rn0 vrefnah 25
 Rcmh cm0 vcmh 25
 Rcmih cmi0 vcmih 25
-Xhold vinph vinnh voutph voutnh vrefph vrefnh vcmh vcmih irefh phi1 phi1e phi2 clk320 rst_n
+Xhold vinph vinnh voutph voutnh vrefph vrefnh vrefpah vrefnah vcmh vcmih irefh phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdch vdda vddd 0 valset_top
 XSnph voutph phi2 phi2b nsph vbuf vss_ns valset_bench_tg
 XSnnh voutnh phi2 phi2b nsnh vbuf vss_ns valset_bench_tg

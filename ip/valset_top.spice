@@ -1,5 +1,6 @@
 * valset_top: the whole stage
-.subckt valset_top vinp vinn voutp voutn vrefp vrefn vcm vcmi iref
+* The sub-ADC's ladder has its own reference pins, so its current never shifts the DAC's levels.
+.subckt valset_top vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref
 + phi1 phi1e phi2 clk320 rst_n dcnt2 dcnt1 dcnt0 holdc vdda vddd vss
 
 Xbias  iref vbz vbp vbcn vbcp vcm1ref vbref vdda vss valset_bias
@@ -9,7 +10,7 @@ Xcore  vxp vxn vap van voutp voutn clsbp clsbn vcmfb iref vbp vbcn vbcp vcm1ref 
 +      vcm vdda vddd vss valset_core
 Xcmfb  vap van vcm vbref vcmfb phi1 phi2 vdda vddd vss valset_cmfb
 Xzcd   vxp vxn en_zcd en1 zcd vbz vdda vss valset_zcd
-Xsadc  vinp vinn vrefp vrefn phi1e phi2 dp dn dir vdda vddd vss valset_subadc
+Xsadc  vinp vinn vrefpa vrefna phi1e phi2 dp dn dir vdda vddd vss valset_subadc
 Xseq   phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
 +      valset_seq
 .ends valset_top
