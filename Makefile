@@ -6,9 +6,9 @@ KIT_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 SEQ_RUN := build/run_seq
 SEQ_PORTS := phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
 
-.PHONY: all seq logic clean
+.PHONY: all seq logic clean gds layout-rules layout-plot crossings
 
-all: seq
+all: seq gds
 
 # sequencer: RTL to kit cells to SPICE
 seq: build/valset_seq.spice
@@ -31,13 +31,34 @@ logic: build/valset_seq.v
 	@vvp -n $(SEQ_RUN)/logic.vvp
 
 clean:
-	rm -rf $(SEQ_RUN) build/valset_seq.v build/valset_seq.spice
+	rm -rf $(SEQ_RUN) build/valset_seq.v build/valset_seq.spice build/gds
+
+# core layout: klayout.db script on the kit's PCells
+PYTHON_EXE ?= python3
+GDS := build/gds/valset_core.gds
+gds: $(GDS)
+
+$(GDS): layout/valset_core.py
+	$(PYTHON_EXE) layout/valset_core.py $@
+
+# two kit rules measured apart from the kit's deck (LU.b, wide-line space)
+layout-rules: $(GDS)
+	python3 layout/rules.py $(GDS)
+
+# datasheet picture of the layout
+layout-plot: $(GDS)
+	python3 layout/plot.py $(GDS) docs/plots/valset_core_layout.png
+
+# each block's shortest bench at the crossings, outside CI; results in runs/crossings.md
+crossings: build/valset_seq.spice
+	python3 crossings/run.py
 
 # project tests: measurements and the logic bench
 .PHONY: test run sim
-test: build/valset_seq.spice
+test: build/valset_seq.spice $(GDS)
 	python3 -m pytest -q tests
 	$(MAKE) logic
+	$(MAKE) layout-rules
 
 # whole stage at tt: codes and residues over the residue bench's inputs
 RESIDUE_DIR := build/signoff/valset.sim.residue/spec/residue/tt
