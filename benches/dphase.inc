@@ -39,11 +39,39 @@ Vdp dp 0 0
 Vdn dn 0 0
 
 * the blocks, broken at vx (differential loop) and at vcmfb (common-mode loop)
-Xbias iref vbz vbp vbcn vbcp vcm1ref vbref vdda 0 valset_bias
+Xbias iref vbz vbp vbcp vcm1ref vbref vdda 0 valset_bias
 Xsw vinp vinn xps xns voutp voutn clsbp clsbn vcm vcmi vrefp vrefn phi1 phi1e phi2 dp dn
++ comp holdc ls s1p s1n vap van dphi1 dphi1b dgcp dgcn dghp dghn dgep dgen dglv dglp dgln
 + vdda vddd 0 valset_swnet
-Xcore xpc xnc vap van voutp voutn clsbp clsbn fbc iref vbp vbcn vbcp vcm1ref phi1 comp holdc ls
-+ vcm vdda vddd 0 valset_core
+Xcore xpc xnc vap van voutp voutn clsbp clsbn s1p s1n fbc iref vbp vbcp vcm1ref vcm
++ cphi1 cphi1b gcp gcn ghp ghn gep gen glv glp gln vdda 0 valset_core
+
+* core switch gates at their levels
+* The drivers' bootstrap caps hold no charge at DC, so the drivers' outputs are left on dummy nets
+* and each gate is set here as its driver holds it while on: vboost over the node it passes,
+* which it then follows, as the bootstrap cap makes it do. vboost is the level the whole-stage
+* transient shows.
+.param vboost={0.8*vddd}
+Vgp1 cphi1 0 {c_phi1*vddd}
+Vgp1b cphi1b 0 {(1-c_phi1)*vddd}
+Bgcp gcps 0 V={max(c_comp,c_holdc)}*(v(s1p)+{vboost})
+Bgcn gcns 0 V={max(c_comp,c_holdc)}*(v(s1n)+{vboost})
+Bghp ghps 0 V={c_holdc}*(v(s1p)+{vboost})
+Bghn ghns 0 V={c_holdc}*(v(s1n)+{vboost})
+Bgep geps 0 V={(1-c_ls)*(1-c_phi1)}*(v(vap)+{vboost})
+Bgen gens 0 V={(1-c_ls)*(1-c_phi1)}*(v(van)+{vboost})
+Bglv glvs 0 V={1-c_ls}*(v(vcm)+{vboost})
+Bglp glps 0 V={c_ls}*(v(vap)+{vboost})
+Bgln glns 0 V={c_ls}*(v(van)+{vboost})
+Rgcp gcps gcp 1k
+Rgcn gcns gcn 1k
+Rghp ghps ghp 1k
+Rghn ghns ghn 1k
+Rgep geps gep 1k
+Rgen gens gen 1k
+Rglv glvs glv 1k
+Rglp glps glp 1k
+Rgln glns gln 1k
 Xcmfb vap van vcm vbref fbs phi1 phi2 vdda vddd 0 valset_cmfb
 Xzcd xps xns en en1 zcdo vbz vdda 0 valset_zcd
 Xzl zcdl zcdo vddd 0 sg13g2_inv_1
