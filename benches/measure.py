@@ -287,18 +287,41 @@ def phase_margin(frequency, gain):
     return 180 + phase, crossing
 
 
+def unity_crossings(gain):
+    """How many times the loop gain's magnitude passes through one, either way."""
+    above = np.abs(gain) >= 1
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def gain_beyond(frequency, gain, crossing, factor=2.0):
+    """Largest loop gain from factor times the crossing on: a flat region keeps it near one."""
+    beyond = frequency >= factor * crossing
+    if not np.any(beyond):
+        raise MeasureError(f"no points beyond {factor:g} times the crossing at {crossing:.3g} Hz")
+    return float(np.max(np.abs(gain[beyond])))
+
+
 LOOP_PHASES = ("dm_d", "cm_d", "cm_e", "cm_phi1", "dm_hold")
 
 
 def run_loop(directory, args):
     margins = {}
+    crossings = {}
     for index, phase in enumerate(LOOP_PHASES):
         voltage = load(os.path.join(directory, f"loopv{index}"), "frequency")
         current = load(os.path.join(directory, f"loopi{index}"), "frequency")
         frequency, gain = loop_gain(voltage, current)
         margin, crossing = phase_margin(frequency, gain)
         margins[phase] = margin
-        print(f"# {phase}: phase margin {margin:.1f} deg at {crossing / 1e6:.1f} MHz, DC gain {abs(gain[0]):.3g}")
+        crossings[phase] = crossing
+        count = unity_crossings(gain)
+        beyond = gain_beyond(frequency, gain, crossing)
+        print(f"# {phase}: phase margin {margin:.1f} deg at {crossing / 1e6:.1f} MHz, DC gain {abs(gain[0]):.3g}, "
+              f"{count} unity crossing(s), largest gain beyond twice the crossing {beyond:.3g}")
+        if phase == "dm_d":
+            report("dm_crossings", count)
+            report("dm_gain_beyond", beyond)
+    report("fc_dm_mhz", crossings["dm_d"] / 1e6)
     report("pm_dm_deg", margins["dm_d"])
     report("pm_cm_deg", min(margins["cm_d"], margins["cm_e"], margins["cm_phi1"]))
     report("pm_hold_deg", margins["dm_hold"])

@@ -42,9 +42,9 @@ Cw_van van vss 10f                                          ; est. wire
 
 * Miller Cc: switched at the stage-1 plate, explicit nulling resistor, bottom plate on vap
 * The switch gates are bootstrapped by their drivers to about 0.8 VDD over the switched node.
-XScp   ccp gcp s1p vss sg13_lv_nmos w=20u l=0.13u ng=2      ; 90 ohm at ss_cold, 45 at tt: 13% of Rz
-XRzp   ccp czp vss rppd w=1u l=2.4u b=0                     ; 700 ohm, about 1.5/gm2: zero near p2
-XCcp   czp vap cap_cmim w=25.8u l=25.8u                     ; 1 pF: 110 MHz crossing, noise 150 uV
+XScp   ccp gcp s1p vss sg13_lv_nmos w=20u l=0.13u ng=2      ; 75 ohm at ss_cold, a ninth of Rz
+XRzp   ccp czp vss rppd w=1u l=2.4u b=0                     ; 690 ohm (750 at wcs), 1.5 to 2/gm2: LHP zero near p2
+XCcp   czp vap cap_cmim w=25.8u l=25.8u                     ; 1 pF: 45 to 70 MHz crossing over corners
 XScn   ccn gcn s1n vss sg13_lv_nmos w=20u l=0.13u ng=2      ; matched
 XRzn   ccn czn vss rppd w=1u l=2.4u b=0
 XCcn   czn van cap_cmim w=25.8u l=25.8u
@@ -52,7 +52,7 @@ Cw_ccp czp vss 5f                                           ; est. wire
 Cw_ccn czn vss 5f                                           ; est. wire
 
 * added Cc for HOLDC, closed only in that mode
-XShp   chp ghp s1p vss sg13_lv_nmos w=10u l=0.13u ng=2      ; 170 ohm at ss_cold
+XShp   chp ghp s1p vss sg13_lv_nmos w=10u l=0.13u ng=2      ; 150 ohm at ss_cold
 XRhp   chp chzp vss rppd w=1u l=2.4u b=0                    ; same nulling resistor
 XChp   chzp vap cap_cmim w=20u l=20u                        ; 0.6 pF more for the E-phase load
 XShn   chn ghn s1n vss sg13_lv_nmos w=10u l=0.13u ng=2
@@ -61,7 +61,7 @@ XChn   chzn van cap_cmim w=20u l=20u
 
 * PHI1 reset: both stages shorted differentially, outputs to VCM
 * These only need to settle within PHI1, so plain gates at mid-rail serve.
-XSr1n  s1p phi1 s1n vss sg13_lv_nmos w=4u l=0.13u ng=1      ; with XSr1p 2 kohm at 0.5 V, ss_cold: stage-1 gain under 2
+XSr1n  s1p phi1 s1n vss sg13_lv_nmos w=4u l=0.13u ng=1      ; with XSr1p 5 kohm at 0.5 V, ss_cold: stage-1 gain under 5
 XSr1p  s1p phi1b s1n vdda sg13_lv_pmos w=4u l=0.13u ng=1
 XSr2n  vap phi1 van vss sg13_lv_nmos w=10u l=0.13u ng=2     ; with XSr2p 5.4 kohm at 0.6 V, ss_cold: PHI1 gain under 20
 XSr2p  vap phi1b van vdda sg13_lv_pmos w=10u l=0.13u ng=2
@@ -71,10 +71,10 @@ XSrnn  voutn phi1 vcm vss sg13_lv_nmos w=10u l=0.13u ng=2
 XSrnp  voutn phi1b vcm vdda sg13_lv_pmos w=10u l=0.13u ng=2
 
 * CLS: E drives vout directly, then the CLS cap goes between vap and vout (gates bootstrapped)
-XSep   voutp gep vap vss sg13_lv_nmos w=20u l=0.13u ng=2    ; 90 ohm at ss_cold into 1.8 pF
+XSep   voutp gep vap vss sg13_lv_nmos w=20u l=0.13u ng=2    ; 80 ohm at ss_cold into 1.8 pF
 XSen   voutn gen van vss sg13_lv_nmos w=20u l=0.13u ng=2
-XSbp   clsbp glv vcm vss sg13_lv_nmos w=20u l=0.13u ng=2    ; CLS plate to VCM in PHI1 and E, 90 ohm
+XSbp   clsbp glv vcm vss sg13_lv_nmos w=20u l=0.13u ng=2    ; CLS plate to VCM in PHI1 and E, 80 ohm at ss_cold
 XSbn   clsbn glv vcm vss sg13_lv_nmos w=20u l=0.13u ng=2
-XSlp   clsbp glp vap vss sg13_lv_nmos w=20u l=0.13u ng=2    ; CLS plate to vap, 90 ohm
+XSlp   clsbp glp vap vss sg13_lv_nmos w=20u l=0.13u ng=2    ; CLS plate to vap, 80 ohm at ss_cold
 XSln   clsbn gln van vss sg13_lv_nmos w=20u l=0.13u ng=2
 .ends valset_core

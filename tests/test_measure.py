@@ -216,3 +216,37 @@ def test_loop_missing_file_and_no_crossing_fail(tmp_path, capsys):
     (tmp_path / "loopi3").unlink()
     assert measure.main(["loop", str(tmp_path)]) == 1
     capsys.readouterr()
+
+
+def test_loop_crossing_frequency_and_single_crossing(tmp_path, capsys):
+    frequency = np.logspace(3, 11, 801)
+    gain = two_pole(frequency, 1000, 1e5, 1e8)
+    crossing = 1e8 * math.sqrt((math.sqrt(1 + 4 * (1000 * 1e5 / 1e8) ** 2) - 1) / 2)
+    for index in range(5):
+        write_injections(tmp_path, index, frequency, gain, np.full_like(gain, 1e12))
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["fc_dm_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert found["dm_crossings"] == 1
+    assert found["dm_gain_beyond"] == pytest.approx(abs(two_pole(2 * crossing, 1000, 1e5, 1e8)), rel=0.05)
+
+
+def test_loop_flat_region_is_seen(tmp_path, capsys):
+    # a zero at 105 MHz holds the gain near 0.95 from the crossing up to the 1 GHz poles
+    frequency = np.logspace(3, 11, 801)
+    s = 2j * math.pi * frequency
+    gain = 1000 * (1 + s / (2 * math.pi * 1.05e8)) / ((1 + s / (2 * math.pi * 1e5)) * (1 + s / (2 * math.pi * 1e9)) ** 2)
+    for index in range(5):
+        write_injections(tmp_path, index, frequency, gain, np.full_like(gain, 1e12))
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["dm_crossings"] == 1
+    assert found["dm_gain_beyond"] > 0.75
+    assert 50 < found["fc_dm_mhz"] < 300
+
+
+def test_unity_crossings_counts_both_ways():
+    gain = np.array([3.0, 2.0, 0.5, 0.8, 1.5, 0.2, 0.1])
+    assert measure.unity_crossings(gain) == 3
+    assert measure.unity_crossings(gain[::-1]) == 3
+    assert measure.unity_crossings(np.array([0.5, 0.4])) == 0
