@@ -21,7 +21,7 @@ XMn3   vbp iref vss vss sg13_lv_nmos w=2u l=1u ng=1         ; 5 uA
 XMp3   vbp vbp vdda vdda sg13_lv_pmos w=2.67u l=0.5u ng=1   ; 5 uA at the loads' density
 
 * stage-1 CM reference: replica of the stage-2 NMOS
-XMr6   vcm1ref vcm1ref vss vss sg13_lv_nmos w=1u l=0.3u ng=1    ; 10 uA, sets 240 uA in 13u/0.3u (narrow-width effect)
+XMr6   vcm1ref vcm1ref vss vss sg13_lv_nmos w=1u l=0.5u ng=1    ; 10 uA, sets about 230 uA in 14u (narrow-width effect)
 
 * PMOS cascode gate, riding on the stage-1 output level it must clear
 * 20 uA into sc: 10 uA down the resistor into the vcm1ref diode, 10 uA through the cascode

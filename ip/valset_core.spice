@@ -6,13 +6,13 @@
 * At ff_cold the pair's drain may sit only Vgs1 + Vgs2 - VCMI (about 0.16 V) over the tail, so
 * the stage is cascoded on the PMOS side only.
 XMt    tail vbn vss vss sg13_lv_nmos w=80u l=1u ng=16       ; 200 uA, 20x the IREF diode, vdss 0.13 V
-XM1a   s1n vxp tail vss sg13_lv_nmos w=40u l=0.3u ng=8      ; 100 uA, gm/Id 18, gm1 1.7 mS; low Vgs leaves the tail room
-XM1b   s1p vxn tail vss sg13_lv_nmos w=40u l=0.3u ng=8      ; matched to XM1a
+XM1a   s1n vxp tail vss sg13_lv_nmos w=53.2u l=0.4u ng=8    ; 100 uA, gm/Id 17, gm1 1.7 mS; low Vgs leaves the tail room
+XM1b   s1p vxn tail vss sg13_lv_nmos w=53.2u l=0.4u ng=8    ; matched to XM1a
 
 * stage-1 loads: fixed part plus a part steered by the local CM loop
 XMla   pa vbp vdda vdda sg13_lv_pmos w=42.4u l=0.5u ng=8    ; 80 uA, 59 to 85 over corners, vdss 0.15 V at ss_cold
-XMlb   pb vbp vdda vdda sg13_lv_pmos w=42.4u l=0.5u ng=8     ; matched
-XMka   pa cmg vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2      ; 25 uA at the load's density, 0 to 50 uA range
+XMlb   pb vbp vdda vdda sg13_lv_pmos w=42.4u l=0.5u ng=8    ; matched
+XMka   pa cmg vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2      ; 20 uA at balance, 0 to 75 uA range
 XMkb   pb cmg vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2      ; matched
 XMpca  s1n vbcp pa vdda sg13_lv_pmos w=20u l=0.2u ng=4      ; cascode, doubles stage-1 gain against the pair's ro
 XMpcb  s1p vbcp pb vdda sg13_lv_pmos w=20u l=0.2u ng=4      ; matched
@@ -33,8 +33,8 @@ XMdx   cmx cmx vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1      ; dummy diode, keeps
 XMdy   cmg cmg vdda vdda sg13_lv_pmos w=1.34u l=0.5u ng=1   ; 5 uA at balance, mirrors 7.5x: 0 to 75 uA range
 
 * stage 2: NMOS common source, PMOS sources set by the CMFB
-XM2p   vap s1p vss vss sg13_lv_nmos w=13u l=0.3u ng=2       ; 240 uA at Vgs = stage-1 CM (replica 1u: narrower, weaker), gm2 ~2 mS
-XM2n   van s1n vss vss sg13_lv_nmos w=13u l=0.3u ng=2       ; matched
+XM2p   vap s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 230 uA at the replica's Vgs (narrower, so weaker), gm2 1.9 mS
+XM2n   van s1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; matched
 XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; 230 uA, gm/Id 8, 0.2 V headroom at 1.08 V
 XM3n   van vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; matched
 Cw_vap vap vss 10f                                          ; est. wire
