@@ -16,8 +16,6 @@ XMka   pa cmg vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2      ; 20 uA at balance, 
 XMkb   pb cmg vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2      ; matched
 XMpca  s1n vbcp pa vdda sg13_lv_pmos w=20u l=0.2u ng=4      ; cascode, doubles stage-1 gain against the pair's ro
 XMpcb  s1p vbcp pb vdda sg13_lv_pmos w=20u l=0.2u ng=4      ; matched
-Cw_s1p s1p vss 8f                                           ; est. wire
-Cw_s1n s1n vss 8f                                           ; est. wire
 XCsp   s1p vss cap_cmim w=11.5u l=11.5u                     ; 0.2 pF: makes s1 the local CM loop's dominant pole
 XCsn   s1n vss cap_cmim w=11.5u l=11.5u                     ; matched
 
@@ -37,8 +35,6 @@ XM2p   vap s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 230 uA at the repl
 XM2n   van s1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; matched
 XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; 230 uA, gm/Id 8, 0.2 V headroom at 1.08 V
 XM3n   van vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; matched
-Cw_vap vap vss 10f                                          ; est. wire
-Cw_van van vss 10f                                          ; est. wire
 
 * Miller Cc: switched at the stage-1 plate, explicit nulling resistor, bottom plate on vap
 * The switch gates are bootstrapped by their drivers to about 0.8 VDD over the switched node.
@@ -48,8 +44,6 @@ XCcp   czp vap cap_cmim w=25.8u l=25.8u                     ; 1 pF: 45 to 70 MHz
 XScn   ccn gcn s1n vss sg13_lv_nmos w=20u l=0.13u ng=2      ; matched
 XRzn   ccn czn vss rppd w=1u l=2.4u b=0
 XCcn   czn van cap_cmim w=25.8u l=25.8u
-Cw_ccp czp vss 5f                                           ; est. wire
-Cw_ccn czn vss 5f                                           ; est. wire
 
 * added Cc for HOLDC, closed only in that mode
 XShp   chp ghp s1p vss sg13_lv_nmos w=10u l=0.13u ng=2      ; 150 ohm at ss_cold

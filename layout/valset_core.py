@@ -176,9 +176,9 @@ reach = defaultdict(list)
 # ---------------------------------------------------------------- rows
 # Row N1: tail halves either side of the common-centroid input pair with dummies.
 TAIL = ("nmos", 40, 1.0, 8, {"a": "vss", "g": "vbn", "b": "tail"})
-DUMMY = ("nmos", 10, 0.3, 2, {"a": "vss", "g": "vss", "b": "vss"})
-PAIR_A = ("nmos", 10, 0.3, 2, {"a": "tail", "g": "vxp", "b": "s1n"})
-PAIR_B = ("nmos", 10, 0.3, 2, {"a": "tail", "g": "vxn", "b": "s1p"})
+DUMMY = ("nmos", 6.65, 0.4, 2, {"a": "vss", "g": "vss", "b": "vss"})
+PAIR_A = ("nmos", 13.3, 0.4, 4, {"a": "tail", "g": "vxp", "b": "s1n"})
+PAIR_B = ("nmos", 13.3, 0.4, 4, {"a": "tail", "g": "vxn", "b": "s1p"})
 Y_N1 = 2.0
 n1, n1_right = row([TAIL, DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY, TAIL],
                    0.0, Y_N1)
@@ -186,8 +186,8 @@ c1 = Channel(Y_N1 + 5.0 + 0.6, ["vss", "vbn", "tail", "s1n", "s1p", "vxp", "vxn"
 
 # Row N2: stage 2, local CM loop, nulling resistors, Miller, HOLDC, reset and CLS switches.
 Y_N2 = c1.top + 2.4
-M2P = ("nmos", 6.5, 0.3, 2, {"a": "vss", "g": "s1p", "b": "vap"})
-M2N = ("nmos", 6.5, 0.3, 2, {"a": "vss", "g": "s1n", "b": "van"})
+M2P = ("nmos", 7, 0.5, 2, {"a": "vss", "g": "s1p", "b": "vap"})
+M2N = ("nmos", 7, 0.5, 2, {"a": "vss", "g": "s1n", "b": "van"})
 n2_items = [
     M2P, M2N, M2N, M2P,
     ("nmos", 2, 1.0, 1, {"a": "vss", "g": "vbn", "b": "ct1"}),
