@@ -1,9 +1,29 @@
 #!/usr/bin/env python3
-"""Print the minutes each bench run took, from the run folders of a sign-off run."""
+"""Print the minutes each bench run took and the run's total core-minutes, from a sign-off run."""
 
 import json
 import os
 import sys
+
+LONGEST_RUN = 20.0
+BUDGET = 200.0
+
+
+def run_minutes(folder):
+    """Every simulation run under folder (benches and planted faults): (bench, run, minutes).
+
+    A run is one ngspice thread from its deck's writing to its log's last line.
+    """
+    found = []
+    for path, _, files in sorted(os.walk(folder)):
+        if "run.sp" in files and "run.log" in files:
+            minutes = (os.path.getmtime(os.path.join(path, "run.log")) - os.path.getmtime(os.path.join(path, "run.sp"))) / 60
+            parts = os.path.relpath(path, folder).split(os.sep)
+            bench = parts[-2] if len(parts) > 1 else parts[0]
+            if parts[0] == "faults":
+                bench = f"fault {parts[1]}: {bench}"
+            found.append((bench, parts[-1], minutes))
+    return found
 
 
 def main(report_path):
@@ -14,19 +34,18 @@ def main(report_path):
     print(f"verdict {report.get('verdict')}")
     for name, check in report.get("checks", {}).items():
         print(f"check {name}: {check.get('status')}, {check.get('seconds', 0) / 60:.1f} min")
-    spec = os.path.join(os.path.dirname(report_path), "spec")
-    if not os.path.isdir(spec):
-        return 0
-    for bench in sorted(os.listdir(spec)):
-        folder = os.path.join(spec, bench)
-        if not os.path.isdir(folder):
-            continue
-        for run in sorted(os.listdir(folder)):
-            deck = os.path.join(folder, run, "run.sp")
-            log = os.path.join(folder, run, "run.log")
-            if os.path.isfile(deck) and os.path.isfile(log):
-                minutes = (os.path.getmtime(log) - os.path.getmtime(deck)) / 60
-                print(f"bench {bench} {run}: {minutes:.1f} min")
+    # each run, then each bench's sum
+    runs = run_minutes(os.path.dirname(report_path))
+    totals = {}
+    for bench, run, minutes in runs:
+        flag = f"  over {LONGEST_RUN:.0f} minutes" if minutes > LONGEST_RUN else ""
+        print(f"bench {bench} {run}: {minutes:.1f} min{flag}")
+        totals[bench] = totals.get(bench, 0.0) + minutes
+    for bench, minutes in sorted(totals.items(), key=lambda item: -item[1]):
+        print(f"bench {bench}: {minutes:.1f} core-minutes")
+    total = sum(totals.values())
+    print(f"total {total:.1f} core-minutes (budget {BUDGET:.0f}), longest run "
+          f"{max((m for _, _, m in runs), default=0):.1f} min")
     return 0
 
 

@@ -1,7 +1,10 @@
 * VALSET bench frame: supplies, references, clocks and the next stage
-* t = 0 starts in PHI1; conversion k has PHI2 rising at 50 + 50k ns. The caller defines the
-* supplies vdda, vddd and vbuf (bench drivers, outside the supply current), IREF, the input
-* sources vip0 and vin0 (ideal levels), and instantiates the stage through Xtop.
+* t = 0 starts in PHI1; conversion k has PHI2 rising at 25 + 50k ns and the reset is released at
+* 12 ns. The caller defines the supplies vdda, vddd and vbuf (bench drivers, outside the supply
+* current), IREF, the input sources vip0 and vin0 (ideal levels), and instantiates the stage
+* through Xtop. The first conversion after the supply ramp is not a valid one (its estimation
+* phase is slow and its LS comes from the timeout, 3.8 mV off at a D = 0 input at tt), so every
+* bench but the start-up one spends conversion 0 as a warm-up and measures from conversion 1.
 
 * KLU runs these transients about 1.4 times faster (it is kept out of .noise)
 .option klu
@@ -26,18 +29,21 @@ Rip vip0 vinp 100
 Rin vin0 vinn 100
 
 * clocks with real edges through kit buffers
-Vp1 p1s 0 PULSE({vddd} 0 48.5n 0.1n 0.1n 24.9n 50n)
-Vp1e p1es 0 PULSE({vddd} 0 48.0n 0.1n 0.1n 25.4n 50n)
-Vp2 p2s 0 PULSE(0 {vddd} 50n 0.1n 0.1n 22.3n 50n)
-Vp2n p2ns 0 PULSE(0 {vddd} 50n 0.1n 0.1n 21.9n 50n)
+Vp1 p1s 0 PULSE({vddd} 0 23.5n 0.1n 0.1n 24.9n 50n)
+Vp1e p1es 0 PULSE({vddd} 0 23.0n 0.1n 0.1n 25.4n 50n)
+Vp2 p2s 0 PULSE(0 {vddd} 25n 0.1n 0.1n 22.3n 50n)
+Vp2n p2ns 0 PULSE(0 {vddd} 25n 0.1n 0.1n 21.9n 50n)
+Vp2s p2ss 0 PULSE(0 {vddd} 25n 0.1n 0.1n 22.1n 50n)
 Vclk clks 0 PULSE(0 {vddd} 1.5625n 0.1n 0.1n 1.4625n 3.125n)
-Vrst rsts 0 PWL(0 0 25n 0 25.1n {vddd})
+Vrst rsts 0 PWL(0 0 12n 0 12.1n {vddd})
 Xb1 phi1 p1s vbuf 0 sg13g2_buf_2
 Xb2 phi1e p1es vbuf 0 sg13g2_buf_2
 Xb3 phi2 p2s vbuf 0 sg13g2_buf_2
 Xb4 phi2n p2ns vbuf 0 sg13g2_buf_2
 Xb5 clk320 clks vbuf 0 sg13g2_buf_2
 Xb6 rst_n rsts vbuf 0 sg13g2_buf_2
+Xb10 phi2s p2ss vbuf 0 sg13g2_buf_2
+Xb11 phi2sb phi2s vbuf 0 sg13g2_inv_2
 Xb7 phi1n phi1 vbuf 0 sg13g2_inv_2
 Xb8 phi2nb phi2n vbuf 0 sg13g2_inv_2
 Xb9 phi2b phi2 vbuf 0 sg13g2_inv_2
@@ -47,10 +53,12 @@ Vdc2 dcnt2 0 0
 Vdc1 dcnt1 0 0
 Vdc0 dcnt0 0 0
 
-* next stage: 0.5 pF per output, bottom-plate sampled at phi2n falling (22.0 ns), before PHI2
-* opens the stage's own switches and the top-plate switch here; reset while it would amplify
-XSnp voutp phi2 phi2b nsp vbuf vss_ns valset_bench_tg
-XSnn voutn phi2 phi2b nsn vbuf vss_ns valset_bench_tg
+* next stage: 0.5 pF per output, bottom-plate sampled. Its summing-side plate (to VCM) opens at
+* phi2n falling (22.0 ns), which freezes its charge; its input side opens on its own edge, phi2s
+* falling (22.2 ns), before PHI2 opens the stage's switches (22.4 ns). The residue is read between
+* the two edges. Top plate and bottom plate reset while it would amplify.
+XSnp voutp phi2s phi2sb nsp vbuf vss_ns valset_bench_tg
+XSnn voutn phi2s phi2sb nsn vbuf vss_ns valset_bench_tg
 XCnp nsp nbp cap_cmim w=18.26u l=18.26u
 XCnn nsn nbn cap_cmim w=18.26u l=18.26u
 XBnp nbp phi2n phi2nb vcm vbuf vss_ns valset_bench_tg

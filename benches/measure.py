@@ -17,6 +17,12 @@ TIMEOUT_RESIDUE = 50e-3
 EARLY_LS_ALLOWANCE = 20e-3
 SAMPLE_NS = 22.0
 MARGIN_NS = 0.1
+LAST_READ_NS = 22.5
+# nominal capacitors of the output island, per side: Cf, the CLS cap and the next stage
+CF = 0.5e-12
+CCLS = 1.0e-12
+CNEXT = 0.5e-12
+LS_SETTLED_NS = 1.0
 
 
 class MeasureError(Exception):
@@ -66,6 +72,14 @@ def rising_edges(wave, name, level):
     return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])) for i in index]
 
 
+def falling_edges(wave, name, level):
+    """Times where a signal falls through level, interpolated."""
+    time, value = wave["time"], column(wave, name)
+    above = value > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])) for i in index]
+
+
 def first_after(edges, start, stop):
     for edge in edges:
         if start <= edge < stop:
@@ -78,7 +92,7 @@ def conversions(wave, skip):
     logic_high = float(np.max(column(wave, "phi2")))
     if logic_high < 0.5:
         raise MeasureError("phi2 never goes high")
-    starts = [t for t in rising_edges(wave, "phi2", logic_high / 2) if t + (SAMPLE_NS + 1.0) * 1e-9 <= wave["time"][-1]]
+    starts = [t for t in rising_edges(wave, "phi2", logic_high / 2) if t + LAST_READ_NS * 1e-9 <= wave["time"][-1]]
     if len(starts) <= skip:
         raise MeasureError(f"{len(starts)} whole conversions, {skip} to skip")
     return starts[skip:], logic_high
@@ -102,8 +116,29 @@ def convert(wave, start, logic_high, tmo_edge):
     ls_edge = first_after(rising_edges(wave, "ls", half), start, start + SAMPLE_NS * 1e-9)
     clock = [t for t in rising_edges(wave, "clk320", half) if t > start]
     timeout = clock[tmo_edge - 1] if len(clock) >= tmo_edge else None
-    held = at(wave, "res", start + (SAMPLE_NS + 0.6) * 1e-9)
+    held = at(wave, "res", frozen_time(wave, start, logic_high))
     return {"start": start, "vin": vin, "vref": vref, "code": code, "ls": ls_edge, "timeout": timeout, "res": held}
+
+
+def frozen_time(wave, start, logic_high):
+    """When the next stage's capacitor holds its frozen charge.
+
+    Its summing-side plate opens on phi2n falling, which freezes the charge; its input side opens
+    later on phi2s falling, whose channel charge then moves the capacitor's voltage. The read is
+    at the start of the input-side edge (phi2s through 90% of the logic high), and the summing-side
+    edge (phi2n through 10%) must already be over.
+    """
+    stop = start + LAST_READ_NS * 1e-9
+    summing = first_after(falling_edges(wave, "phi2n", 0.1 * logic_high), start, stop)
+    if summing is None:
+        raise MeasureError(f"no summing-side edge (phi2n) in the conversion at {start * 1e9:.1f} ns")
+    source = first_after(falling_edges(wave, "phi2s", 0.9 * logic_high), start, stop)
+    if source is None:
+        raise MeasureError(f"no input-side edge (phi2s) in the conversion at {start * 1e9:.1f} ns")
+    if source <= summing:
+        raise MeasureError(f"input side opens at {(source - start) * 1e9:.3f} ns, before the summing side "
+                           f"({(summing - start) * 1e9:.3f} ns): no frozen charge to read")
+    return source
 
 
 def expected_code(vin):
@@ -189,37 +224,122 @@ def run_residue(wave, args):
     return items
 
 
+def island_charge(wave, t):
+    """Differential charge on the plates of the output island: Cf, the CLS cap and the next stage."""
+    charge = 0.0
+    for side, sign in (("p", 1), ("n", -1)):
+        out = at(wave, f"vout{side}", t)
+        charge += sign * (CF * (out - at(wave, f"vx{side}", t)) + CCLS * (out - at(wave, f"clsb{side}", t))
+                          + CNEXT * (at(wave, f"ns{side}", t) - at(wave, f"nb{side}", t)))
+    return charge
+
+
+def e_open_time(wave, ls_edge):
+    """When E stops charging the output island: its charge's first turn after the LS edge.
+
+    In E the amplifier still charges the island through the E switch, which opens a decode delay
+    after the sequencer's LS edge; counting that charge would count the detection delay, not a
+    loss. The island's charge stops moving where E opens (or turns where E and LS overlap), so the
+    first sample after the edge where it stops moving the way it moved into the edge is taken,
+    within 0.5 ns; an island that is not being charged at the edge is taken at the edge.
+    """
+    time = wave["time"]
+    trend = island_charge(wave, ls_edge) - island_charge(wave, ls_edge - 0.05e-9)
+    if abs(trend) < 1e-16:
+        return ls_edge
+    window = time[(time > ls_edge) & (time <= ls_edge + 0.5e-9)]
+    charge = [island_charge(wave, t) for t in window]
+    for index in range(1, len(window)):
+        if (charge[index] - charge[index - 1]) * trend <= 0:
+            return float(window[index - 1])
+    return ls_edge + 0.5e-9
+
+
+def ls_charge_pct(wave, ls_edge):
+    """Change of the output island's charge across the LS edge, in percent of the CLS cap's charge.
+
+    The vout island is Cf, the CLS cap and the next stage's capacitor with its switch. Once E opens,
+    nothing but the CLS cap's far plate (moving from VCM to vap as LS closes) is connected to it,
+    so its charge must not change. It is taken where E opens (e_open_time) and 1 ns after the LS
+    edge; an E switch that still conducts while LS closes drains the CLS cap through vap and
+    shows here.
+    """
+    opened = e_open_time(wave, ls_edge)
+    before = island_charge(wave, opened)
+    after = island_charge(wave, ls_edge + LS_SETTLED_NS * 1e-9)
+    held = CCLS * (at(wave, "voutp", opened) - at(wave, "clsbp", opened)
+                   - at(wave, "voutn", opened) + at(wave, "clsbn", opened))
+    if abs(held) < 10e-15:
+        raise MeasureError(f"the CLS cap holds no charge at LS ({held * 1e15:.2f} fC): no step")
+    return (after - before) / held * 100
+
+
+def decay_ns(wave, comp_edge, stop, final):
+    """Time constant of the D-phase error: a fit of log |vout - final| from COMP rising.
+
+    The fit runs over the error's envelope (its largest value from each time on), so ringing does
+    not bias it, down to 0.2 mV.
+    """
+    time = wave["time"]
+    window = (time >= comp_edge) & (time <= stop)
+    error = np.abs(column(wave, "vout")[window] - final)
+    envelope = np.maximum.accumulate(error[::-1])[::-1]
+    keep = envelope > 0.2e-3
+    if np.count_nonzero(keep) < 5 or np.ptp(time[window][keep]) < 0.3e-9:
+        raise MeasureError(f"no D-phase decay to fit after {comp_edge * 1e9:.1f} ns")
+    slope = np.polyfit(time[window][keep], np.log(envelope[keep]), 1)[0]
+    if slope >= 0:
+        raise MeasureError(f"the D-phase error grows after {comp_edge * 1e9:.1f} ns")
+    return -1e9 / slope
+
+
 def run_settle(wave, args):
     starts, high = conversions(wave, args.skip)
     worst_settle = 0.0
     worst_overshoot = -math.inf
     worst_vap = 0.0
+    worst_charge = 0.0
+    worst_tau = 0.0
     for start in starts:
         settle, final = settle_time(wave, start)
-        ls_edge = first_after(rising_edges(wave, "ls", high / 2), start, start + SAMPLE_NS * 1e-9)
+        stop = start + SAMPLE_NS * 1e-9
+        ls_edge = first_after(rising_edges(wave, "ls", high / 2), start, stop)
         if ls_edge is None:
             raise MeasureError(f"no LS in the conversion at {start * 1e9:.1f} ns")
         overshoot = (at(wave, "vout", ls_edge) - final) * math.copysign(1, final)
         vap = at(wave, "vap", start + (SAMPLE_NS - MARGIN_NS) * 1e-9)
-        print(f"# start {start * 1e9:.1f} ns final {final:+.5f} settle {settle:.3f} ns overshoot {overshoot * 1e3:.2f} mV")
+        line = f"# start {start * 1e9:.1f} ns final {final:+.5f} settle {settle:.3f} ns overshoot {overshoot * 1e3:.2f} mV"
         worst_settle = max(worst_settle, settle)
         worst_overshoot = max(worst_overshoot, overshoot)
         worst_vap = max(worst_vap, abs(vap))
+        if not args.prefix:
+            comp_edge = first_after(rising_edges(wave, "comp", high / 2), ls_edge, stop)
+            if comp_edge is None:
+                raise MeasureError(f"no COMP after LS in the conversion at {start * 1e9:.1f} ns")
+            charge = ls_charge_pct(wave, ls_edge)
+            tau = decay_ns(wave, comp_edge, start + (SAMPLE_NS - MARGIN_NS) * 1e-9, final)
+            line += f" charge across LS {charge:+.2f}% tau_d {tau:.2f} ns"
+            worst_charge = max(worst_charge, charge, key=abs)
+            worst_tau = max(worst_tau, tau)
+        print(line)
     report(f"{args.prefix}settle_ns", worst_settle)
     if not args.prefix:
         report("overshoot_mv", worst_overshoot * 1e3)
         report("vap_mv", worst_vap * 1e3)
+        report("ls_charge_pct", worst_charge)
+        report("tau_d_ns", worst_tau)
     return worst_settle
 
 
 def run_held(wave, args):
+    """Settling with switched compensation (this file) against held compensation (--held)."""
+    if not args.held:
+        raise MeasureError("held needs the held-compensation run (--held FILE)")
+    held = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.held))
     times = {}
-    for mode in ("sct", "held"):
-        renamed = dict(wave)
-        for name in ("vout", "ls"):
-            renamed[name] = column(wave, f"{name}_{mode}")
+    for mode, run in (("sct", wave), ("held", held)):
         args.prefix = f"{mode}_"
-        times[mode] = run_settle(renamed, args)
+        times[mode] = run_settle(run, args)
     report("slowdown_pct", (times["held"] / times["sct"] - 1) * 100)
 
 
@@ -311,6 +431,7 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=0, help="conversions to skip at the start")
     parser.add_argument("--tmo", type=int, default=4, help="clk320 edge of the timeout")
     parser.add_argument("--supply", action="store_true", help="also print the average supply current")
+    parser.add_argument("--held", help="held: the held-compensation run's wrdata file")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)

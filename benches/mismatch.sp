@@ -5,13 +5,17 @@ VALSET mismatch: interstage gain from two conversions inside D = 0
 
 * supplies and bias ramp from zero, so the operating point is a trivial one and every latch
 * starts from a defined power-up
-Vdda vdda 0 PWL(0 0 20n {vdd})
-Vddd vddd 0 PWL(0 0 20n {vddd})
-Vbuf vbuf 0 PWL(0 0 20n {vddd})
-Iref vdda iref PWL(0 0 20n 10u)
+Vdda vdda 0 PWL(0 0 10n {vdd})
+Vddd vddd 0 PWL(0 0 10n {vddd})
+Vbuf vbuf 0 PWL(0 0 10n {vddd})
+Iref vdda iref PWL(0 0 10n 10u)
 
-* inputs: one warm-up conversion, then two points of the D = 0 segment
-Vd vd 0 PWL(0n 0 73n 0 73.2n -0.08 123n -0.08 123.2n 0.08)
+* inputs: a warm-up conversion at the upper point, then both ends of the D = 0 segment. The
+* thresholds sit at +/-0.1 V. Each latch's offset is that of its four 16/0.25 um input and
+* reference devices (1.95 mV each, 3.9 mV together) and of its 6/0.18 um and 4/0.18 um latch
+* pairs (6.5 mV, about a third of it at the input): 4.5 mV sigma, 14 mV at 3 sigma, plus
+* 1.25 mV at tt and about 1 mV from the ladder. The points sit 16 mV inside the thresholds.
+Vd vd 0 PWL(0n 0.084 48n 0.084 48.2n -0.084 98n -0.084 98.2n 0.084)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
@@ -20,10 +24,10 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
 .save v(vip0) v(vin0) v(rp0) v(rn0) v(xtop.dp) v(xtop.dn) v(xtop.ls) v(clk320) v(nsp) v(nsn) v(nbp) v(nbn)
-+ v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2)
++ v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) v(phi2n) v(phi2s)
 
 .control
-tran 0.1n 174n
+tran 0.1n 147.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)
@@ -34,8 +38,10 @@ let res = v(nsp)-v(nbp)-v(nsn)+v(nbn)
 let vout = v(voutp)-v(voutn)
 let vap = v(xtop.vap)-v(xtop.van)
 let phi2 = v(phi2)
+let phi2n = v(phi2n)
+let phi2s = v(phi2s)
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.txt vin vref dp dn ls clk320 res vout vap phi2
+wrdata mismatch.txt vin vref dp dn ls clk320 res vout vap phi2 phi2n phi2s
 .endc
 .end

@@ -5,16 +5,17 @@ VALSET residue: whole stage over the input range
 
 * supplies and bias ramp from zero, so the operating point is a trivial one and every latch
 * starts from a defined power-up
-Vdda vdda 0 PWL(0 0 20n {vdd})
-Vddd vddd 0 PWL(0 0 20n {vddd})
-Vbuf vbuf 0 PWL(0 0 20n {vddd})
-Iref vdda iref PWL(0 0 20n 10u)
+Vdda vdda 0 PWL(0 0 10n {vdd})
+Vddd vddd 0 PWL(0 0 10n {vddd})
+Vbuf vbuf 0 PWL(0 0 10n {vddd})
+Iref vdda iref PWL(0 0 10n 10u)
 
-* inputs: one warm-up conversion, then both ends, thresholds +/-5 mV, zero and small residues
-Vd vd 0 PWL(0n -0.3 73n -0.3 73.2n -0.4 123n -0.4 123.2n -0.21 173n -0.21 173.2n -0.19
-+ 223n -0.19 223.2n -0.105 273n -0.105 273.2n -0.095 323n -0.095 323.2n -0.01 373n -0.01
-+ 373.2n 0 423n 0 423.2n 0.01 473n 0.01 473.2n 0.095 523n 0.095 523.2n 0.105 573n 0.105
-+ 573.2n 0.19 623n 0.19 623.2n 0.21 673n 0.21 673.2n 0.4)
+* inputs: a warm-up conversion, then 12: both ends, thresholds +/-5 mV, zero, and small residues
+* of both signs (+/-20 mV at -0.21, -0.19, 0.01, 0.19 and 0.21 V)
+Vd vd 0 PWL(0n 0.3 48n 0.3 48.2n -0.4 98n -0.4 98.2n -0.21 148n -0.21 148.2n -0.19 198n -0.19
++ 198.2n -0.105 248n -0.105 248.2n -0.095 298n -0.095 298.2n 0 348n 0 348.2n 0.01 398n 0.01
++ 398.2n 0.095 448n 0.095 448.2n 0.105 498n 0.105 498.2n 0.19 548n 0.19 548.2n 0.21 598n 0.21
++ 598.2n 0.4)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
@@ -23,10 +24,10 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
 .save v(vip0) v(vin0) v(rp0) v(rn0) v(xtop.dp) v(xtop.dn) v(xtop.ls) v(clk320) v(nsp) v(nsn) v(nbp) v(nbn)
-+ v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) i(Vdda) i(Vddd)
++ v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) v(phi2n) v(phi2s) i(Vdda) i(Vddd)
 
 .control
-tran 0.1n 724n
+tran 0.1n 647.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)
@@ -37,9 +38,11 @@ let res = v(nsp)-v(nbp)-v(nsn)+v(nbn)
 let vout = v(voutp)-v(voutn)
 let vap = v(xtop.vap)-v(xtop.van)
 let phi2 = v(phi2)
+let phi2n = v(phi2n)
+let phi2s = v(phi2s)
 let isupply = -(i(Vdda)+i(Vddd))
 set wr_singlescale
 set wr_vecnames
-wrdata residue.txt vin vref dp dn ls clk320 res vout vap phi2 isupply
+wrdata residue.txt vin vref dp dn ls clk320 res vout vap phi2 phi2n phi2s isupply
 .endc
 .end

@@ -3,15 +3,15 @@ VALSET startup: supply and IREF ramp from zero with the clocks running
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias ramp over the first 40 ns
-Vdda vdda 0 PWL(0 0 40n {vdd})
-Vddd vddd 0 PWL(0 0 40n {vddd})
-Vbuf vbuf 0 PWL(0 0 40n {vddd})
-Iref vdda iref PWL(0 0 40n 10u)
+* supplies and bias ramp over the first 20 ns, 5 ns before the first PHI2
+Vdda vdda 0 PWL(0 0 20n {vdd})
+Vddd vddd 0 PWL(0 0 20n {vddd})
+Vbuf vbuf 0 PWL(0 0 20n {vddd})
+Iref vdda iref PWL(0 0 20n 10u)
 
-* inputs alternate between +0.3 and -0.3 V
-Vd vd 0 PWL(0n 0.3 73n 0.3 73.2n -0.3 123n -0.3 123.2n 0.3 173n 0.3 173.2n -0.3 223n -0.3
-+ 223.2n 0.3 273n 0.3 273.2n -0.3 323n -0.3 323.2n 0.3 373n 0.3 373.2n -0.3 423n -0.3 423.2n 0.3)
+* inputs alternate between +0.3 and -0.3 V over five conversions: enough for one wrong one
+* (the first, at tt) and one to spare before the three right ones that show it stays right
+Vd vd 0 PWL(0n 0.3 48n 0.3 48.2n -0.3 98n -0.3 98.2n 0.3 148n 0.3 148.2n -0.3 198n -0.3 198.2n 0.3)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
@@ -20,10 +20,10 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
 .save v(vip0) v(vin0) v(rp0) v(rn0) v(xtop.dp) v(xtop.dn) v(xtop.ls) v(clk320) v(nsp) v(nsn) v(nbp) v(nbn)
-+ v(voutp) v(voutn) v(phi2)
++ v(voutp) v(voutn) v(phi2) v(phi2n) v(phi2s)
 
 .control
-tran 0.1n 474n
+tran 0.1n 247.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)
@@ -33,8 +33,10 @@ let clk320 = v(clk320)
 let res = v(nsp)-v(nbp)-v(nsn)+v(nbn)
 let vout = v(voutp)-v(voutn)
 let phi2 = v(phi2)
+let phi2n = v(phi2n)
+let phi2s = v(phi2s)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vin vref dp dn ls clk320 res vout phi2
+wrdata startup.txt vin vref dp dn ls clk320 res vout phi2 phi2n phi2s
 .endc
 .end

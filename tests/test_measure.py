@@ -24,11 +24,21 @@ def frame(count):
     return time, phi2, clock
 
 
-def conversion_wave(cases, tau=1e-9):
-    """cases: (vin, code, residue error, LS delay in ns or None) a conversion."""
+def conversion_wave(cases, tau=1e-9, ls_loss=0.0, jump=0.0):
+    """cases: (vin, code, residue error, LS delay in ns or None) a conversion.
+
+    The next stage's summing side opens at 22.0 ns and its input side at 22.2 ns; its capacitor
+    holds the residue plus the error from 22.0 ns and jumps by jump at 22.25 ns. After LS, the CLS
+    plate moves so that the output island loses ls_loss of the CLS cap's charge.
+    """
     time, phi2, clock = frame(len(cases))
-    wave = {name: np.zeros_like(time) for name in ("vin", "dp", "dn", "ls", "res", "vout", "vap")}
+    names = ("vin", "dp", "dn", "ls", "comp", "res", "vout", "vap", "phi2n", "phi2s", "vx")
+    wave = {name: np.zeros_like(time) for name in names}
     wave.update(time=time, phi2=phi2, clk320=clock, vref=np.full_like(time, 0.4), isupply=np.full_like(time, 1e-3))
+    clsb = np.zeros_like(time)
+    local = (time - 50e-9) % 50e-9
+    wave["phi2n"] = np.where((time >= 50e-9) & (local < 22.0e-9), HIGH, 0.0)
+    wave["phi2s"] = np.where((time >= 50e-9) & (local < 22.2e-9), HIGH, 0.0)
     for k, (vin, code, err, ls_ns) in enumerate(cases):
         start = 50e-9 + 50e-9 * k
         span = (time >= start - 27e-9) & (time < start + 23e-9)
@@ -38,10 +48,29 @@ def conversion_wave(cases, tau=1e-9):
         target = 2 * vin - code * 0.4
         run = (time >= start) & (time < start + 23.5e-9)
         wave["vout"][run] = target * (1 - np.exp(-(time[run] - start) / tau))
-        held = (time >= start + 22.0e-9) & (time < start + 23.5e-9)
-        wave["res"][held] = target + err
+        frozen = (time >= start + 22.0e-9) & (time < start + 22.25e-9)
+        wave["res"][frozen] = target + err
+        wave["res"][(time >= start + 22.25e-9) & (time < start + 23.5e-9)] = target + err + jump
         if ls_ns is not None:
             wave["ls"][(time >= start + ls_ns * 1e-9) & (time < start + 23.5e-9)] = HIGH
+            wave["comp"][(time >= start + (ls_ns + 0.4) * 1e-9) & (time < start + 23.5e-9)] = HIGH
+            # E opens 50 ps after the LS edge and LS closes 50 ps later; the island's charge
+            # (Cf + Ccls + Cnext) vout - Ccls clsb is then kept but for the loss
+            opened = start + (ls_ns + 0.05) * 1e-9
+            at_open = target * (1 - math.exp(-(opened - start) / tau))
+            wave["vout"][(time >= opened) & (time < opened + 0.05e-9)] = at_open
+            closed = (time >= opened + 0.05e-9) & run
+            total = measure.CF + measure.CCLS + measure.CNEXT
+            kept = total * at_open - ls_loss * measure.CCLS * at_open
+            clsb[closed] = (total * wave["vout"][closed] - kept) / measure.CCLS
+        wave["res"][run & (time < start + 22.0e-9)] = wave["vout"][run & (time < start + 22.0e-9)]
+    wave["comp"][phi2 < HIGH / 2] = HIGH
+    for side, sign in (("p", 1), ("n", -1)):
+        wave[f"vout{side}"] = 0.6 + sign * wave["vout"] / 2
+        wave[f"ns{side}"] = wave[f"vout{side}"]
+        wave[f"nb{side}"] = np.full_like(time, 0.6)
+        wave[f"vx{side}"] = np.full_like(time, 0.6)
+        wave[f"clsb{side}"] = 0.6 + sign * clsb / 2
     return wave
 
 
@@ -215,4 +244,98 @@ def test_loop_missing_file_and_no_crossing_fail(tmp_path, capsys):
     assert measure.main(["loop", str(tmp_path)]) == 1
     (tmp_path / "loopi3").unlink()
     assert measure.main(["loop", str(tmp_path)]) == 1
+    capsys.readouterr()
+
+
+def test_residue_reads_the_frozen_charge_before_the_input_side_edge(tmp_path, capsys):
+    # the capacitor jumps by 3 mV after the input-side edge; the read must not see it
+    for jump in (3e-3, -3e-3):
+        wave = conversion_wave([(0.3, 1, 0.4e-3, 3.0), (-0.05, 0, -0.2e-3, 3.0)], jump=jump)
+        code, found = run(tmp_path, capsys, wave, "residue")
+        assert code == 0
+        assert found["residue_err_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_residue_reads_after_the_summing_side_edge(tmp_path, capsys):
+    # the capacitor still tracks the output until 22.0 ns: a read before it sees 0.5 mV less
+    wave = conversion_wave([(0.3, 1, 0.0, 3.0)])
+    held = (wave["time"] >= 50e-9 + 21.5e-9) & (wave["time"] < 50e-9 + 22.0e-9)
+    wave["res"][held] = 0.2 - 0.5e-3
+    code, found = run(tmp_path, capsys, wave, "residue")
+    assert found["residue_err_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_residue_fails_without_either_next_stage_edge(tmp_path, capsys):
+    for name in ("phi2n", "phi2s"):
+        wave = conversion_wave([(0.3, 1, 0.0, 3.0)])
+        wave[name][:] = HIGH
+        assert measure.main(["residue", str(write(tmp_path, wave))]) == 1
+    # edges in the wrong order: the input side opens first
+    wave = conversion_wave([(0.3, 1, 0.0, 3.0)])
+    wave["phi2n"], wave["phi2s"] = wave["phi2s"].copy(), wave["phi2n"].copy()
+    assert measure.main(["residue", str(write(tmp_path, wave))]) == 1
+    capsys.readouterr()
+
+
+def test_settle_charge_across_ls_known_loss_and_sign(tmp_path, capsys):
+    for loss in (0.05, -0.02):
+        for vin, code in ((0.4, 1), (-0.4, -1)):
+            wave = conversion_wave([(vin, code, 0.0, 3.0)], ls_loss=loss)
+            code_, found = run(tmp_path, capsys, wave, "settle")
+            assert code_ == 0
+            assert found["ls_charge_pct"] == pytest.approx(-100 * loss, abs=0.1)
+
+
+def test_settle_charge_reports_the_larger_change_in_both_orders(tmp_path, capsys):
+    for losses in ((0.01, 0.03), (0.03, 0.01)):
+        first = conversion_wave([(0.4, 1, 0.0, 3.0), (-0.4, -1, 0.0, 3.0)], ls_loss=losses[0])
+        second = conversion_wave([(0.4, 1, 0.0, 3.0), (-0.4, -1, 0.0, 3.0)], ls_loss=losses[1])
+        half = first["time"] >= 100e-9
+        for name in ("clsbp", "clsbn"):
+            first[name][half] = second[name][half]
+        code, found = run(tmp_path, capsys, first, "settle")
+        assert found["ls_charge_pct"] == pytest.approx(-3.0, abs=0.1)
+
+
+def test_settle_decay_time_constant(tmp_path, capsys):
+    for tau in (1e-9, 2e-9):
+        code, found = run(tmp_path, capsys, conversion_wave([(0.4, 1, 0.0, 3.0)], tau=tau), "settle")
+        assert code == 0
+        assert found["tau_d_ns"] == pytest.approx(tau * 1e9, rel=0.03)
+
+
+def test_settle_decay_of_a_ringing_output(tmp_path, capsys):
+    wave = conversion_wave([(0.4, 1, 0.0, 3.0)])
+    time = wave["time"] - 50e-9
+    run_ = (time >= 0) & (time < 23.5e-9)
+    wave["vout"][run_] = 0.4 - 0.4 * np.exp(-time[run_] / 1.5e-9) * np.cos(2 * np.pi * time[run_] / 2e-9)
+    code, found = run(tmp_path, capsys, wave, "settle")
+    assert code == 0
+    assert found["tau_d_ns"] == pytest.approx(1.5, rel=0.15)
+
+
+def test_settle_fails_without_comp_or_island_nodes(tmp_path, capsys):
+    wave = conversion_wave([(0.4, 1, 0.0, 3.0)])
+    wave["comp"][:] = 0.0
+    assert measure.main(["settle", str(write(tmp_path, wave))]) == 1
+    wave = conversion_wave([(0.4, 1, 0.0, 3.0)])
+    path = write(tmp_path, wave, names=[n for n in wave if n != "clsbn"])
+    assert measure.main(["settle", str(path)]) == 1
+    capsys.readouterr()
+
+
+def test_held_slowdown_from_two_runs(tmp_path, capsys):
+    # settling scales with tau: held at 1.5 ns against switched at 1 ns is 50% slower
+    switched = write(tmp_path, conversion_wave([(-0.4, -1, 0.0, 3.0), (0.4, 1, 0.0, 3.0)], tau=1e-9), "sct.txt")
+    held = write(tmp_path, conversion_wave([(-0.4, -1, 0.0, 3.0), (0.4, 1, 0.0, 3.0)], tau=1.5e-9), "held.txt")
+    assert measure.main(["held", str(switched), "--held", str(held), "--skip", "1"]) == 0
+    assert figures(capsys)["slowdown_pct"] == pytest.approx(50, abs=1)
+    assert measure.main(["held", str(held), "--held", str(switched), "--skip", "1"]) == 0
+    assert figures(capsys)["slowdown_pct"] == pytest.approx(-33.3, abs=1)
+
+
+def test_held_fails_without_the_held_run(tmp_path, capsys):
+    switched = write(tmp_path, conversion_wave([(0.4, 1, 0.0, 3.0)]), "sct.txt")
+    assert measure.main(["held", str(switched)]) == 1
+    assert measure.main(["held", str(switched), "--held", str(tmp_path / "none.txt")]) == 1
     capsys.readouterr()
