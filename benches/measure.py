@@ -307,12 +307,11 @@ def run_settle(wave, args):
         if ls_edge is None:
             raise MeasureError(f"no LS in the conversion at {start * 1e9:.1f} ns")
         overshoot = (at(wave, "vout", ls_edge) - final) * math.copysign(1, final)
-        vap = at(wave, "vap", start + (SAMPLE_NS - MARGIN_NS) * 1e-9)
         line = f"# start {start * 1e9:.1f} ns final {final:+.5f} settle {settle:.3f} ns overshoot {overshoot * 1e3:.2f} mV"
         worst_settle = max(worst_settle, settle)
         worst_overshoot = max(worst_overshoot, overshoot)
-        worst_vap = max(worst_vap, abs(vap))
         if not args.prefix:
+            worst_vap = max(worst_vap, abs(at(wave, "vap", start + (SAMPLE_NS - MARGIN_NS) * 1e-9)))
             comp_edge = first_after(rising_edges(wave, "comp", high / 2), ls_edge, stop)
             if comp_edge is None:
                 raise MeasureError(f"no COMP after LS in the conversion at {start * 1e9:.1f} ns")
