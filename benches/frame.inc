@@ -2,41 +2,35 @@
 * t = 0 starts in PHI1; conversion k has PHI2 rising at 25 + 50k ns and the reset is released at
 * 12 ns. The caller defines the supplies vdda, vddd and vbuf (bench drivers, outside the supply
 * current), IREF, the input sources vip0 and vin0 (ideal levels), and instantiates the stage
-* through Xtop, and sets the ramp time {ramp} over which the supplies, references, common modes,
-* inputs and PHI1 rise from zero. Every source is then 0 V at t = 0, so the transient starts from
-* all nodes at 0 V (tran ... uic) with no operating point to find.
-* The first conversion after the supply ramp is not a valid one (its estimation phase is slow and
-* its LS comes from the timeout, 3.8 mV off at a D = 0 input at tt), so every bench but the
-* start-up one spends conversion 0 as a warm-up and measures from conversion 1.
+* through Xtop. The first conversion after the supply ramp is not a valid one (its estimation
+* phase is slow and its LS comes from the timeout, 3.8 mV off at a D = 0 input at tt), so every
+* bench but the start-up one spends conversion 0 as a warm-up and measures from conversion 1.
 
 * KLU runs these transients about 1.4 times faster (it is kept out of .noise)
 .option klu
 
 * references and common modes, each through its pin resistance
-Vrp rp0 0 PWL(0 0 {ramp} 0.8)
+Vrp rp0 0 0.8
 Rrp rp0 vrefp 25
-Vrn rn0 0 PWL(0 0 {ramp} 0.4)
+Vrn rn0 0 0.4
 Rrn rn0 vrefn 25
 
 * sub-ADC ladder references, own pins
 Rrpa rp0 vrefpa 25
 Rrna rn0 vrefna 25
 
-Vcm cm0 0 PWL(0 0 {ramp} 0.6)
+Vcm cm0 0 0.6
 Rcm cm0 vcm 25
-Vcmi cmi0 0 PWL(0 0 {ramp} 0.65)
+Vcmi cmi0 0 0.65
 Rcmi cmi0 vcmi 25
 
-* input through 100 ohm a side; the caller scales its levels by v(up)
-Vup up 0 PWL(0 0 {ramp} 1)
+* input through 100 ohm a side
 Rip vip0 vinp 100
 Rin vin0 vinn 100
 
 * clocks with real edges through kit buffers
-Vp1 p1r 0 PULSE({vddd} 0 23.5n 0.1n 0.1n 24.9n 50n)
-Vp1e p1er 0 PULSE({vddd} 0 23.0n 0.1n 0.1n 25.4n 50n)
-Bp1 p1s 0 V=v(p1r)*v(up)
-Bp1e p1es 0 V=v(p1er)*v(up)
+Vp1 p1s 0 PULSE({vddd} 0 23.5n 0.1n 0.1n 24.9n 50n)
+Vp1e p1es 0 PULSE({vddd} 0 23.0n 0.1n 0.1n 25.4n 50n)
 Vp2 p2s 0 PULSE(0 {vddd} 25n 0.1n 0.1n 22.3n 50n)
 Vp2n p2ns 0 PULSE(0 {vddd} 25n 0.1n 0.1n 21.9n 50n)
 Vp2s p2ss 0 PULSE(0 {vddd} 25n 0.1n 0.1n 22.1n 50n)

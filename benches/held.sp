@@ -3,18 +3,17 @@ VALSET held: switched against held compensation, one stage and two transients
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias ramp from zero with everything else, so every latch starts from a defined
-* power-up
-.param ramp = 10n
-Vdda vdda 0 PWL(0 0 {ramp} {vdd})
-Vddd vddd 0 PWL(0 0 {ramp} {vddd})
-Vbuf vbuf 0 PWL(0 0 {ramp} {vddd})
-Iref vdda iref PWL(0 0 {ramp} 10u)
+* supplies and bias ramp from zero, so the operating point is a trivial one and every latch
+* starts from a defined power-up
+Vdda vdda 0 PWL(0 0 10n {vdd})
+Vddd vddd 0 PWL(0 0 10n {vddd})
+Vbuf vbuf 0 PWL(0 0 10n {vddd})
+Iref vdda iref PWL(0 0 10n 10u)
 
 * inputs: -FS, then the +FS step that is measured
 Vd vd 0 PWL(0n -0.4 48n -0.4 48.2n 0.4)
-Bp vip0 0 V=(0.6+v(vd)/2)*v(up)
-Bn vin0 0 V=(0.6-v(vd)/2)*v(up)
+Bp vip0 0 V=0.6+v(vd)/2
+Bn vin0 0 V=0.6-v(vd)/2
 
 * compensation mode: 0 switched, 1 held
 .param hold = 0
@@ -30,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 
 * switched compensation
-tran 0.1n 97.8n 0 0.1n uic
+tran 0.1n 97.8n
 let ls = v(xtop.ls)
 let vout = v(voutp)-v(voutn)
 let phi2 = v(phi2)
@@ -39,7 +38,7 @@ wrdata held_sct.txt ls vout phi2
 * held compensation: same stage, same mismatch, a fresh start from the supply ramp
 alterparam hold = 1
 reset
-tran 0.1n 97.8n 0 0.1n uic
+tran 0.1n 97.8n
 let ls = v(xtop.ls)
 let vout = v(voutp)-v(voutn)
 let phi2 = v(phi2)

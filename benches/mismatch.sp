@@ -3,13 +3,12 @@ VALSET mismatch: interstage gain from two conversions inside D = 0
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias ramp from zero with everything else, so every latch starts from a defined
-* power-up
-.param ramp = 10n
-Vdda vdda 0 PWL(0 0 {ramp} {vdd})
-Vddd vddd 0 PWL(0 0 {ramp} {vddd})
-Vbuf vbuf 0 PWL(0 0 {ramp} {vddd})
-Iref vdda iref PWL(0 0 {ramp} 10u)
+* supplies and bias ramp from zero, so the operating point is a trivial one and every latch
+* starts from a defined power-up
+Vdda vdda 0 PWL(0 0 10n {vdd})
+Vddd vddd 0 PWL(0 0 10n {vddd})
+Vbuf vbuf 0 PWL(0 0 10n {vddd})
+Iref vdda iref PWL(0 0 10n 10u)
 
 * inputs: a warm-up conversion at the upper point, then both ends of the D = 0 segment. The
 * thresholds sit at +/-0.1 V. Each latch's offset is that of its four 16/0.25 um input and
@@ -17,8 +16,8 @@ Iref vdda iref PWL(0 0 {ramp} 10u)
 * pairs (6.5 mV, about a third of it at the input): 4.5 mV sigma, 14 mV at 3 sigma, plus
 * 1.25 mV at tt and about 1 mV from the ladder. The points sit 16 mV inside the thresholds.
 Vd vd 0 PWL(0n 0.084 48n 0.084 48.2n -0.084 98n -0.084 98.2n 0.084)
-Bp vip0 0 V=(0.6+v(vd)/2)*v(up)
-Bn vin0 0 V=(0.6-v(vd)/2)*v(up)
+Bp vip0 0 V=0.6+v(vd)/2
+Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
@@ -28,7 +27,7 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) v(phi2n) v(phi2s)
 
 .control
-tran 0.1n 147.8n 0 0.1n uic
+tran 0.1n 147.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)

@@ -3,13 +3,12 @@ VALSET residue: whole stage over the input range
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias ramp from zero with everything else, so every latch starts from a defined
-* power-up
-.param ramp = 10n
-Vdda vdda 0 PWL(0 0 {ramp} {vdd})
-Vddd vddd 0 PWL(0 0 {ramp} {vddd})
-Vbuf vbuf 0 PWL(0 0 {ramp} {vddd})
-Iref vdda iref PWL(0 0 {ramp} 10u)
+* supplies and bias ramp from zero, so the operating point is a trivial one and every latch
+* starts from a defined power-up
+Vdda vdda 0 PWL(0 0 10n {vdd})
+Vddd vddd 0 PWL(0 0 10n {vddd})
+Vbuf vbuf 0 PWL(0 0 10n {vddd})
+Iref vdda iref PWL(0 0 10n 10u)
 
 * inputs: a warm-up conversion, then 12: both ends, thresholds +/-5 mV, zero, and small residues
 * of both signs (+/-20 mV at -0.21, -0.19, 0.01, 0.19 and 0.21 V)
@@ -17,8 +16,8 @@ Vd vd 0 PWL(0n 0.3 48n 0.3 48.2n -0.4 98n -0.4 98.2n -0.21 148n -0.21 148.2n -0.
 + 198.2n -0.105 248n -0.105 248.2n -0.095 298n -0.095 298.2n 0 348n 0 348.2n 0.01 398n 0.01
 + 398.2n 0.095 448n 0.095 448.2n 0.105 498n 0.105 498.2n 0.19 548n 0.19 548.2n 0.21 598n 0.21
 + 598.2n 0.4)
-Bp vip0 0 V=(0.6+v(vd)/2)*v(up)
-Bn vin0 0 V=(0.6-v(vd)/2)*v(up)
+Bp vip0 0 V=0.6+v(vd)/2
+Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
@@ -28,7 +27,7 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) v(phi2n) v(phi2s) i(Vdda) i(Vddd)
 
 .control
-tran 0.1n 647.8n 0 0.1n uic
+tran 0.1n 647.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)

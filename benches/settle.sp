@@ -3,18 +3,17 @@ VALSET settle: full-scale steps, each after a conversion at the opposite extreme
 .include $ROOT/ip/valset_top.spice
 .include $ROOT/build/valset_seq.spice
 
-* supplies and bias ramp from zero with everything else, so every latch starts from a defined
-* power-up
-.param ramp = 10n
-Vdda vdda 0 PWL(0 0 {ramp} {vdd})
-Vddd vddd 0 PWL(0 0 {ramp} {vddd})
-Vbuf vbuf 0 PWL(0 0 {ramp} {vddd})
-Iref vdda iref PWL(0 0 {ramp} 10u)
+* supplies and bias ramp from zero, so the operating point is a trivial one and every latch
+* starts from a defined power-up
+Vdda vdda 0 PWL(0 0 10n {vdd})
+Vddd vddd 0 PWL(0 0 10n {vddd})
+Vbuf vbuf 0 PWL(0 0 10n {vddd})
+Iref vdda iref PWL(0 0 10n 10u)
 
 * inputs: one warm-up conversion at -FS, then +FS and -FS
 Vd vd 0 PWL(0n -0.4 48n -0.4 48.2n 0.4 98n 0.4 98.2n -0.4)
-Bp vip0 0 V=(0.6+v(vd)/2)*v(up)
-Bn vin0 0 V=(0.6-v(vd)/2)*v(up)
+Bp vip0 0 V=0.6+v(vd)/2
+Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
@@ -27,7 +26,7 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + v(nsp) v(nsn) v(nbp) v(nbn)
 
 .control
-tran 0.1n 147.8n 0 0.1n uic
+tran 0.1n 147.8n
 let ls = v(xtop.ls)
 let comp = v(xtop.comp)
 let en_zcd = v(xtop.en_zcd)

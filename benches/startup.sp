@@ -4,17 +4,16 @@ VALSET startup: supply and IREF ramp from zero with the clocks running
 .include $ROOT/build/valset_seq.spice
 
 * supplies and bias ramp over the first 20 ns, 5 ns before the first PHI2
-.param ramp = 20n
-Vdda vdda 0 PWL(0 0 {ramp} {vdd})
-Vddd vddd 0 PWL(0 0 {ramp} {vddd})
-Vbuf vbuf 0 PWL(0 0 {ramp} {vddd})
-Iref vdda iref PWL(0 0 {ramp} 10u)
+Vdda vdda 0 PWL(0 0 20n {vdd})
+Vddd vddd 0 PWL(0 0 20n {vddd})
+Vbuf vbuf 0 PWL(0 0 20n {vddd})
+Iref vdda iref PWL(0 0 20n 10u)
 
 * inputs alternate between +0.3 and -0.3 V over five conversions: enough for one wrong one
 * (the first, at tt) and one to spare before the three right ones that show it stays right
 Vd vd 0 PWL(0n 0.3 48n 0.3 48.2n -0.3 98n -0.3 98.2n 0.3 148n 0.3 148.2n -0.3 198n -0.3 198.2n 0.3)
-Bp vip0 0 V=(0.6+v(vd)/2)*v(up)
-Bn vin0 0 V=(0.6-v(vd)/2)*v(up)
+Bp vip0 0 V=0.6+v(vd)/2
+Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
@@ -24,7 +23,7 @@ Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e ph
 + v(voutp) v(voutn) v(phi2) v(phi2n) v(phi2s)
 
 .control
-tran 0.1n 247.8n 0 0.1n uic
+tran 0.1n 247.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
 let dp = v(xtop.dp)
