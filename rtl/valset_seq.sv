@@ -19,12 +19,11 @@ module valset_seq #(
 );
 
   // parameter range
-  if (TMO < 1 || TMO > 6) $error("TMO must lie in 1..6");
-  if (HOLD_LS < 1 || HOLD_LS > 6) $error("HOLD_LS must lie in 1..6");
+  if (TMO < 1 || TMO > 4) $error("TMO must lie in 1..4");
+  if (HOLD_LS < 1 || HOLD_LS > 4) $error("HOLD_LS must lie in 1..4");
 
-  localparam logic [2:0] TMO_LAST = 3'(TMO - 1);
-  localparam logic [2:0] HLS_LAST = 3'(HOLD_LS - 1);
-  localparam logic [2:0] CLAMP_LAST = 3'd5;  // D by the 6th edge
+  localparam int W = 10 - TMO;  // count length: its top bit is the 6th edge
+
 
   // state clear: reset or phi1
   logic clr_n;
@@ -53,7 +52,7 @@ module valset_seq #(
   );
 
   // fire: crossing after arm, no clock
-  logic arm_p, arm_n, zcd_n, fire_n, fire, ls_zcd;
+  logic arm_p, arm_n, zcd_n, fire_n, fire;
   assign arm_p = arm & dir;  // armed, crossing is a zcd rise
   assign arm_n = arm & ~dir;  // armed, crossing is a zcd fall
   sg13g2_inv_1 u_zn (  // kit gates: two from zcd to LS
@@ -68,48 +67,62 @@ module valset_seq #(
       .B2(zcd_n)
   );
   assign fire = ~fire_n;
-  always_ff @(posedge fire or negedge clr_n)
-    if (!clr_n) ls_zcd <= 1'b0;
-    else ls_zcd <= 1'b1;
 
-  // clocked state
-  logic [2:0] cyc;  // gated edges since phi2
-  logic [2:0] dcyc;  // edges since ls_s
-  logic ls_clk;  // LS by timeout or HOLDC
+  // Hold the crossing in a latch. The detector stays enabled until this latch
+  // has LS, so the fire pulse always outlasts the latch's own set time.
+  logic ls_zcd;
+  sg13g2_dlhrq_1 u_lsz (
+      .Q(ls_zcd),
+      .D(1'b1),
+      .GATE(fire),
+      .RESET_B(clr_n)
+  );
+
+  // edge count in thermometer code: cnt[i] is set once the count exceeds i. The count
+  // is offset so that cnt[3] marks the timeout (or HOLDC) edge and its top bit the clamp.
+  // It only fills up, so each decode below is one flop's output and never glitches.
+  logic [W-1:0] cnt, cnt_next, jump;
   logic ls_s;  // LS seen by the clock
-  logic d_clk;  // D by the clock
+  logic ls_tmo;
+  assign ls_tmo = cnt[3];
 
-  // LS: fire straight through, flops hold
+  // With LS seen, fill up to the code that reaches the clamp on the DCNT-th edge.
+  // Two edges have passed by then, so the two lowest bits are set already.
+  always_comb begin
+    jump = '0;
+    for (int i = 2; i < W; i++) jump[i] = (dcnt >= 3'd2) && (int'(dcnt) <= 11 - TMO - i);
+  end
+
+  always_comb begin
+    cnt_next = {cnt[W-2:0], 1'b1};
+    if (holdc) cnt_next[4 - HOLD_LS:0] = '1;
+    else cnt_next[4 - TMO:0] = '1;
+    if (ls_s) cnt_next = cnt_next | jump;
+  end
+
+  always_ff @(posedge gclk or negedge clr_n)
+    if (!clr_n) begin
+      cnt  <= '0;
+      ls_s <= 1'b0;
+    end else begin
+      cnt  <= cnt_next;
+      ls_s <= ls_s | ls;  // asynchronous LS sampled
+    end
+
+  // LS: fire straight through, latch or count holds
   logic hold_n;
-  assign hold_n = ~(ls_zcd | ls_clk);
+  sg13g2_nor2_1 u_hold (
+      .Y(hold_n),
+      .A(ls_zcd),
+      .B(ls_tmo)
+  );
   sg13g2_nand2_2 u_ls (
       .Y(ls),
       .A(fire_n),
       .B(hold_n)
   );
 
-  // timeout, HOLDC and D edges
-  logic ls_at, d_at;
-  assign ls_at = (cyc == (holdc ? HLS_LAST : TMO_LAST));
-  assign d_at  = ((ls | ls_s) & (dcnt == 3'd1 || cyc >= CLAMP_LAST))
-               | (ls_s & dcnt >= 3'd2 & dcyc == dcnt - 3'd2);
-
-  always_ff @(posedge gclk or negedge clr_n)
-    if (!clr_n) begin
-      cyc    <= '0;
-      dcyc   <= '0;
-      ls_clk <= 1'b0;
-      ls_s   <= 1'b0;
-      d_clk  <= 1'b0;
-    end else begin
-      if (cyc != 3'd7) cyc <= cyc + 3'd1;
-      if (ls_s && dcyc != 3'd7) dcyc <= dcyc + 3'd1;
-      ls_clk <= ls_clk | ls_at;
-      ls_s   <= ls_s | ls;  // asynchronous LS sampled
-      d_clk  <= d_clk | d_at;
-    end
-
-  // DCNT = 0: D through a kit delay cell
+  // D through a kit delay cell: at once for DCNT = 0, never before it otherwise
   logic ls_dly;
   (* keep *)
   sg13g2_dlygate4sd2_1 u_dly (
@@ -119,9 +132,9 @@ module valset_seq #(
 
   // outputs
   logic d;
-  assign d      = (dcnt == 3'd0 & ls_dly) | d_clk;
+  assign d      = ls_dly & (dcnt == 3'd0 | (dcnt == 3'd1 & ls_s) | cnt[W-1]);
   assign comp   = ~rst_n | holdc | ~phi2 | d;
-  assign en_zcd = rst_n & ~holdc & ~phi1e & ~ls;
+  assign en_zcd = rst_n & ~holdc & ~phi1e & hold_n;
   assign en1    = rst_n & ~holdc & ~phi1e & ~(ls & ~phi2);
 
 endmodule
