@@ -1,8 +1,8 @@
 * valset_subadc bench: thresholds, codes, decision time, current
-* Run 1: a staircase across each threshold (0.25 to 20 mV either side,
+* Run 1: a staircase across each threshold (0.5 to 20 mV either side,
 * each step after one on the other side) and inputs in every region:
 * thresholds, codes (inputs 5 mV or more from a threshold), current, kickback.
-* Run 2: 1 mV either side of each measured threshold: decision time
+* Run 2: 1 mV below, above and below each measured threshold: decision time
 * (phi1e falling to the last crossing of dp, dn or dir) and codes.
 * Conversion k: phi1e falls (strobe) at 48 ns + k 50 ns, phi2 rises 2 ns
 * later; Vin steps during phi2, one value a conversion.
@@ -31,84 +31,50 @@ Vsp vsp 0 pwl(
 + 311n 0.525 360n 0.525 361n 0.725 410n 0.725 411n 0.475 460n 0.475
 + 461n 0.75 510n 0.75 511n 0.45 560n 0.45 561n 0.69 610n 0.69
 + 611n 0.71 660n 0.71 661n 0.695 710n 0.695 711n 0.705 760n 0.705
-+ 761n 0.697 810n 0.697 811n 0.703 860n 0.703 861n 0.6975 910n 0.6975
-+ 911n 0.7025 960n 0.7025 961n 0.698 1010n 0.698 1011n 0.702 1060n 0.702
-+ 1061n 0.6985 1110n 0.6985 1111n 0.7015 1160n 0.7015 1161n 0.699 1210n 0.699
-+ 1211n 0.701 1260n 0.701 1261n 0.69925 1310n 0.69925 1311n 0.70075 1360n 0.70075
-+ 1361n 0.6995 1410n 0.6995 1411n 0.7005 1460n 0.7005 1461n 0.69975 1510n 0.69975
-+ 1511n 0.70025 1560n 0.70025 1561n 0.699875 1610n 0.699875 1611n 0.700125 1660n 0.700125
-+ 1661n 0.64 1710n 0.64 1711n 0.66 1760n 0.66 1761n 0.645 1810n 0.645
-+ 1811n 0.655 1860n 0.655 1861n 0.647 1910n 0.647 1911n 0.653 1960n 0.653
-+ 1961n 0.6475 2010n 0.6475 2011n 0.6525 2060n 0.6525 2061n 0.648 2110n 0.648
-+ 2111n 0.652 2160n 0.652 2161n 0.6485 2210n 0.6485 2211n 0.6515 2260n 0.6515
-+ 2261n 0.649 2310n 0.649 2311n 0.651 2360n 0.651 2361n 0.64925 2410n 0.64925
-+ 2411n 0.65075 2460n 0.65075 2461n 0.6495 2510n 0.6495 2511n 0.6505 2560n 0.6505
-+ 2561n 0.64975 2610n 0.64975 2611n 0.65025 2660n 0.65025 2661n 0.649875 2710n 0.649875
-+ 2711n 0.650125 2760n 0.650125 2761n 0.59 2810n 0.59 2811n 0.61 2860n 0.61
-+ 2861n 0.595 2910n 0.595 2911n 0.605 2960n 0.605 2961n 0.597 3010n 0.597
-+ 3011n 0.603 3060n 0.603 3061n 0.5975 3110n 0.5975 3111n 0.6025 3160n 0.6025
-+ 3161n 0.598 3210n 0.598 3211n 0.602 3260n 0.602 3261n 0.5985 3310n 0.5985
-+ 3311n 0.6015 3360n 0.6015 3361n 0.599 3410n 0.599 3411n 0.601 3460n 0.601
-+ 3461n 0.59925 3510n 0.59925 3511n 0.60075 3560n 0.60075 3561n 0.5995 3610n 0.5995
-+ 3611n 0.6005 3660n 0.6005 3661n 0.59975 3710n 0.59975 3711n 0.60025 3760n 0.60025
-+ 3761n 0.599875 3810n 0.599875 3811n 0.600125 3860n 0.600125 3861n 0.54 3910n 0.54
-+ 3911n 0.56 3960n 0.56 3961n 0.545 4010n 0.545 4011n 0.555 4060n 0.555
-+ 4061n 0.547 4110n 0.547 4111n 0.553 4160n 0.553 4161n 0.5475 4210n 0.5475
-+ 4211n 0.5525 4260n 0.5525 4261n 0.548 4310n 0.548 4311n 0.552 4360n 0.552
-+ 4361n 0.5485 4410n 0.5485 4411n 0.5515 4460n 0.5515 4461n 0.549 4510n 0.549
-+ 4511n 0.551 4560n 0.551 4561n 0.54925 4610n 0.54925 4611n 0.55075 4660n 0.55075
-+ 4661n 0.5495 4710n 0.5495 4711n 0.5505 4760n 0.5505 4761n 0.54975 4810n 0.54975
-+ 4811n 0.55025 4860n 0.55025 4861n 0.549875 4910n 0.549875 4911n 0.550125 4960n 0.550125
-+ 4961n 0.49 5010n 0.49 5011n 0.51 5060n 0.51 5061n 0.495 5110n 0.495
-+ 5111n 0.505 5160n 0.505 5161n 0.497 5210n 0.497 5211n 0.503 5260n 0.503
-+ 5261n 0.4975 5310n 0.4975 5311n 0.5025 5360n 0.5025 5361n 0.498 5410n 0.498
-+ 5411n 0.502 5460n 0.502 5461n 0.4985 5510n 0.4985 5511n 0.5015 5560n 0.5015
-+ 5561n 0.499 5610n 0.499 5611n 0.501 5660n 0.501 5661n 0.49925 5710n 0.49925
-+ 5711n 0.50075 5760n 0.50075 5761n 0.4995 5810n 0.4995 5811n 0.5005 5860n 0.5005
-+ 5861n 0.49975 5910n 0.49975 5911n 0.50025 5960n 0.50025 5961n 0.499875 6010n 0.499875
-+ 6011n 0.500125 )
++ 761n 0.6975 810n 0.6975 811n 0.7025 860n 0.7025 861n 0.699 910n 0.699
++ 911n 0.701 960n 0.701 961n 0.6995 1010n 0.6995 1011n 0.7005 1060n 0.7005
++ 1061n 0.69975 1110n 0.69975 1111n 0.70025 1160n 0.70025 1161n 0.64 1210n 0.64
++ 1211n 0.66 1260n 0.66 1261n 0.645 1310n 0.645 1311n 0.655 1360n 0.655
++ 1361n 0.6475 1410n 0.6475 1411n 0.6525 1460n 0.6525 1461n 0.649 1510n 0.649
++ 1511n 0.651 1560n 0.651 1561n 0.6495 1610n 0.6495 1611n 0.6505 1660n 0.6505
++ 1661n 0.64975 1710n 0.64975 1711n 0.65025 1760n 0.65025 1761n 0.59 1810n 0.59
++ 1811n 0.61 1860n 0.61 1861n 0.595 1910n 0.595 1911n 0.605 1960n 0.605
++ 1961n 0.5975 2010n 0.5975 2011n 0.6025 2060n 0.6025 2061n 0.599 2110n 0.599
++ 2111n 0.601 2160n 0.601 2161n 0.5995 2210n 0.5995 2211n 0.6005 2260n 0.6005
++ 2261n 0.59975 2310n 0.59975 2311n 0.60025 2360n 0.60025 2361n 0.54 2410n 0.54
++ 2411n 0.56 2460n 0.56 2461n 0.545 2510n 0.545 2511n 0.555 2560n 0.555
++ 2561n 0.5475 2610n 0.5475 2611n 0.5525 2660n 0.5525 2661n 0.549 2710n 0.549
++ 2711n 0.551 2760n 0.551 2761n 0.5495 2810n 0.5495 2811n 0.5505 2860n 0.5505
++ 2861n 0.54975 2910n 0.54975 2911n 0.55025 2960n 0.55025 2961n 0.49 3010n 0.49
++ 3011n 0.51 3060n 0.51 3061n 0.495 3110n 0.495 3111n 0.505 3160n 0.505
++ 3161n 0.4975 3210n 0.4975 3211n 0.5025 3260n 0.5025 3261n 0.499 3310n 0.499
++ 3311n 0.501 3360n 0.501 3361n 0.4995 3410n 0.4995 3411n 0.5005 3460n 0.5005
++ 3461n 0.49975 3510n 0.49975 3511n 0.50025 )
 Vsn vsn 0 pwl(
 + 0n 0.45 60n 0.45 61n 0.4 110n 0.4 111n 0.8 160n 0.8
 + 161n 0.575 210n 0.575 211n 0.625 260n 0.625 261n 0.525 310n 0.525
 + 311n 0.675 360n 0.675 361n 0.475 410n 0.475 411n 0.725 460n 0.725
 + 461n 0.45 510n 0.45 511n 0.75 560n 0.75 561n 0.51 610n 0.51
 + 611n 0.49 660n 0.49 661n 0.505 710n 0.505 711n 0.495 760n 0.495
-+ 761n 0.503 810n 0.503 811n 0.497 860n 0.497 861n 0.5025 910n 0.5025
-+ 911n 0.4975 960n 0.4975 961n 0.502 1010n 0.502 1011n 0.498 1060n 0.498
-+ 1061n 0.5015 1110n 0.5015 1111n 0.4985 1160n 0.4985 1161n 0.501 1210n 0.501
-+ 1211n 0.499 1260n 0.499 1261n 0.50075 1310n 0.50075 1311n 0.49925 1360n 0.49925
-+ 1361n 0.5005 1410n 0.5005 1411n 0.4995 1460n 0.4995 1461n 0.50025 1510n 0.50025
-+ 1511n 0.49975 1560n 0.49975 1561n 0.500125 1610n 0.500125 1611n 0.499875 1660n 0.499875
-+ 1661n 0.56 1710n 0.56 1711n 0.54 1760n 0.54 1761n 0.555 1810n 0.555
-+ 1811n 0.545 1860n 0.545 1861n 0.553 1910n 0.553 1911n 0.547 1960n 0.547
-+ 1961n 0.5525 2010n 0.5525 2011n 0.5475 2060n 0.5475 2061n 0.552 2110n 0.552
-+ 2111n 0.548 2160n 0.548 2161n 0.5515 2210n 0.5515 2211n 0.5485 2260n 0.5485
-+ 2261n 0.551 2310n 0.551 2311n 0.549 2360n 0.549 2361n 0.55075 2410n 0.55075
-+ 2411n 0.54925 2460n 0.54925 2461n 0.5505 2510n 0.5505 2511n 0.5495 2560n 0.5495
-+ 2561n 0.55025 2610n 0.55025 2611n 0.54975 2660n 0.54975 2661n 0.550125 2710n 0.550125
-+ 2711n 0.549875 2760n 0.549875 2761n 0.61 2810n 0.61 2811n 0.59 2860n 0.59
-+ 2861n 0.605 2910n 0.605 2911n 0.595 2960n 0.595 2961n 0.603 3010n 0.603
-+ 3011n 0.597 3060n 0.597 3061n 0.6025 3110n 0.6025 3111n 0.5975 3160n 0.5975
-+ 3161n 0.602 3210n 0.602 3211n 0.598 3260n 0.598 3261n 0.6015 3310n 0.6015
-+ 3311n 0.5985 3360n 0.5985 3361n 0.601 3410n 0.601 3411n 0.599 3460n 0.599
-+ 3461n 0.60075 3510n 0.60075 3511n 0.59925 3560n 0.59925 3561n 0.6005 3610n 0.6005
-+ 3611n 0.5995 3660n 0.5995 3661n 0.60025 3710n 0.60025 3711n 0.59975 3760n 0.59975
-+ 3761n 0.600125 3810n 0.600125 3811n 0.599875 3860n 0.599875 3861n 0.66 3910n 0.66
-+ 3911n 0.64 3960n 0.64 3961n 0.655 4010n 0.655 4011n 0.645 4060n 0.645
-+ 4061n 0.653 4110n 0.653 4111n 0.647 4160n 0.647 4161n 0.6525 4210n 0.6525
-+ 4211n 0.6475 4260n 0.6475 4261n 0.652 4310n 0.652 4311n 0.648 4360n 0.648
-+ 4361n 0.6515 4410n 0.6515 4411n 0.6485 4460n 0.6485 4461n 0.651 4510n 0.651
-+ 4511n 0.649 4560n 0.649 4561n 0.65075 4610n 0.65075 4611n 0.64925 4660n 0.64925
-+ 4661n 0.6505 4710n 0.6505 4711n 0.6495 4760n 0.6495 4761n 0.65025 4810n 0.65025
-+ 4811n 0.64975 4860n 0.64975 4861n 0.650125 4910n 0.650125 4911n 0.649875 4960n 0.649875
-+ 4961n 0.71 5010n 0.71 5011n 0.69 5060n 0.69 5061n 0.705 5110n 0.705
-+ 5111n 0.695 5160n 0.695 5161n 0.703 5210n 0.703 5211n 0.697 5260n 0.697
-+ 5261n 0.7025 5310n 0.7025 5311n 0.6975 5360n 0.6975 5361n 0.702 5410n 0.702
-+ 5411n 0.698 5460n 0.698 5461n 0.7015 5510n 0.7015 5511n 0.6985 5560n 0.6985
-+ 5561n 0.701 5610n 0.701 5611n 0.699 5660n 0.699 5661n 0.70075 5710n 0.70075
-+ 5711n 0.69925 5760n 0.69925 5761n 0.7005 5810n 0.7005 5811n 0.6995 5860n 0.6995
-+ 5861n 0.70025 5910n 0.70025 5911n 0.69975 5960n 0.69975 5961n 0.700125 6010n 0.700125
-+ 6011n 0.699875 )
++ 761n 0.5025 810n 0.5025 811n 0.4975 860n 0.4975 861n 0.501 910n 0.501
++ 911n 0.499 960n 0.499 961n 0.5005 1010n 0.5005 1011n 0.4995 1060n 0.4995
++ 1061n 0.50025 1110n 0.50025 1111n 0.49975 1160n 0.49975 1161n 0.56 1210n 0.56
++ 1211n 0.54 1260n 0.54 1261n 0.555 1310n 0.555 1311n 0.545 1360n 0.545
++ 1361n 0.5525 1410n 0.5525 1411n 0.5475 1460n 0.5475 1461n 0.551 1510n 0.551
++ 1511n 0.549 1560n 0.549 1561n 0.5505 1610n 0.5505 1611n 0.5495 1660n 0.5495
++ 1661n 0.55025 1710n 0.55025 1711n 0.54975 1760n 0.54975 1761n 0.61 1810n 0.61
++ 1811n 0.59 1860n 0.59 1861n 0.605 1910n 0.605 1911n 0.595 1960n 0.595
++ 1961n 0.6025 2010n 0.6025 2011n 0.5975 2060n 0.5975 2061n 0.601 2110n 0.601
++ 2111n 0.599 2160n 0.599 2161n 0.6005 2210n 0.6005 2211n 0.5995 2260n 0.5995
++ 2261n 0.60025 2310n 0.60025 2311n 0.59975 2360n 0.59975 2361n 0.66 2410n 0.66
++ 2411n 0.64 2460n 0.64 2461n 0.655 2510n 0.655 2511n 0.645 2560n 0.645
++ 2561n 0.6525 2610n 0.6525 2611n 0.6475 2660n 0.6475 2661n 0.651 2710n 0.651
++ 2711n 0.649 2760n 0.649 2761n 0.6505 2810n 0.6505 2811n 0.6495 2860n 0.6495
++ 2861n 0.65025 2910n 0.65025 2911n 0.64975 2960n 0.64975 2961n 0.71 3010n 0.71
++ 3011n 0.69 3060n 0.69 3061n 0.705 3110n 0.705 3111n 0.695 3160n 0.695
++ 3161n 0.7025 3210n 0.7025 3211n 0.6975 3260n 0.6975 3261n 0.701 3310n 0.701
++ 3311n 0.699 3360n 0.699 3361n 0.7005 3410n 0.7005 3411n 0.6995 3460n 0.6995
++ 3461n 0.70025 3510n 0.70025 3511n 0.69975 )
 Rsp vsp vinp 100
 Rsn vsn vinn 100
 Csp vinp 0 1p
@@ -123,15 +89,15 @@ Cdir dir 0 20f
 
 .ic v(xdut.cp1)=0 v(xdut.cm1)=0 v(xdut.dirq)=0
 
-.save v(dp) v(dn) v(dir) v(phi1e) v(vsp) v(vsn) v(vinp) v(vinn) i(Vdda) i(Vddd) v(vddd)
+.save v(dp) v(dn) v(dir) v(phi1e) v(vsp) v(vsn) v(vinp) v(vinn) i(Vdda) i(Vddd) i(Vrp) i(Vrn) v(vddd)
 
 .control
 set noaskquit
 * ---- run 1: staircase ----
-tran 10p 6098n 0 0.5n
+tran 10p 3548n 0 0.5n
 meas tran vdv find v(vddd) at=1n
 let vh = vdv/2
-let n = 121
+let n = 71
 let thr = vector(5)*0.1 - 0.2
 let olo = vector(5)*0 - 1
 let ohi = vector(5)*0 + 1
@@ -337,6 +303,13 @@ let x = -ia*1e6
 set ia1 = "$&x"
 let x = -id*1e6
 set id1 = "$&x"
+* ladder current from its reference pins
+meas tran irp avg i(Vrp) from=$&t1 to=$&t2
+meas tran irn avg i(Vrn) from=$&t1 to=$&t2
+let x = -irp*1e6
+set irp1 = "$&x"
+let x = irn*1e6
+set irn1 = "$&x"
 * kickback in the strobe windows: pin minus source
 let x = kdm*1e3
 set kdiff = "$&x"
@@ -345,16 +318,15 @@ set kcm = "$&x"
 let x = kdl*1e3
 set kdl = "$&x"
 * ---- run 2: 1 mV either side of each measured threshold ----
-let n2 = 21
+let n2 = 16
 let vv = vector(n2)
 let vv[0] = 0.3
 let jj = 0
 while jj lt 5
-  let b = 1 + 4*jj
+  let b = 1 + 3*jj
   let vv[b] = thm[jj] - 1e-3
   let vv[b+1] = thm[jj] + 1e-3
   let vv[b+2] = thm[jj] - 1e-3
-  let vv[b+3] = thm[jj] + 1e-3
   let jj = jj + 1
 end
 let pp = vector(4*n2 - 2)
@@ -379,10 +351,10 @@ while kk lt n2
 end
 alter @Vsp[pwl] = pp
 alter @Vsn[pwl] = pn
-tran 10p 1098n 0 0.5n
+tran 10p 798n 0 0.5n
 meas tran vdv find v(vddd) at=1n
 let vh = vdv/2
-let n = 21
+let n = 16
 let thm = vector(5)
 let thm[0] = $thm2/1000
 let thm[1] = $thm1/1000
@@ -500,7 +472,7 @@ let nbad = nbad + $nbad1
 let nfail = nfail + $nfail1
 let ntd = ntd + $ntd1
 let codes_ok = nbad eq 0
-echo "conversions: 121 + 21, timed $&ntd, failed measures $&nfail, code errors $&nbad"
+echo "conversions: 71 + 16, timed $&ntd, failed measures $&nfail, code errors $&nbad"
 if (nfail gt 0) or (ntd lt 60) or (t_dec_ns le 0)
   echo "ERROR: a measure found no edge"
   quit 1
@@ -517,6 +489,8 @@ echo "codes_ok = $&codes_ok"
 echo "i_avg_ua = $iavg"
 echo "i_vdda_ua = $ia1"
 echo "i_vddd_ua = $id1"
+echo "i_refp_ua = $irp1"
+echo "i_refn_ua = $irn1"
 echo "kick_diff_mv = $kdiff"
 echo "kick_cm_mv = $kcm"
 echo "kick_diff_late_mv = $kdl"

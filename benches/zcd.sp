@@ -46,8 +46,8 @@ Rc_p csp cxp 1k
 Rc_n csn cxn 1k
 Cc_p cxp 0 1.1p
 Cc_n cxn 0 1.1p
-Vc_np cxp cyp trrandom(2 19.7p 2.0013n 0.35m 0)
-Vc_nn cxn cyn trrandom(2 19.7p 2.0013n 0.35m 0)
+Vc_np cxp cyp trrandom(2 49.7p 2.0013n 0.35m 0)
+Vc_nn cxn cyn trrandom(2 49.7p 2.0013n 0.35m 0)
 Ic_b vdda c_b 10u
 XDc_b c_b c_b 0 0 sg13_lv_nmos w=2u l=1u ng=1
 Xc cyp cyn en en1 cz c_b vdda 0 valset_zcd
@@ -154,7 +154,7 @@ set vtd_s = "$&vtd"
 * transient: every edge is checked before it is printed
 save vdda vddd en enq rxp rxn rz cz cyp cyn qz mz lxp lxn lz uxp uxn uz
 + i(viq) i(vim)
-tran 4p 36n
+tran 4p 36n 0 25p
 let fail = 0
 let vh = v(vdda)/2
 let vdr = v(rxp)-v(rxn)

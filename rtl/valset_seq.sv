@@ -134,7 +134,18 @@ module valset_seq #(
   logic d;
   assign d      = ls_dly & (dcnt == 3'd0 | (dcnt == 3'd1 & ls_s) | cnt[W-1]);
   assign comp   = ~rst_n | holdc | ~phi2 | d;
-  assign en_zcd = rst_n & ~holdc & ~phi1e & hold_n;
-  assign en1    = rst_n & ~holdc & ~phi1e & ~(ls & ~phi2);
+
+  // detector enables: kit buffers for the tail-switch gates they drive
+  logic en_zcd_l, en1_l;
+  assign en_zcd_l = rst_n & ~holdc & ~phi1e & hold_n;
+  assign en1_l    = rst_n & ~holdc & ~phi1e & ~(ls & ~phi2);
+  sg13g2_buf_4 u_enz (
+      .X(en_zcd),
+      .A(en_zcd_l)
+  );
+  sg13g2_buf_2 u_en1 (
+      .X(en1),
+      .A(en1_l)
+  );
 
 endmodule
