@@ -9,12 +9,14 @@ Vmid mid 0 {vddd/2}
 
 * Conversions are 31.25 ns apart (ten clk320 periods), with a short phi1, so that the
 * clock stays locked to phi2: clk320 rises 1.5625 ns after phi2 and every 3.125 ns.
+* Phase edges as in the stage: phi1e falls 2 ns and phi1 1.5 ns before phi2 rises,
+* phi1 rises 1.1 ns after phi2 falls.
 * conversion 1: phi2 at 8 ns, dir = 1, wrong wake-up side at phi2, crossing at 13 ns
 * conversion 2: phi2 at 39.25 ns, dir = 0, no crossing: timeout on the 4th edge
-Vphi1 s_phi1 0 PWL(0 0 0.475n 0 0.525n {vddd} 7.475n {vddd} 7.525n 0
-+ 30.975n 0 31.025n {vddd} 38.725n {vddd} 38.775n 0)
-Vphi1e s_phi1e 0 PWL(0 0 0.475n 0 0.525n {vddd} 6.975n {vddd} 7.025n 0
-+ 30.975n 0 31.025n {vddd} 38.225n {vddd} 38.275n 0)
+Vphi1 s_phi1 0 PWL(0 0 0.475n 0 0.525n {vddd} 6.475n {vddd} 6.525n 0
++ 31.475n 0 31.525n {vddd} 37.725n {vddd} 37.775n 0)
+Vphi1e s_phi1e 0 PWL(0 0 0.475n 0 0.525n {vddd} 5.975n {vddd} 6.025n 0
++ 31.475n 0 31.525n {vddd} 37.225n {vddd} 37.275n 0)
 Vphi2 s_phi2 0 PWL(0 0 7.975n 0 8.025n {vddd} 30.375n {vddd} 30.425n 0
 + 39.225n 0 39.275n {vddd} 61.625n {vddd} 61.675n 0)
 Vclk s_clk 0 PULSE(0 {vddd} 0.2875n 50p 50p 1.5125n 3.125n)
@@ -115,12 +117,12 @@ meas tran ls_pre max v(ls) from=7.0n to=12.5n
 meas tran comp_d max v(comp) from=9.0n to=12.5n
 meas tran enz_pre min v(en_zcd) from=8.0n to=12.5n
 meas tran en1_p2 min v(en1) from=8.0n to=30.2n
-meas tran ls_held min v(ls) from=$&t_lsh to=30.9n
-meas tran en1_gap max v(en1) from=30.7n to=30.9n
-meas tran ls_p1 max v(ls) from=32.0n to=50.0n
+meas tran ls_held min v(ls) from=$&t_lsh to=31.4n
+meas tran en1_gap max v(en1) from=31.1n to=31.4n
+meas tran ls_p1 max v(ls) from=33.0n to=50.0n
 meas tran comp_p1 min v(comp) from=15n to=39.2n
-meas tran enz_p1 max v(en_zcd) from=31.9n to=37.9n
-meas tran enz_p1e min v(en_zcd) from=38.9n to=40.0n
+meas tran enz_p1 max v(en_zcd) from=32.5n to=37.2n
+meas tran enz_p1e min v(en_zcd) from=39.2n to=40.0n
 if zcd_wrong < hi
   echo "FAULT: detector not on the wrong side at phi2"
   let faults = faults + 1
@@ -181,7 +183,7 @@ meas tran ls_tmo max v(ls) from=39.8n to=49.9n
 
 * supply: conversion 1 (31.25 ns), plus phi1 current for the 18.75 ns it lacks of 50 ns
 meas tran q_conv integ i(Vddd) from=8n to=39.25n
-meas tran i_p1 avg i(Vddd) from=31.5n to=38.5n
+meas tran i_p1 avg i(Vddd) from=32.5n to=37.0n
 
 if bad > 0
   quit 1
