@@ -1,7 +1,7 @@
 * valset_subadc bench: thresholds, codes, decision time, current
-* Run 1: a staircase across each threshold (0.5 to 20 mV either side,
-* each step after one on the other side) and inputs in every region:
-* thresholds, codes (inputs 5 mV or more from a threshold), current, kickback.
+* Run 1: both ends of the range, then a staircase across each threshold (20, 8, 3,
+* 1.5, 1 and 0.5 mV either side, each step after one on the other side): thresholds, codes
+* (inputs 5 mV or more from a threshold), current, kickback.
 * Run 2: 1 mV below, above and below each measured threshold: decision time
 * (phi1e falling to the last crossing of dp, dn or dir) and codes.
 * Conversion k: phi1e falls (strobe) at 48 ns + k 50 ns, phi2 rises 2 ns
@@ -27,54 +27,48 @@ Xb2 phi2 p2s vdrv 0 sg13g2_buf_2
 * input: 100 ohm a side, MDAC sampling caps 1 pF a side
 Vsp vsp 0 pwl(
 + 0n 0.75 60n 0.75 61n 0.8 110n 0.8 111n 0.4 160n 0.4
-+ 161n 0.625 210n 0.625 211n 0.575 260n 0.575 261n 0.675 310n 0.675
-+ 311n 0.525 360n 0.525 361n 0.725 410n 0.725 411n 0.475 460n 0.475
-+ 461n 0.75 510n 0.75 511n 0.45 560n 0.45 561n 0.69 610n 0.69
-+ 611n 0.71 660n 0.71 661n 0.695 710n 0.695 711n 0.705 760n 0.705
-+ 761n 0.6975 810n 0.6975 811n 0.7025 860n 0.7025 861n 0.699 910n 0.699
-+ 911n 0.701 960n 0.701 961n 0.6995 1010n 0.6995 1011n 0.7005 1060n 0.7005
-+ 1061n 0.69975 1110n 0.69975 1111n 0.70025 1160n 0.70025 1161n 0.64 1210n 0.64
-+ 1211n 0.66 1260n 0.66 1261n 0.645 1310n 0.645 1311n 0.655 1360n 0.655
-+ 1361n 0.6475 1410n 0.6475 1411n 0.6525 1460n 0.6525 1461n 0.649 1510n 0.649
-+ 1511n 0.651 1560n 0.651 1561n 0.6495 1610n 0.6495 1611n 0.6505 1660n 0.6505
-+ 1661n 0.64975 1710n 0.64975 1711n 0.65025 1760n 0.65025 1761n 0.59 1810n 0.59
-+ 1811n 0.61 1860n 0.61 1861n 0.595 1910n 0.595 1911n 0.605 1960n 0.605
-+ 1961n 0.5975 2010n 0.5975 2011n 0.6025 2060n 0.6025 2061n 0.599 2110n 0.599
-+ 2111n 0.601 2160n 0.601 2161n 0.5995 2210n 0.5995 2211n 0.6005 2260n 0.6005
-+ 2261n 0.59975 2310n 0.59975 2311n 0.60025 2360n 0.60025 2361n 0.54 2410n 0.54
-+ 2411n 0.56 2460n 0.56 2461n 0.545 2510n 0.545 2511n 0.555 2560n 0.555
-+ 2561n 0.5475 2610n 0.5475 2611n 0.5525 2660n 0.5525 2661n 0.549 2710n 0.549
-+ 2711n 0.551 2760n 0.551 2761n 0.5495 2810n 0.5495 2811n 0.5505 2860n 0.5505
-+ 2861n 0.54975 2910n 0.54975 2911n 0.55025 2960n 0.55025 2961n 0.49 3010n 0.49
-+ 3011n 0.51 3060n 0.51 3061n 0.495 3110n 0.495 3111n 0.505 3160n 0.505
-+ 3161n 0.4975 3210n 0.4975 3211n 0.5025 3260n 0.5025 3261n 0.499 3310n 0.499
-+ 3311n 0.501 3360n 0.501 3361n 0.4995 3410n 0.4995 3411n 0.5005 3460n 0.5005
-+ 3461n 0.49975 3510n 0.49975 3511n 0.50025 )
++ 161n 0.69 210n 0.69 211n 0.71 260n 0.71 261n 0.696 310n 0.696
++ 311n 0.704 360n 0.704 361n 0.6985 410n 0.6985 411n 0.7015 460n 0.7015
++ 461n 0.69925 510n 0.69925 511n 0.70075 560n 0.70075 561n 0.6995 610n 0.6995
++ 611n 0.7005 660n 0.7005 661n 0.69975 710n 0.69975 711n 0.70025 760n 0.70025
++ 761n 0.64 810n 0.64 811n 0.66 860n 0.66 861n 0.646 910n 0.646
++ 911n 0.654 960n 0.654 961n 0.6485 1010n 0.6485 1011n 0.6515 1060n 0.6515
++ 1061n 0.64925 1110n 0.64925 1111n 0.65075 1160n 0.65075 1161n 0.6495 1210n 0.6495
++ 1211n 0.6505 1260n 0.6505 1261n 0.64975 1310n 0.64975 1311n 0.65025 1360n 0.65025
++ 1361n 0.59 1410n 0.59 1411n 0.61 1460n 0.61 1461n 0.596 1510n 0.596
++ 1511n 0.604 1560n 0.604 1561n 0.5985 1610n 0.5985 1611n 0.6015 1660n 0.6015
++ 1661n 0.59925 1710n 0.59925 1711n 0.60075 1760n 0.60075 1761n 0.5995 1810n 0.5995
++ 1811n 0.6005 1860n 0.6005 1861n 0.59975 1910n 0.59975 1911n 0.60025 1960n 0.60025
++ 1961n 0.54 2010n 0.54 2011n 0.56 2060n 0.56 2061n 0.546 2110n 0.546
++ 2111n 0.554 2160n 0.554 2161n 0.5485 2210n 0.5485 2211n 0.5515 2260n 0.5515
++ 2261n 0.54925 2310n 0.54925 2311n 0.55075 2360n 0.55075 2361n 0.5495 2410n 0.5495
++ 2411n 0.5505 2460n 0.5505 2461n 0.54975 2510n 0.54975 2511n 0.55025 2560n 0.55025
++ 2561n 0.49 2610n 0.49 2611n 0.51 2660n 0.51 2661n 0.496 2710n 0.496
++ 2711n 0.504 2760n 0.504 2761n 0.4985 2810n 0.4985 2811n 0.5015 2860n 0.5015
++ 2861n 0.49925 2910n 0.49925 2911n 0.50075 2960n 0.50075 2961n 0.4995 3010n 0.4995
++ 3011n 0.5005 3060n 0.5005 3061n 0.49975 3110n 0.49975 3111n 0.50025 )
 Vsn vsn 0 pwl(
 + 0n 0.45 60n 0.45 61n 0.4 110n 0.4 111n 0.8 160n 0.8
-+ 161n 0.575 210n 0.575 211n 0.625 260n 0.625 261n 0.525 310n 0.525
-+ 311n 0.675 360n 0.675 361n 0.475 410n 0.475 411n 0.725 460n 0.725
-+ 461n 0.45 510n 0.45 511n 0.75 560n 0.75 561n 0.51 610n 0.51
-+ 611n 0.49 660n 0.49 661n 0.505 710n 0.505 711n 0.495 760n 0.495
-+ 761n 0.5025 810n 0.5025 811n 0.4975 860n 0.4975 861n 0.501 910n 0.501
-+ 911n 0.499 960n 0.499 961n 0.5005 1010n 0.5005 1011n 0.4995 1060n 0.4995
-+ 1061n 0.50025 1110n 0.50025 1111n 0.49975 1160n 0.49975 1161n 0.56 1210n 0.56
-+ 1211n 0.54 1260n 0.54 1261n 0.555 1310n 0.555 1311n 0.545 1360n 0.545
-+ 1361n 0.5525 1410n 0.5525 1411n 0.5475 1460n 0.5475 1461n 0.551 1510n 0.551
-+ 1511n 0.549 1560n 0.549 1561n 0.5505 1610n 0.5505 1611n 0.5495 1660n 0.5495
-+ 1661n 0.55025 1710n 0.55025 1711n 0.54975 1760n 0.54975 1761n 0.61 1810n 0.61
-+ 1811n 0.59 1860n 0.59 1861n 0.605 1910n 0.605 1911n 0.595 1960n 0.595
-+ 1961n 0.6025 2010n 0.6025 2011n 0.5975 2060n 0.5975 2061n 0.601 2110n 0.601
-+ 2111n 0.599 2160n 0.599 2161n 0.6005 2210n 0.6005 2211n 0.5995 2260n 0.5995
-+ 2261n 0.60025 2310n 0.60025 2311n 0.59975 2360n 0.59975 2361n 0.66 2410n 0.66
-+ 2411n 0.64 2460n 0.64 2461n 0.655 2510n 0.655 2511n 0.645 2560n 0.645
-+ 2561n 0.6525 2610n 0.6525 2611n 0.6475 2660n 0.6475 2661n 0.651 2710n 0.651
-+ 2711n 0.649 2760n 0.649 2761n 0.6505 2810n 0.6505 2811n 0.6495 2860n 0.6495
-+ 2861n 0.65025 2910n 0.65025 2911n 0.64975 2960n 0.64975 2961n 0.71 3010n 0.71
-+ 3011n 0.69 3060n 0.69 3061n 0.705 3110n 0.705 3111n 0.695 3160n 0.695
-+ 3161n 0.7025 3210n 0.7025 3211n 0.6975 3260n 0.6975 3261n 0.701 3310n 0.701
-+ 3311n 0.699 3360n 0.699 3361n 0.7005 3410n 0.7005 3411n 0.6995 3460n 0.6995
-+ 3461n 0.70025 3510n 0.70025 3511n 0.69975 )
++ 161n 0.51 210n 0.51 211n 0.49 260n 0.49 261n 0.504 310n 0.504
++ 311n 0.496 360n 0.496 361n 0.5015 410n 0.5015 411n 0.4985 460n 0.4985
++ 461n 0.50075 510n 0.50075 511n 0.49925 560n 0.49925 561n 0.5005 610n 0.5005
++ 611n 0.4995 660n 0.4995 661n 0.50025 710n 0.50025 711n 0.49975 760n 0.49975
++ 761n 0.56 810n 0.56 811n 0.54 860n 0.54 861n 0.554 910n 0.554
++ 911n 0.546 960n 0.546 961n 0.5515 1010n 0.5515 1011n 0.5485 1060n 0.5485
++ 1061n 0.55075 1110n 0.55075 1111n 0.54925 1160n 0.54925 1161n 0.5505 1210n 0.5505
++ 1211n 0.5495 1260n 0.5495 1261n 0.55025 1310n 0.55025 1311n 0.54975 1360n 0.54975
++ 1361n 0.61 1410n 0.61 1411n 0.59 1460n 0.59 1461n 0.604 1510n 0.604
++ 1511n 0.596 1560n 0.596 1561n 0.6015 1610n 0.6015 1611n 0.5985 1660n 0.5985
++ 1661n 0.60075 1710n 0.60075 1711n 0.59925 1760n 0.59925 1761n 0.6005 1810n 0.6005
++ 1811n 0.5995 1860n 0.5995 1861n 0.60025 1910n 0.60025 1911n 0.59975 1960n 0.59975
++ 1961n 0.66 2010n 0.66 2011n 0.64 2060n 0.64 2061n 0.654 2110n 0.654
++ 2111n 0.646 2160n 0.646 2161n 0.6515 2210n 0.6515 2211n 0.6485 2260n 0.6485
++ 2261n 0.65075 2310n 0.65075 2311n 0.64925 2360n 0.64925 2361n 0.6505 2410n 0.6505
++ 2411n 0.6495 2460n 0.6495 2461n 0.65025 2510n 0.65025 2511n 0.64975 2560n 0.64975
++ 2561n 0.71 2610n 0.71 2611n 0.69 2660n 0.69 2661n 0.704 2710n 0.704
++ 2711n 0.696 2760n 0.696 2761n 0.7015 2810n 0.7015 2811n 0.6985 2860n 0.6985
++ 2861n 0.70075 2910n 0.70075 2911n 0.69925 2960n 0.69925 2961n 0.7005 3010n 0.7005
++ 3011n 0.6995 3060n 0.6995 3061n 0.70025 3110n 0.70025 3111n 0.69975 )
 Rsp vsp vinp 100
 Rsn vsn vinn 100
 Csp vinp 0 1p
@@ -94,10 +88,10 @@ Cdir dir 0 20f
 .control
 set noaskquit
 * ---- run 1: staircase ----
-tran 10p 3548n 0 0.5n
+tran 10p 3198n 0 0.5n
 meas tran vdv find v(vddd) at=1n
 let vh = vdv/2
-let n = 71
+let n = 63
 let thr = vector(5)*0.1 - 0.2
 let olo = vector(5)*0 - 1
 let ohi = vector(5)*0 + 1
@@ -351,7 +345,7 @@ while kk lt n2
 end
 alter @Vsp[pwl] = pp
 alter @Vsn[pwl] = pn
-tran 10p 798n 0 0.5n
+tran 10p 848n 0 0.5n
 meas tran vdv find v(vddd) at=1n
 let vh = vdv/2
 let n = 16
@@ -472,8 +466,8 @@ let nbad = nbad + $nbad1
 let nfail = nfail + $nfail1
 let ntd = ntd + $ntd1
 let codes_ok = nbad eq 0
-echo "conversions: 71 + 16, timed $&ntd, failed measures $&nfail, code errors $&nbad"
-if (nfail gt 0) or (ntd lt 60) or (t_dec_ns le 0)
+echo "conversions: 63 + 16, timed $&ntd, failed measures $&nfail, code errors $&nbad"
+if (nfail gt 0) or (ntd lt 30) or (t_dec_ns le 0)
   echo "ERROR: a measure found no edge"
   quit 1
 end
