@@ -1,7 +1,8 @@
 * valset_subadc bench: thresholds, codes, decision time, current
-* Run 1: both ends of the range, then a staircase across each threshold (20, 8, 3,
-* 1.5, 1 and 0.5 mV either side, each step after one on the other side): thresholds, codes
-* (inputs 5 mV or more from a threshold), current, kickback.
+* Run 1: both ends of the range, then a staircase across each threshold (20 mV,
+* 6 to 2 mV in 1 mV steps, then 1.5, 1 and 0.5 mV either side, each step after one
+* on the other side): thresholds, codes (inputs 5 mV or more from a threshold),
+* current, kickback.
 * Run 2: 1 mV below, above and below each measured threshold: decision time
 * (phi1e falling to the last crossing of dp, dn or dir) and codes.
 * Conversion k: phi1e falls (strobe) at 48 ns + k 50 ns, phi2 rises 2 ns
@@ -27,48 +28,68 @@ Xb2 phi2 p2s vdrv 0 sg13g2_buf_2
 * input: 100 ohm a side, MDAC sampling caps 1 pF a side
 Vsp vsp 0 pwl(
 + 0n 0.75 60n 0.75 61n 0.8 110n 0.8 111n 0.4 160n 0.4
-+ 161n 0.69 210n 0.69 211n 0.71 260n 0.71 261n 0.696 310n 0.696
-+ 311n 0.704 360n 0.704 361n 0.6985 410n 0.6985 411n 0.7015 460n 0.7015
-+ 461n 0.69925 510n 0.69925 511n 0.70075 560n 0.70075 561n 0.6995 610n 0.6995
-+ 611n 0.7005 660n 0.7005 661n 0.69975 710n 0.69975 711n 0.70025 760n 0.70025
-+ 761n 0.64 810n 0.64 811n 0.66 860n 0.66 861n 0.646 910n 0.646
-+ 911n 0.654 960n 0.654 961n 0.6485 1010n 0.6485 1011n 0.6515 1060n 0.6515
-+ 1061n 0.64925 1110n 0.64925 1111n 0.65075 1160n 0.65075 1161n 0.6495 1210n 0.6495
-+ 1211n 0.6505 1260n 0.6505 1261n 0.64975 1310n 0.64975 1311n 0.65025 1360n 0.65025
-+ 1361n 0.59 1410n 0.59 1411n 0.61 1460n 0.61 1461n 0.596 1510n 0.596
-+ 1511n 0.604 1560n 0.604 1561n 0.5985 1610n 0.5985 1611n 0.6015 1660n 0.6015
-+ 1661n 0.59925 1710n 0.59925 1711n 0.60075 1760n 0.60075 1761n 0.5995 1810n 0.5995
-+ 1811n 0.6005 1860n 0.6005 1861n 0.59975 1910n 0.59975 1911n 0.60025 1960n 0.60025
-+ 1961n 0.54 2010n 0.54 2011n 0.56 2060n 0.56 2061n 0.546 2110n 0.546
-+ 2111n 0.554 2160n 0.554 2161n 0.5485 2210n 0.5485 2211n 0.5515 2260n 0.5515
-+ 2261n 0.54925 2310n 0.54925 2311n 0.55075 2360n 0.55075 2361n 0.5495 2410n 0.5495
-+ 2411n 0.5505 2460n 0.5505 2461n 0.54975 2510n 0.54975 2511n 0.55025 2560n 0.55025
-+ 2561n 0.49 2610n 0.49 2611n 0.51 2660n 0.51 2661n 0.496 2710n 0.496
-+ 2711n 0.504 2760n 0.504 2761n 0.4985 2810n 0.4985 2811n 0.5015 2860n 0.5015
-+ 2861n 0.49925 2910n 0.49925 2911n 0.50075 2960n 0.50075 2961n 0.4995 3010n 0.4995
-+ 3011n 0.5005 3060n 0.5005 3061n 0.49975 3110n 0.49975 3111n 0.50025 )
++ 161n 0.69 210n 0.69 211n 0.71 260n 0.71 261n 0.697 310n 0.697
++ 311n 0.703 360n 0.703 361n 0.6975 410n 0.6975 411n 0.7025 460n 0.7025
++ 461n 0.698 510n 0.698 511n 0.702 560n 0.702 561n 0.6985 610n 0.6985
++ 611n 0.7015 660n 0.7015 661n 0.699 710n 0.699 711n 0.701 760n 0.701
++ 761n 0.69925 810n 0.69925 811n 0.70075 860n 0.70075 861n 0.6995 910n 0.6995
++ 911n 0.7005 960n 0.7005 961n 0.69975 1010n 0.69975 1011n 0.70025 1060n 0.70025
++ 1061n 0.64 1110n 0.64 1111n 0.66 1160n 0.66 1161n 0.647 1210n 0.647
++ 1211n 0.653 1260n 0.653 1261n 0.6475 1310n 0.6475 1311n 0.6525 1360n 0.6525
++ 1361n 0.648 1410n 0.648 1411n 0.652 1460n 0.652 1461n 0.6485 1510n 0.6485
++ 1511n 0.6515 1560n 0.6515 1561n 0.649 1610n 0.649 1611n 0.651 1660n 0.651
++ 1661n 0.64925 1710n 0.64925 1711n 0.65075 1760n 0.65075 1761n 0.6495 1810n 0.6495
++ 1811n 0.6505 1860n 0.6505 1861n 0.64975 1910n 0.64975 1911n 0.65025 1960n 0.65025
++ 1961n 0.59 2010n 0.59 2011n 0.61 2060n 0.61 2061n 0.597 2110n 0.597
++ 2111n 0.603 2160n 0.603 2161n 0.5975 2210n 0.5975 2211n 0.6025 2260n 0.6025
++ 2261n 0.598 2310n 0.598 2311n 0.602 2360n 0.602 2361n 0.5985 2410n 0.5985
++ 2411n 0.6015 2460n 0.6015 2461n 0.599 2510n 0.599 2511n 0.601 2560n 0.601
++ 2561n 0.59925 2610n 0.59925 2611n 0.60075 2660n 0.60075 2661n 0.5995 2710n 0.5995
++ 2711n 0.6005 2760n 0.6005 2761n 0.59975 2810n 0.59975 2811n 0.60025 2860n 0.60025
++ 2861n 0.54 2910n 0.54 2911n 0.56 2960n 0.56 2961n 0.547 3010n 0.547
++ 3011n 0.553 3060n 0.553 3061n 0.5475 3110n 0.5475 3111n 0.5525 3160n 0.5525
++ 3161n 0.548 3210n 0.548 3211n 0.552 3260n 0.552 3261n 0.5485 3310n 0.5485
++ 3311n 0.5515 3360n 0.5515 3361n 0.549 3410n 0.549 3411n 0.551 3460n 0.551
++ 3461n 0.54925 3510n 0.54925 3511n 0.55075 3560n 0.55075 3561n 0.5495 3610n 0.5495
++ 3611n 0.5505 3660n 0.5505 3661n 0.54975 3710n 0.54975 3711n 0.55025 3760n 0.55025
++ 3761n 0.49 3810n 0.49 3811n 0.51 3860n 0.51 3861n 0.497 3910n 0.497
++ 3911n 0.503 3960n 0.503 3961n 0.4975 4010n 0.4975 4011n 0.5025 4060n 0.5025
++ 4061n 0.498 4110n 0.498 4111n 0.502 4160n 0.502 4161n 0.4985 4210n 0.4985
++ 4211n 0.5015 4260n 0.5015 4261n 0.499 4310n 0.499 4311n 0.501 4360n 0.501
++ 4361n 0.49925 4410n 0.49925 4411n 0.50075 4460n 0.50075 4461n 0.4995 4510n 0.4995
++ 4511n 0.5005 4560n 0.5005 4561n 0.49975 4610n 0.49975 4611n 0.50025 )
 Vsn vsn 0 pwl(
 + 0n 0.45 60n 0.45 61n 0.4 110n 0.4 111n 0.8 160n 0.8
-+ 161n 0.51 210n 0.51 211n 0.49 260n 0.49 261n 0.504 310n 0.504
-+ 311n 0.496 360n 0.496 361n 0.5015 410n 0.5015 411n 0.4985 460n 0.4985
-+ 461n 0.50075 510n 0.50075 511n 0.49925 560n 0.49925 561n 0.5005 610n 0.5005
-+ 611n 0.4995 660n 0.4995 661n 0.50025 710n 0.50025 711n 0.49975 760n 0.49975
-+ 761n 0.56 810n 0.56 811n 0.54 860n 0.54 861n 0.554 910n 0.554
-+ 911n 0.546 960n 0.546 961n 0.5515 1010n 0.5515 1011n 0.5485 1060n 0.5485
-+ 1061n 0.55075 1110n 0.55075 1111n 0.54925 1160n 0.54925 1161n 0.5505 1210n 0.5505
-+ 1211n 0.5495 1260n 0.5495 1261n 0.55025 1310n 0.55025 1311n 0.54975 1360n 0.54975
-+ 1361n 0.61 1410n 0.61 1411n 0.59 1460n 0.59 1461n 0.604 1510n 0.604
-+ 1511n 0.596 1560n 0.596 1561n 0.6015 1610n 0.6015 1611n 0.5985 1660n 0.5985
-+ 1661n 0.60075 1710n 0.60075 1711n 0.59925 1760n 0.59925 1761n 0.6005 1810n 0.6005
-+ 1811n 0.5995 1860n 0.5995 1861n 0.60025 1910n 0.60025 1911n 0.59975 1960n 0.59975
-+ 1961n 0.66 2010n 0.66 2011n 0.64 2060n 0.64 2061n 0.654 2110n 0.654
-+ 2111n 0.646 2160n 0.646 2161n 0.6515 2210n 0.6515 2211n 0.6485 2260n 0.6485
-+ 2261n 0.65075 2310n 0.65075 2311n 0.64925 2360n 0.64925 2361n 0.6505 2410n 0.6505
-+ 2411n 0.6495 2460n 0.6495 2461n 0.65025 2510n 0.65025 2511n 0.64975 2560n 0.64975
-+ 2561n 0.71 2610n 0.71 2611n 0.69 2660n 0.69 2661n 0.704 2710n 0.704
-+ 2711n 0.696 2760n 0.696 2761n 0.7015 2810n 0.7015 2811n 0.6985 2860n 0.6985
-+ 2861n 0.70075 2910n 0.70075 2911n 0.69925 2960n 0.69925 2961n 0.7005 3010n 0.7005
-+ 3011n 0.6995 3060n 0.6995 3061n 0.70025 3110n 0.70025 3111n 0.69975 )
++ 161n 0.51 210n 0.51 211n 0.49 260n 0.49 261n 0.503 310n 0.503
++ 311n 0.497 360n 0.497 361n 0.5025 410n 0.5025 411n 0.4975 460n 0.4975
++ 461n 0.502 510n 0.502 511n 0.498 560n 0.498 561n 0.5015 610n 0.5015
++ 611n 0.4985 660n 0.4985 661n 0.501 710n 0.501 711n 0.499 760n 0.499
++ 761n 0.50075 810n 0.50075 811n 0.49925 860n 0.49925 861n 0.5005 910n 0.5005
++ 911n 0.4995 960n 0.4995 961n 0.50025 1010n 0.50025 1011n 0.49975 1060n 0.49975
++ 1061n 0.56 1110n 0.56 1111n 0.54 1160n 0.54 1161n 0.553 1210n 0.553
++ 1211n 0.547 1260n 0.547 1261n 0.5525 1310n 0.5525 1311n 0.5475 1360n 0.5475
++ 1361n 0.552 1410n 0.552 1411n 0.548 1460n 0.548 1461n 0.5515 1510n 0.5515
++ 1511n 0.5485 1560n 0.5485 1561n 0.551 1610n 0.551 1611n 0.549 1660n 0.549
++ 1661n 0.55075 1710n 0.55075 1711n 0.54925 1760n 0.54925 1761n 0.5505 1810n 0.5505
++ 1811n 0.5495 1860n 0.5495 1861n 0.55025 1910n 0.55025 1911n 0.54975 1960n 0.54975
++ 1961n 0.61 2010n 0.61 2011n 0.59 2060n 0.59 2061n 0.603 2110n 0.603
++ 2111n 0.597 2160n 0.597 2161n 0.6025 2210n 0.6025 2211n 0.5975 2260n 0.5975
++ 2261n 0.602 2310n 0.602 2311n 0.598 2360n 0.598 2361n 0.6015 2410n 0.6015
++ 2411n 0.5985 2460n 0.5985 2461n 0.601 2510n 0.601 2511n 0.599 2560n 0.599
++ 2561n 0.60075 2610n 0.60075 2611n 0.59925 2660n 0.59925 2661n 0.6005 2710n 0.6005
++ 2711n 0.5995 2760n 0.5995 2761n 0.60025 2810n 0.60025 2811n 0.59975 2860n 0.59975
++ 2861n 0.66 2910n 0.66 2911n 0.64 2960n 0.64 2961n 0.653 3010n 0.653
++ 3011n 0.647 3060n 0.647 3061n 0.6525 3110n 0.6525 3111n 0.6475 3160n 0.6475
++ 3161n 0.652 3210n 0.652 3211n 0.648 3260n 0.648 3261n 0.6515 3310n 0.6515
++ 3311n 0.6485 3360n 0.6485 3361n 0.651 3410n 0.651 3411n 0.649 3460n 0.649
++ 3461n 0.65075 3510n 0.65075 3511n 0.64925 3560n 0.64925 3561n 0.6505 3610n 0.6505
++ 3611n 0.6495 3660n 0.6495 3661n 0.65025 3710n 0.65025 3711n 0.64975 3760n 0.64975
++ 3761n 0.71 3810n 0.71 3811n 0.69 3860n 0.69 3861n 0.703 3910n 0.703
++ 3911n 0.697 3960n 0.697 3961n 0.7025 4010n 0.7025 4011n 0.6975 4060n 0.6975
++ 4061n 0.702 4110n 0.702 4111n 0.698 4160n 0.698 4161n 0.7015 4210n 0.7015
++ 4211n 0.6985 4260n 0.6985 4261n 0.701 4310n 0.701 4311n 0.699 4360n 0.699
++ 4361n 0.70075 4410n 0.70075 4411n 0.69925 4460n 0.69925 4461n 0.7005 4510n 0.7005
++ 4511n 0.6995 4560n 0.6995 4561n 0.70025 4610n 0.70025 4611n 0.69975 )
 Rsp vsp vinp 100
 Rsn vsn vinn 100
 Csp vinp 0 1p
@@ -88,10 +109,10 @@ Cdir dir 0 20f
 .control
 set noaskquit
 * ---- run 1: staircase ----
-tran 10p 3198n 0 0.5n
+tran 10p 4698n 0 0.5n
 meas tran vdv find v(vddd) at=1n
 let vh = vdv/2
-let n = 63
+let n = 93
 let thr = vector(5)*0.1 - 0.2
 let olo = vector(5)*0 - 1
 let ohi = vector(5)*0 + 1
@@ -466,7 +487,7 @@ let nbad = nbad + $nbad1
 let nfail = nfail + $nfail1
 let ntd = ntd + $ntd1
 let codes_ok = nbad eq 0
-echo "conversions: 63 + 16, timed $&ntd, failed measures $&nfail, code errors $&nbad"
+echo "conversions: 93 + 16, timed $&ntd, failed measures $&nfail, code errors $&nbad"
 if (nfail gt 0) or (ntd lt 30) or (t_dec_ns le 0)
   echo "ERROR: a measure found no edge"
   quit 1
