@@ -70,7 +70,7 @@ Cw_en1 en1 0 5f ; est. wire
 + v(xseq.fire) v(xseq.ls_zcd)
 
 .control
-tran 10p 56n 0 50p
+tran 10p 56n 0 100p
 meas tran vh find v(mid) at=1n
 let th = vh
 let lo = 0.2*vh
