@@ -22,31 +22,31 @@ Cw_cln clsbn vss 25f
 Cw_vop voutp vss 10f                                        ; est. output wire
 Cw_von voutn vss 10f
 
-* Switches on mid-rail nodes are NMOS with a bootstrapped gate: Vgs stays near 0.85 VDD
+* Switches on mid-rail nodes are NMOS with a bootstrapped gate: Vgs stays at 0.83 to 0.9 VDD
 * whatever the node's level, so their resistance holds at 1.08 V and their channel charge does
 * not follow the signal. Resistances are at ss, 1.08 V, -20 C, over the node's range; a
 * transmission gate of the same area there has 3 to 7 kohm near 0.6 V.
 
 * PHI1: bottom plates track the input, top plates at VCMI until PHI1E falls
-Xbip   vinp gip p1d p1b vddd vss valset_swnet_boot wc=11.5u     ; gate at vinp + 0.86 VDD
+Xbip   vinp gip p1d p1b vddd vss valset_swnet_boot wc=11.5u     ; gate at vinp + 0.88 VDD
 Xbin   vinn gin p1d p1b vddd vss valset_swnet_boot wc=11.5u
-XSisp  bsp gip vinp vss sg13_lv_nmos w=6u l=0.13u ng=2          ; 210 to 270 ohm at 0.4 to 0.8 V
+XSisp  bsp gip vinp vss sg13_lv_nmos w=6u l=0.13u ng=2          ; 200 to 260 ohm at 0.4 to 0.8 V
 XSifp  bfp gip vinp vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSisn  bsn gin vinn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSifn  bfn gin vinn vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xbt    vcmi gt e1d e1b vddd vss valset_swnet_boot wc=9u         ; one gate for both top plates
-XStp   vxp gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1           ; 500 ohm at 0.65 V; sampling tau 0.7 ns
+XStp   vxp gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1           ; 400 ohm at 0.65 V; sampling tau 0.6 ns
 XStn   vxn gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * PHI2: Cf flips to the output, Cs to the DAC level chosen by D
 Xbfp   voutp gfp p2d p2b vddd vss valset_swnet_boot wc=14u      ; tracks the output
 Xbfn   voutn gfn p2d p2b vddd vss valset_swnet_boot wc=14u
-XSfp   bfp gfp voutp vss sg13_lv_nmos w=20u l=0.13u ng=4        ; 70 to 95 ohm at 0.4 to 0.8 V
+XSfp   bfp gfp voutp vss sg13_lv_nmos w=20u l=0.13u ng=4        ; 55 to 70 ohm at 0.4 to 0.8 V
 XSfn   bfn gfn voutn vss sg13_lv_nmos w=20u l=0.13u ng=4
 XSdpp  bsp vrefp sp spb vdda vss valset_swnet_tg wn=8u wp=16u     ; D = +1, 390 ohm at 0.8 V
 XSdpn  bsn vrefn sp spb vdda vss valset_swnet_tg wn=8u wp=16u     ; 640 ohm at 0.4 V
 Xbz    vcm gz sz szb vddd vss valset_swnet_boot wc=11.5u        ; D = 0, one gate for both plates
-XSdzp  bsp gz vcm vss sg13_lv_nmos w=8u l=0.13u ng=2            ; 180 ohm at 0.6 V
+XSdzp  bsp gz vcm vss sg13_lv_nmos w=8u l=0.13u ng=2            ; 175 ohm at 0.6 V
 XSdzn  bsn gz vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
 XSdnp  bsp vrefn sn snb vdda vss valset_swnet_tg wn=8u wp=16u     ; D = -1
 XSdnn  bsn vrefp sn snb vdda vss valset_swnet_tg wn=8u wp=16u
@@ -68,9 +68,10 @@ Xazb   szb sz vddd vss sg13g2_inv_4
 
 * bootstrapped gate: g = in + VDD Cb/(Cb + Cg) while en is high, 0 otherwise
 * Cb is charged to VDD while the switch is open. Every gate-source, gate-drain and
-* drain-source voltage, and every PMOS well difference, stays within VDD.
+* drain-source voltage, and every PMOS well difference, stays within VDD. The NMOS gates
+* on g rise to the input level plus VDD above the substrate; only their channel sees VDD.
 .subckt valset_swnet_boot in g en enb vdd vss wc=10u
-XCb    ct cb cap_cmim w={wc} l={wc}                                 ; boost cap, 6x the gate load
+XCb    ct cb cap_cmim w={wc} l={wc}                                 ; boost cap, 4 to 6x the gate load
 Cw_cb  cb vss {0.1*1.5e-3*wc*wc}                                    ; est. bottom plate, 10 %
 XMp1   ct g vdd ct sg13_lv_pmos w=1u l=0.13u ng=1                   ; recharges Cb while g is low
 XMp2   g gp ct ct sg13_lv_pmos w=3u l=0.13u ng=1                    ; Cb top onto the gate
@@ -79,8 +80,8 @@ XMn4a  gp en cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; starts XMp
 XMn4b  gp g cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1                 ; then holds its gate at cb
 XMn1   cb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1                ; Cb bottom to ground while open
 XMin   cb g in vss sg13_lv_nmos w=2u l=0.13u ng=1                   ; Cb bottom onto the input
-XMn3   g vdd en vss sg13_lv_nmos w=3u l=0.13u ng=1                  ; gate discharge into the driver;
-* its source sits at VDD while on, so its drain-source voltage is the input level only
+* discharge into the driver, whose output sits at VDD while on: drain-source is the input level
+XMn3   g vdd en vss sg13_lv_nmos w=3u l=0.13u ng=1                  ; cascode, gate at VDD
 Cw_g   g vss 2f                                                     ; est. wire
 .ends valset_swnet_boot
 
