@@ -24,7 +24,6 @@ module valset_seq #(
 
   localparam int W = 10 - TMO;  // count length: its top bit is the 6th edge
 
-
   // state clear: reset or phi1
   logic clr_n;
   assign clr_n = rst_n & ~phi1;
