@@ -143,6 +143,7 @@ def test_settle_picks_the_slower_conversion_in_both_orders(tmp_path, capsys):
         wave["vout"][half:] = second["vout"][half:]
         code, found = run(tmp_path, capsys, wave, "settle")
         assert found["settle_ns"] == pytest.approx(slow, abs=0.05)
+        assert found["tau_d_ns"] == pytest.approx(2.0, rel=0.03)
 
 
 def test_gain_error_sign(tmp_path, capsys):
