@@ -9,6 +9,12 @@
 * KLU runs these transients about 1.4 times faster (it is kept out of .noise)
 .option klu
 
+* With the supplies at 0 V at the start some device nodes carry no current at all, and at ss_cold
+* the matrix goes singular there; gmin and source stepping then fail and the operating point
+* would come from the transient fallback. A 1 Tohm shunt on every node (0.6 pA at the common
+* mode, 0.1 uV on 0.5 pF over a run) gives those nodes a DC path.
+.option rshunt=1e12
+
 * references and common modes, each through its pin resistance
 Vrp rp0 0 0.8
 Rrp rp0 vrefp 25

@@ -15,6 +15,8 @@ Iref vdda iref PWL(0 0 10n 10u)
 * reference devices (1.95 mV each, 3.9 mV together) and of its 6/0.18 um and 4/0.18 um latch
 * pairs (6.5 mV, about a third of it at the input): 4.5 mV sigma, 14 mV at 3 sigma, plus
 * 1.25 mV at tt and about 1 mV from the ladder. The points sit 16 mV inside the thresholds.
+* In the whole stage at tt, inputs of +/-0.105 V still give D = 0: the thresholds lie outward,
+* which only widens the segment.
 Vd vd 0 PWL(0n 0.084 48n 0.084 48.2n -0.084 98n -0.084 98.2n 0.084)
 Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
