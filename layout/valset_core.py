@@ -182,7 +182,8 @@ PAIR_B = ("nmos", 13.3, 0.4, 4, {"a": "tail", "g": "vxn", "b": "s1p"})
 Y_N1 = 2.0
 n1, n1_right = row([TAIL, DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY, TAIL],
                    0.0, Y_N1)
-c1 = Channel(Y_N1 + 5.0 + 0.6, ["vss", "vbn", "tail", "s1n", "s1p", "vxp", "vxn"])
+# The summing nodes sit beside quiet lines, and the pair outputs are kept apart.
+c1 = Channel(Y_N1 + 5.0 + 0.6, ["vxp", "vss", "s1n", "tail", "s1p", "vbn", "vxn"])
 
 # Row N2: stage 2, local CM loop, nulling resistors, Miller, HOLDC, reset and CLS switches.
 Y_N2 = c1.top + 2.4
@@ -217,7 +218,7 @@ n2_items = [
 ]
 n2, n2_right = row(n2_items, 0.0, Y_N2)
 c2 = Channel(Y_N2 + 5.0 + 0.6, [
-    "vss", "vap", "van", "s1p", "s1n", "vbn", "ct1", "ct2", "cmx", "cmg", "vcm1ref",
+    "vss", "vap", "vbn", "van", "ct1", "s1p", "vcm1ref", "s1n", "ct2", "cmx", "cmg",
     "gcp", "gcn", "ccp", "ccn", "czp", "czn", "ghp", "ghn", "chp", "chn", "chzp", "chzn",
     "phi1", "voutp", "voutn", "vcm", "gep", "gen", "clsbp", "clsbn", "glv", "glp", "gln"])
 
@@ -244,7 +245,7 @@ p_items = [
 p, p_right = row(p_items, 0.0, Y_P)
 Y_NTAP = Y_P + 5.3 + 1.2
 c3 = Channel(Y_NTAP + 1.0 + 0.5, [
-    "vdda", "vbp", "pa", "pb", "vcmfb", "vap", "van", "cmg", "cmx", "vbcp", "s1n", "s1p",
+    "vdda", "vbp", "pa", "pb", "vap", "vcmfb", "van", "cmg", "s1n", "vbcp", "s1p", "cmx",
     "phi1b", "voutp", "voutn", "vcm"])
 right = max(n1_right, n2_right, p_right)
 
@@ -269,11 +270,11 @@ stubs(p, c3)
 # ---------------------------------------------------------------- caps
 # Miller and HOLDC caps: top plate on the resistor side, bottom plate (Metal5) on vap/van.
 CAPS = [
+    (11.5, "s1p", "vss"), (11.5, "s1n", "vss"),
     (25.8, "czp", "vap"), (25.8, "czn", "van"),
     (20.0, "chzp", "vap"), (20.0, "chzn", "van"),
-    (11.5, "s1p", "vss"), (11.5, "s1n", "vss"),
 ]
-c4 = Channel(c3.top + 0.3, ["czp", "czn", "chzp", "chzn", "vap", "van", "s1p", "s1n", "vss"])
+c4 = Channel(c3.top + 0.3, ["s1p", "vss", "s1n", "vap", "czp", "van", "czn", "chzp", "chzn"])
 Y_CAP = c4.top + 3.5
 x = 1.0
 for size, plus, minus in CAPS:
@@ -298,11 +299,10 @@ for size, plus, minus in CAPS:
 # ---------------------------------------------------------------- spine
 channels = {"c1": c1, "c2": c2, "c3": c3, "c4": c4}
 JOINS = [
-    ("vss", ["c1", "c2", "c4"]), ("vbn", ["c1", "c2"]), ("s1n", ["c1", "c2", "c3", "c4"]),
-    ("s1p", ["c1", "c2", "c3", "c4"]), ("vap", ["c2", "c3", "c4"]), ("van", ["c2", "c3", "c4"]),
-    ("cmg", ["c2", "c3"]), ("cmx", ["c2", "c3"]), ("voutp", ["c2", "c3"]), ("voutn", ["c2", "c3"]),
-    ("vcm", ["c2", "c3"]), ("czp", ["c2", "c4"]), ("czn", ["c2", "c4"]), ("chzp", ["c2", "c4"]),
-    ("chzn", ["c2", "c4"]),
+    ("s1n", ["c1", "c2", "c3", "c4"]), ("vss", ["c1", "c2", "c4"]), ("s1p", ["c1", "c2", "c3", "c4"]),
+    ("vbn", ["c1", "c2"]), ("vap", ["c2", "c3", "c4"]), ("cmg", ["c2", "c3"]), ("van", ["c2", "c3", "c4"]),
+    ("cmx", ["c2", "c3"]), ("voutp", ["c2", "c3"]), ("vcm", ["c2", "c3"]), ("voutn", ["c2", "c3"]),
+    ("czp", ["c2", "c4"]), ("czn", ["c2", "c4"]), ("chzp", ["c2", "c4"]), ("chzn", ["c2", "c4"]),
 ]
 for k, (net, names) in enumerate(JOINS):
     spine(-3.5 - SPINE * k, net, [channels[name] for name in names])
