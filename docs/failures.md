@@ -149,3 +149,83 @@ ss_hot 39.8 deg and 7 faulty.
 Cause: not found yet. The telescopic stage 1 has about 0.1 to 0.2 V of headroom per device at
 1.08 V, and its local CM loop and the cascode biases were set at tt only.
 Fix: open, listed in signoff/pending.
+
+## Bootstrapped switches had no defined gate in the small-signal benches
+Symptom: the loop and noise benches saw the core's switches with whatever gate a bootstrap left at
+DC.
+Cause: a bootstrapped gate rides a capacitor's charge, which an operating point does not know.
+Fix: the core holds only the switch devices with their gates as ports; the bootstrap drivers sit in
+the switch network, and the small-signal benches drive each closed gate at a fixed boost over the
+node it passes.
+
+## Stage 1 stuck low at ss_cold
+Symptom: the stage-1 outputs sat at 0.17 V in the loop bench's operating point.
+Cause: the fixed loads lost current at 0.2 V of Vsd, and the local CM loop steered too little to
+make it up.
+Fix: an 80 uA fixed load, a 7.5x steered mirror and 4 um sense pairs.
+
+## Stage-2 current 365 to 573 uA
+Symptom: the second stage drew up to 2.5 times its budget over corners.
+Cause: the narrow replica that sets the stage-1 CM level is weaker than the wide stage-2 device.
+Fix: stage 2 resized against the replica (14/0.5 um), 230 uA at tt.
+
+## Stage-1 CM loop rang in estimation
+Symptom: with Cc open the stage-1 CM loop had 18 deg of margin at tt and -5 deg at ff_cold.
+Cause: without Cc nothing made the stage-1 nodes the CM loop's dominant pole.
+Fix: 0.2 pF on each stage-1 output and longer pair and stage-2 devices; 87 to 115 deg.
+
+## Output noise integrated to 100 GHz
+Symptom: 369 uV, most of it from switch resistances.
+Cause: .noise at the output pins integrates each switch's RC tail far past what the next stage
+can take in.
+Fix: the noise bench reads the noise across the next stage's sampling capacitor, behind its
+sampling switch, which is what that stage freezes (its own switch's kT/C excluded); the full-band
+figure at the pins is still printed as wide_noise_uv.
+
+## Mid-rail transmission gates at 1.08 V
+Symptom: 3 to 7 kohm near 0.6 V at ss_cold; the stage misconverted at ss_cold with final levels
+of 0.25 V.
+Cause: at 1.08 V neither device of a gate at mid-rail has much overdrive.
+Fix: NMOS switches with bootstrapped gates (Vgs 0.83 to 0.9 of VDD) on every mid-rail node,
+55 to 400 ohm at ss_cold.
+
+## Detector enable slow under its real load
+Symptom: en_zcd reached only 0.65 V 1 ns after PHI1E fell.
+Cause: a size-1 gate drove the detector's tail-switch gates.
+Fix: kit output buffers on en_zcd and en1.
+
+## The detector turned off by the edge it made
+Symptom: by reading, LS held only if a flop's clock-to-Q beat the detector's own turn-off.
+Cause: en_zcd followed LS, so the crossing became a pulse.
+Fix: the crossing is held in a kit latch set by fire, and en_zcd follows the held state; the fire
+pulse outlasts the latch's set time by 3.5 to 5 times at every corner.
+
+## Whole-stage operating point fell back to a transient one at ss_cold
+Symptom: "Transient op started" in the settle deck at ss_cold.
+Cause: with the supplies at 0 V, nodes inside the sub-ADC and the bootstraps carry no current,
+so the matrix is singular and gmin and source stepping fail.
+Fix: .option rshunt=1e12 in the bench frame; the tt residue moved by 0.2 uV.
+
+## Residue read after the next stage let go of its charge
+Symptom: 2.50 mV of residue error at tt, proportional to the residue.
+Cause: the bench read the next stage's capacitor after its input-side switch had opened, so that
+switch's channel charge was in the figure.
+Fix: the next stage opens its summing side at 22.0 ns and its input side at 22.2 ns, and the
+residue is read between the two edges; 0.37 to 0.55 mV at tt.
+
+## Drawn core settled 1.1 ns later than its schematic
+Symptom: with the extracted core the settle bench gave 19.0 ns at tt against 17.9 ns.
+Cause: the channel-routed layout put 130 fF of wiring on each stage-1 output and 110 fF on vap
+and van, which slowed the estimation phase.
+Fix: stage-1 caps moved next to the spine, and the stage-1 outputs, summing nodes and vap/van
+routed beside quiet lines; 92 to 96 fF on the stage-1 outputs.
+
+## LVS refused the drawn core's schematic
+Symptom: LVS stopped on ideal elements in the core's schematic.
+Cause: the estimated wire capacitors stayed in the drawn block's schematic.
+Fix: they were removed; the extraction supplies the wiring.
+
+## Metal3 notch between via pads
+Symptom: 12 Metal3 spacing errors along the first channel track.
+Cause: 0.3 um via pads on a 0.2 um track, 0.68 um apart, left 0.18 um notches.
+Fix: channel tracks 0.3 um wide.
