@@ -72,6 +72,17 @@ Rgen gens gen 1k
 Rglv glvs glv 1k
 Rglp glps glp 1k
 Rgln glns gln 1k
+
+* switch-network gates at their levels
+* The switch network's own bootstraps hold no charge at DC either, so each closed gate inside it
+* is set here, vboost over the node it passes: the flip switches and the DAC's VCM switches in
+* PHI2 (D = 0), the input and top-plate switches in PHI1.
+Bgfp xsw.gfp 0 V={c_phi2}*(v(voutp)+{vboost})
+Bgfn xsw.gfn 0 V={c_phi2}*(v(voutn)+{vboost})
+Bgz xsw.gz 0 V={c_phi2}*(v(vcm)+{vboost})
+Bgip xsw.gip 0 V={c_phi1}*(v(vinp)+{vboost})
+Bgin xsw.gin 0 V={c_phi1}*(v(vinn)+{vboost})
+Bgt xsw.gt 0 V={c_phi1e}*(v(vcmi)+{vboost})
 Xcmfb vap van vcm vbref fbs phi1 phi2 vdda vddd 0 valset_cmfb
 Xzcd xps xns en en1 zcdo vbz vdda 0 valset_zcd
 Xzl zcdl zcdo vddd 0 sg13g2_inv_1

@@ -1,23 +1,34 @@
-# Review table
+# Design review
 
-Each finding of the plan's design review and of the second review, the bench, test or run that
-covers it in this tree, and its state. "Open" means the covering run is not built or not yet run at
-the corners the finding names.
+The plan was reviewed by reading before any circuit existed (R1 to R13), and the first cut was
+reviewed from its netlists and from the waveforms of a whole sign-off run (V1 to V10). Each row
+gives the failing case in short, its severity, the fix in the design, the test or run that covers
+it in this tree, and its state. A state names the corners a run has covered; "open" means the
+covering run misses or has not been made, and the row stands in `signoff/pending` where it is a
+specification row.
 
-| Finding | Covered by | State |
-|---|---|---|
-| R1 crossing direction captured too early | Sub-ADC direction latches (dir) and the sequencer's arm-then-fire logic; `tests/logic/valset_seq_tb.sv` drives a wrong wake-up edge in both directions; the residue bench has small and large residues of both signs and counts an LS that came before the output reached its target | Covered at tt; corners open |
-| R2 amplifier open loop in PHI1 | PHI1 reset switches in valset_core (stage-1 outputs and vap/van shorted, vout and CLS plates at VCM); the mismatch bench prints vap_phi1_mv beside gain_err_pct | Covered at tt; the settle bench on mismatch samples is open |
-| R3 D waiting for a CLK320 edge | DCNT = 0 puts D one kit delay cell after LS; the logic bench covers DCNT 0, 1, 7 and the timeout; the settle bench runs at DCNT 0 | Covered at tt; model side open |
-| R4 Cc reconnected to vout | Cc sits between the stage-1 output and vap, switched at both plates; the loop bench's D configuration; the settle bench prints vap_mv | Covered |
-| R5 detector bias gated from a 10 uA mirror | Detector tails gated by switches, its own bias diode in valset_bias; the detector bench measures ready_ns from enable at every corner | Covered by the block bench; core bias ripple at PHI2 not yet measured |
-| R6 detector input charge on the summing node | en1 keeps the first preamplifier on until PHI2 falls (sequencer); residue error with both residue signs in the residue bench | Covered at tt; corners open |
-| R7 overshoot stored on the CLS cap | CLS caps 1 pF a side; the settle bench prints overshoot_mv and vap_mv; residue and gain rows | Covered at tt; A0 of 72 dB at ss_hot not yet shown |
-| R8 noise budget at 27 C | The noise bench at every corner of the configuration, kT/C at the corner's temperature | Bench built; row unmet at tt (see signoff/pending) |
-| R9 HOLDC kept the SCT-sized Cc | An added Cc section closed only by HOLDC; the loop bench prints pm_hold_deg (E phase with HOLDC); the held bench compares the two modes | Covered at tt |
-| R10 LS released while the next stage samples | LS holds through the gap and clears at PHI1; the benches' next stage samples at phi2n falling (22.0 ns), before PHI2 falls | Covered |
-| R11 CI time | Minutes a run set for each bench; the mismatch bench has three conversions; CI prints the minutes of each bench run | Open: the whole CI run took 79 minutes on 8 cores on 2026-12-23, over the 30-minute aim; a whole-stage conversion costs about 1.3 CPU minutes and the two-stage held deck ran to its 40-minute time-out |
-| R12 loop bench operating point | dphase.inc gives vx, vout and vcmfb very large resistors to their levels, vcmfb's through a 0.16 Hz filter from the SC equilibrium, stated in the file | Covered |
-| R13 output jump at LS | Sense caps of 0.1 pF; the jump is inside the settle figure; a plot of a full-scale conversion in docs/plots | Covered |
-| Second review 1: output not held where the next stage samples | The next stage is bottom-plate sampled at phi2n (22.0 ns) and PHI2 falls at 22.4 ns; the residue is read across the next stage's capacitor after it has sampled | Fixed |
-| Second review 2: common-mode margin only in D | The loop bench measures the common-mode loop in PHI1, E and D and prints the lowest as pm_cm_deg | Fixed |
+| ID | Failing case | Severity | Fix | Test or run | State |
+|---|---|---|---|---|---|
+| R1 | direction latched from the detector's wake-up state, LS 1 ns early | critical | three direction latches on the sub-ADC strobe; arm on the starting sign, fire on the opposite | logic bench (both directions, wrong wake-up edge); residue bench (small and large residues of both signs; function_faults counts an LS before the output reached its target) | @R1 |
+| R2 | amplifier open loop in PHI1, railed by offset | critical | PHI1 reset of both stages and the outputs | mismatch bench prints vap_phi1_mv beside gain_err_pct | @R2 |
+| R3 | D waited 3 to 6 ns for a CLK320 edge | serious | DCNT = 0: D one kit delay cell after LS | logic bench (DCNT 0, 1, 7, timeout); settle bench at DCNT = 0 | covered; the model's side comes with the model |
+| R4 | Cc reconnected to vout | serious | Cc between the stage-1 output and vap, switched at the stage-1 plate | loop bench (D configuration); settle bench prints vap_mv | covered |
+| R5 | detector bias gated from a 10 uA mirror | serious | bias lines live, tails gated | detector bench: delay from enable, 0.427 ns at ss_cold | covered |
+| R6 | detector input charge dumped on the summing node at LS | serious | first preamplifier on until PHI2 falls | residue bench at every corner, both residue signs | @R6 |
+| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 72 dB | settle bench prints overshoot_mv and vap_mv; residue and gain rows; loop bench prints a0_db | @R7 |
+| R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | @R8 |
+| R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | @R9 |
+| R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
+| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | @R11 |
+| R12 | loop bench operating point undefined | lesser | bias-only DC paths, stated in the bench | loop and noise benches: no transient fallback at any corner | covered |
+| R13 | output jump at LS | lesser | small CMFB sense caps; the jump is inside the D budget | settle bench, datasheet plot | covered |
+| V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
+| V2 | Miller switches acted as a nulling resistor moving tenfold | critical | Cc switched at the stage-1 plate only, rppd nulling resistor, switch a ninth of it | loop bench: one crossing, gain beyond it (dm_crossings, dm_gain_beyond) at every corner; settle bench prints tau_d_ns against the loop crossing | @V2 |
+| V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | loop bench prints headroom_mv (smallest Vds - Vdsat of the stacked devices) | @V3 |
+| V4 | E to LS not break-before-make | serious | LS decoded from the E switch's own enables; E gates turned off fast | settle bench prints ls_charge_pct | @V4 |
+| V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | @V5 |
+| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | @V6 |
+| V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
+| V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
+| V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |
+| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node in the whole-stage frame | logs of every bench at every corner | @V10 |
