@@ -54,7 +54,10 @@ XC70 r70 vss cap_cmim w=17u l=17u ; 0.44 pF
 Xarm1 armb phi1e arm vddd vss sg13g2_nor2_1 ; state latch, light load
 Xarm2 arm phi2 armb vddd vss sg13g2_nor2_1 ; state latch
 Xarmd armd arm vddd vss sg13g2_buf_2 ; drives 5 window switches
-Xclk clk phi1e vddd vss sg13g2_inv_16 ; one stage from phi1e: 10 tails, 20 precharge gates
+* The strobe waits a kit delay cell after PHI1E, so the latches' kickback reaches the input only
+* after the top-plate switches have opened and the sample is frozen.
+Xdly phi1ed phi1e vddd vss sg13g2_dlygate4sd1_1
+Xclk clk phi1ed vddd vss sg13g2_inv_16 ; 10 tails, 20 precharge gates
 * latches: thresholds +0.2, +0.1, 0, -0.1, -0.2 V
 Xsp2 vinp vinn r70 r50 clk armd op2 on2 vdda vss valset_subadc_sa ; +Vref/2
 Xsp1 vinp vinn r65 r55 clk armd op1 on1 vdda vss valset_subadc_sa ; +Vref/4
