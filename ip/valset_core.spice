@@ -40,10 +40,10 @@ XM3n   van vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; matched
 * The switch gates are bootstrapped by their drivers to about 0.8 VDD over the switched node.
 XScp   ccp gcp s1p vss sg13_lv_nmos w=20u l=0.13u ng=2      ; 75 ohm at ss_cold, a ninth of Rz
 XRzp   ccp czp vss rppd w=1u l=2.4u b=0                     ; 690 ohm (750 at wcs), 1.5 to 2/gm2: LHP zero near p2
-XCcp   czp vap cap_cmim w=25.8u l=25.8u                     ; 1 pF: 45 to 70 MHz crossing over corners
+XCcp   czp vap cap_cmim w=22.35u l=22.35u                   ; 0.75 pF: D-phase crossing 55 to 90 MHz over corners
 XScn   ccn gcn s1n vss sg13_lv_nmos w=20u l=0.13u ng=2      ; matched
 XRzn   ccn czn vss rppd w=1u l=2.4u b=0
-XCcn   czn van cap_cmim w=25.8u l=25.8u
+XCcn   czn van cap_cmim w=22.35u l=22.35u
 
 * added Cc for HOLDC, closed only in that mode
 XShp   chp ghp s1p vss sg13_lv_nmos w=10u l=0.13u ng=2      ; 150 ohm at ss_cold

@@ -80,19 +80,19 @@ Xcd    phi1 comp holdc ls s1p s1n vap van vcm cphi1 cphi1b gcp gcn ghp ghn gep g
 Xp1    phi1b phi1 vddd vss sg13g2_inv_4
 Xp1d   phi1d phi1b vddd vss sg13g2_inv_4
 Xc1    compb comp vddd vss sg13g2_inv_1
-Xc1d   compd compb vddd vss sg13g2_inv_1
+Xc1d   compd compb vddd vss sg13g2_inv_4                   ; sinks the Cc gates' charge in 0.3 ns
 Xh1    holdcb holdc vddd vss sg13g2_inv_1
 Xh1d   holdcd holdcb vddd vss sg13g2_inv_1
 Xl0    lsq ls vddd vss sg13g2_inv_1
 Xe0    en ls phi1 lsd vddd vss sg13g2_nor3_1
 Xe1    eb en vddd vss sg13g2_inv_1
-Xe1d   ed eb vddd vss sg13g2_inv_1
+Xe1d   ed eb vddd vss sg13g2_inv_4                         ; E gates off fast, before LS closes
 Xv0    vn ls lsd vddd vss sg13g2_nor2_1
 Xv1    lvb vn vddd vss sg13g2_inv_1
-Xv1d   lvd lvb vddd vss sg13g2_inv_1
+Xv1d   lvd lvb vddd vss sg13g2_inv_4
 Xs0    sn lsq ed lvd vddd vss sg13g2_nor3_1
 Xs1    lsb sn vddd vss sg13g2_inv_1
-Xs1d   lsd lsb vddd vss sg13g2_inv_1
+Xs1d   lsd lsb vddd vss sg13g2_inv_4
 
 * bootstrapped gates, each referred to the node its switch passes
 Xbcp   s1p gcp compd compb vddd vss valset_swnet_boot wc=12u
@@ -115,7 +115,7 @@ XCb    ct cb cap_cmim w={wc} l={wc}                                 ; boost cap,
 Cw_cb  cb vss {0.1*1.5e-3*wc*wc}                                    ; est. bottom plate, 10 %
 XMp1   ct g vdd ct sg13_lv_pmos w=1u l=0.13u ng=1                   ; recharges Cb while g is low
 XMp2   g gp ct ct sg13_lv_pmos w=3u l=0.13u ng=1                    ; Cb top onto the gate
-XMp3   gp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1               ; holds XMp2 off while open
+XMp3   gp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1                 ; holds XMp2 off while open, beats XMn4b at turn-off
 XMn4a  gp en cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; starts XMp2 at turn-on
 XMn4b  gp g cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1                 ; then holds its gate at cb
 XMn1   cb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1                ; Cb bottom to ground while open

@@ -269,7 +269,7 @@ stubs(p, c3)
 # ---------------------------------------------------------------- caps
 # Miller and HOLDC caps: top plate on the resistor side, bottom plate (Metal5) on vap/van.
 CAPS = [
-    (25.8, "czp", "vap"), (25.8, "czn", "van"),
+    (22.35, "czp", "vap"), (22.35, "czn", "van"),
     (20.0, "chzp", "vap"), (20.0, "chzn", "van"),
     (11.5, "s1p", "vss"), (11.5, "s1n", "vss"),
 ]
