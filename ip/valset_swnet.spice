@@ -35,7 +35,7 @@ XSisp  bsp gip vinp vss sg13_lv_nmos w=6u l=0.13u ng=2          ; 200 to 260 ohm
 XSifp  bfp gip vinp vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSisn  bsn gin vinn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSifn  bfn gin vinn vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xbt    vcmi gt e1d e1b vddd vss valset_swnet_boot wc=9u         ; one gate for both top plates
+Xbt    vcmi gt e1d e1b vddd vss valset_swnet_boot wc=9u wp3=0.5u ; one gate for both top plates
 XStp   vxp gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1           ; 400 ohm at 0.65 V; sampling tau 0.6 ns
 XStn   vxn gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1
 
@@ -110,12 +110,12 @@ Xbln   van gln lsd lsb vddd vss valset_swnet_boot wc=12u
 * Cb is charged to VDD while the switch is open. Every gate-source, gate-drain and
 * drain-source voltage, and every PMOS well difference, stays within VDD. The NMOS gates
 * on g rise to the input level plus VDD above the substrate; only their channel sees VDD.
-.subckt valset_swnet_boot in g en enb vdd vss wc=10u
+.subckt valset_swnet_boot in g en enb vdd vss wc=10u wp3=2u
 XCb    ct cb cap_cmim w={wc} l={wc}                                 ; boost cap, 4 to 6x the gate load
 Cw_cb  cb vss {0.1*1.5e-3*wc*wc}                                    ; est. bottom plate, 10 %
 XMp1   ct g vdd ct sg13_lv_pmos w=1u l=0.13u ng=1                   ; recharges Cb while g is low
 XMp2   g gp ct ct sg13_lv_pmos w=3u l=0.13u ng=1                    ; Cb top onto the gate
-XMp3   gp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1                 ; holds XMp2 off while open, beats XMn4b at turn-off
+XMp3   gp en vdd vdd sg13_lv_pmos w={wp3} l=0.13u ng=1                 ; holds XMp2 off while open, beats XMn4b at turn-off
 XMn4a  gp en cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1                ; starts XMp2 at turn-on
 XMn4b  gp g cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1                 ; then holds its gate at cb
 XMn1   cb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1                ; Cb bottom to ground while open
