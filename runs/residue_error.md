@@ -14,3 +14,26 @@ and +1.1 mV at the D = 0 ends), and the settle bench's slow tail at tt (15.9 ns 
 the output looks settled at 3 ns in the plot) suggests a slow settling component in D rather than a
 capacitor ratio. The next attempt is to find that component (D-phase pole-zero doublet) with the
 loop bench's closed-loop response.
+
+## Closing the integrated stage at the corners (2026-12-24, schematic)
+
+| # | Date | Change | Command and corner | Result (schematic) |
+|---|---|---|---|---|
+| 3 | 2026-12-24 | integrated stage as received | `signoff sim signoff/valset.toml residue --corner C --schematic --out build/res_C` | ss_hot 2.24 mV (LS 8.5 to 11.6 ns, D phase not finished), ss_cold 13.60 mV with 7 faults, ff_cold 1.26 mV (D = +1 -1.2 mV, D = -1 +1.2 mV) |
+| 4 | 2026-12-24 | bootstrap pull-up 2 um in every bootstrapped gate, inv_4 drivers for COMP, E, LS, CLS plate; Cc 0.75 pF | same, `--out build/res2_C` | ss_hot 1.06 mV (LS 4.1 to 4.6 ns), ss_cold 13.75 mV with 6 faults, ff_cold 2.23 mV, now proportional to the input (-0.39 % of 2 Vin) |
+| 5 | 2026-12-24 | top-plate bootstrap back to the 0.5 um pull-up (wp3 parameter) | settle at tt and ff_cold, `--out build/set3_C` | +FS final error tt -0.74 mV (-1.12 with 2 um, -0.20 as received), ff_cold -1.58 mV (-2.21, -1.07) |
+
+ss_cold: the stage's own output is within 0.7 mV at 21.9 ns in every conversion of run 4 (vout -399.85,
+-209.55, +189.31, +209.35, +398.25 mV for -0.4, -0.105, +0.095, +0.105, +0.4 V), but the next stage's
+capacitor lags it by 5 to 13 mV: its two bench transmission gates (4u/8u at mid-rail, 1.08 V, -20 C)
+charge 0.5 pF with a time constant of about 5 ns. The six faults there are that lag.
+
+ff_cold and tt: the sub-ADC's latches strobe one inv_16 after PHI1E falls, and their kickback reaches
+the input (13 to 25 mV differential at ss_hot, 0.3 to 0.5 ns after the edge) while the top-plate gate
+is still falling (1.40 V at 73.4 ns, 0.52 V at 73.5 ns, conversion at 75 ns). The sampled charge then
+depends on the race between the top-plate gate and the kick; sizing the top-plate driver moves the
+error between a D-signed offset and a gain error. The strobe has to come after the top plate is open.
+| 6 | 2026-12-24 | run 4 with the top-plate bootstrap at 0.5 um (branch head) | `signoff sim signoff/valset.toml residue --corner C --schematic --out build/res3_C` | tt 0.70 mV (D-signed, +-0.7 mV), ss_hot 0.87 mV, ff_cold 1.59 mV (D = +1 -1.24 to -1.59, D = -1 +1.18 to +1.58, D = 0 -0.27 % of the residue); no faults. ss_cold not rerun (run 4 stands) |
+
+At ss_hot the +0.4 V conversion of run 6 (after +0.21 V) got its LS at 11.58 ns, the timeout, with a
+0.40 V residue, and function_faults did not count it: the residue post command passes no --tmo.
