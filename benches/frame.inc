@@ -63,12 +63,17 @@ Vdc0 dcnt0 0 0
 * phi2n falling (22.0 ns), which freezes its charge; its input side opens on its own edge, phi2s
 * falling (22.2 ns), before PHI2 opens the stage's switches (22.4 ns). The residue is read between
 * the two edges. Top plate and bottom plate reset while it would amplify.
-XSnp voutp phi2s phi2sb nsp vbuf vss_ns valset_bench_tg
-XSnn voutn phi2s phi2sb nsn vbuf vss_ns valset_bench_tg
+* Its sampling switches are NMOS with bootstrapped gates, as this stage's own: a transmission gate
+* at mid-rail lags the output by 5 to 13 mV at ss_cold.
+Xbnsp voutp gnsp phi2s phi2sb vbuf vss_ns valset_swnet_boot wc=11.5u
+Xbnsn voutn gnsn phi2s phi2sb vbuf vss_ns valset_swnet_boot wc=11.5u
+XMnsp nsp gnsp voutp vss_ns sg13_lv_nmos w=6u l=0.13u ng=2
+XMnsn nsn gnsn voutn vss_ns sg13_lv_nmos w=6u l=0.13u ng=2
 XCnp nsp nbp cap_cmim w=18.26u l=18.26u
 XCnn nsn nbn cap_cmim w=18.26u l=18.26u
-XBnp nbp phi2n phi2nb vcm vbuf vss_ns valset_bench_tg
-XBnn nbn phi2n phi2nb vcm vbuf vss_ns valset_bench_tg
+Xbnb vcm gnb phi2n phi2nb vbuf vss_ns valset_swnet_boot wc=11.5u
+XMnbp nbp gnb vcm vss_ns sg13_lv_nmos w=6u l=0.13u ng=2
+XMnbn nbn gnb vcm vss_ns sg13_lv_nmos w=6u l=0.13u ng=2
 XRnp nsp phi1 phi1n vcm vbuf vss_ns valset_bench_tg
 XRnn nsn phi1 phi1n vcm vbuf vss_ns valset_bench_tg
 XQnp nbp phi1 phi1n vcm vbuf vss_ns valset_bench_tg

@@ -165,7 +165,9 @@ def judge(wave, item):
     if item["ls"] is None:
         faults.append("no LS")
     elif abs(ideal) > TIMEOUT_RESIDUE:
-        if item["timeout"] is not None and abs(item["ls"] - item["timeout"]) < 0.5e-9:
+        # The forced LS follows the timeout's clock edge through a flop and gates (0.6 ns at
+        # ss_hot), so any LS at or after that edge is the timeout's.
+        if item["timeout"] is not None and item["ls"] >= item["timeout"]:
             faults.append("LS from the timeout")
         out = at(wave, "vout", item["ls"])
         if (out - ideal) * math.copysign(1, ideal) < -EARLY_LS_ALLOWANCE:

@@ -30,6 +30,6 @@ Xi2b   p2d p2b vddd vss sg13g2_inv_1
 
 * small transmission gate
 .subckt valset_cmfb_tg a b en enb vdda vss
-XMn    a en b vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; 50 fF settles in well under 1 ns
-XMp    a enb b vdda sg13_lv_pmos w=1u l=0.13u ng=1
+XMn    a en b vss sg13_lv_nmos w=2u l=0.13u ng=1            ; 100 fF settles within the phase at ss_cold, mid-rail
+XMp    a enb b vdda sg13_lv_pmos w=4u l=0.13u ng=1
 .ends valset_cmfb_tg

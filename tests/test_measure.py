@@ -116,6 +116,15 @@ def test_residue_counts_wrong_code_timeout_and_large_error(tmp_path, capsys):
     assert found["function_faults"] == 3
 
 
+def test_residue_timeout_ls_late_after_its_edge_and_detector_ls_before_it(tmp_path, capsys):
+    # the forced LS comes 0.64 ns after the 4th clock edge at a slow corner; a detector LS
+    # 0.4 ns before that edge is the detector's
+    code, found = run(tmp_path, capsys, conversion_wave([(0.3, 1, 0.0, 11.58)]), "residue")
+    assert found["function_faults"] == 1
+    code, found = run(tmp_path, capsys, conversion_wave([(0.3, 1, 0.0, 10.5)]), "residue")
+    assert found["function_faults"] == 0
+
+
 def test_residue_counts_an_early_ls(tmp_path, capsys):
     # with tau = 5 ns the output is far from its target at 1 ns
     code, found = run(tmp_path, capsys, conversion_wave([(0.3, 1, 0.0, 1.0)], tau=5e-9), "residue")
