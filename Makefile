@@ -6,7 +6,7 @@ KIT_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 SEQ_RUN := build/run_seq
 SEQ_PORTS := phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
 
-.PHONY: all seq logic clean gds layout-rules layout-plot crossings
+.PHONY: all seq logic clean gds layout-rules layout-plot crossings headroom
 
 all: seq gds
 
@@ -48,6 +48,10 @@ layout-rules: $(GDS)
 # datasheet picture of the layout
 layout-plot: $(GDS)
 	python3 layout/plot.py $(GDS) docs/plots/valset_core_layout.png
+
+# Vds - Vdsat of the core's stacked devices at the sign-off corners, on the schematic
+headroom: build/valset_seq.spice
+	signoff sim crossings/valset_crossings.toml headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4
 
 # each block's shortest bench at the crossings, outside CI; results in runs/crossings.md
 crossings: build/valset_seq.spice

@@ -19,7 +19,7 @@ LAYERS = {
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 UM = 1000
 TRACK = 0.6        # channel track pitch: a via pad and a wire clear on Metal3
-SPINE = 0.9        # Metal4 spine column pitch
+SPINE = 1.8        # Metal4 spine column pitch: wide, so the long columns couple little
 GAP = 0.9          # between devices in a row: room for the left gate stub
 
 
@@ -218,9 +218,9 @@ n2_items = [
 ]
 n2, n2_right = row(n2_items, 0.0, Y_N2)
 c2 = Channel(Y_N2 + 5.0 + 0.6, [
-    "vss", "vap", "vbn", "van", "ct1", "s1p", "vcm1ref", "s1n", "ct2", "cmx", "cmg",
+    "vap", "vss", "van", "phi1", "vbn", "ct1", "s1p", "vcm1ref", "s1n", "ct2", "cmx", "cmg",
     "gcp", "gcn", "ccp", "ccn", "czp", "czn", "ghp", "ghn", "chp", "chn", "chzp", "chzn",
-    "phi1", "voutp", "voutn", "vcm", "gep", "gen", "clsbp", "clsbn", "glv", "glp", "gln"])
+    "voutp", "voutn", "vcm", "gep", "gen", "clsbp", "clsbn", "glv", "glp", "gln"])
 
 # Row P: stage-1 loads and cascodes, CM diodes, stage-2 sources, reset PMOS, in one well.
 Y_P = c2.top + 2.4
@@ -245,8 +245,8 @@ p_items = [
 p, p_right = row(p_items, 0.0, Y_P)
 Y_NTAP = Y_P + 5.3 + 1.2
 c3 = Channel(Y_NTAP + 1.0 + 0.5, [
-    "vdda", "vbp", "pa", "pb", "vap", "vcmfb", "van", "cmg", "s1n", "vbcp", "s1p", "cmx",
-    "phi1b", "voutp", "voutn", "vcm"])
+    "voutp", "vcm", "voutn", "phi1b", "vap", "vdda", "van", "vbp", "pa", "vbcp", "pb", "s1n",
+    "cmx", "vcmfb", "cmg", "s1p"])
 right = max(n1_right, n2_right, p_right)
 
 # ---------------------------------------------------------------- taps and well
@@ -299,10 +299,10 @@ for size, plus, minus in CAPS:
 # ---------------------------------------------------------------- spine
 channels = {"c1": c1, "c2": c2, "c3": c3, "c4": c4}
 JOINS = [
-    ("s1n", ["c1", "c2", "c3", "c4"]), ("vss", ["c1", "c2", "c4"]), ("s1p", ["c1", "c2", "c3", "c4"]),
-    ("vbn", ["c1", "c2"]), ("vap", ["c2", "c3", "c4"]), ("cmg", ["c2", "c3"]), ("van", ["c2", "c3", "c4"]),
-    ("cmx", ["c2", "c3"]), ("voutp", ["c2", "c3"]), ("vcm", ["c2", "c3"]), ("voutn", ["c2", "c3"]),
+    ("cmg", ["c2", "c3"]), ("cmx", ["c2", "c3"]), ("vss", ["c1", "c2", "c4"]), ("vbn", ["c1", "c2"]),
+    ("vcm", ["c2", "c3"]), ("s1n", ["c1", "c2", "c3", "c4"]), ("s1p", ["c1", "c2", "c3", "c4"]),
     ("czp", ["c2", "c4"]), ("czn", ["c2", "c4"]), ("chzp", ["c2", "c4"]), ("chzn", ["c2", "c4"]),
+    ("vap", ["c2", "c3", "c4"]), ("voutp", ["c2", "c3"]), ("van", ["c2", "c3", "c4"]), ("voutn", ["c2", "c3"]),
 ]
 for k, (net, names) in enumerate(JOINS):
     spine(-3.5 - SPINE * k, net, [channels[name] for name in names])
