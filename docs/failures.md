@@ -229,3 +229,43 @@ Fix: they were removed; the extraction supplies the wiring.
 Symptom: 12 Metal3 spacing errors along the first channel track.
 Cause: 0.3 um via pads on a 0.2 um track, 0.68 um apart, left 0.18 um notches.
 Fix: channel tracks 0.3 um wide.
+
+## Common-mode loop of the drawn core rang in estimation
+Symptom: with the extracted core the E-phase common-mode margin fell to 13 deg at ff_cold and
+46 deg at tt (93 deg on the schematic).
+Cause: the long Metal4 spine columns and channel tracks put vap and van beside the stage-1 CM
+loop's control lines (cmg, cmx, 3 fF each) and the tail bias (vbn, 5 fF); each coupling closes a
+positive common-mode loop around both stages.
+Fix: the spine pitch doubled to 1.8 um, and the columns and tracks ordered so that the outputs sit
+only beside supply, reference and output lines; 63 deg at ff_cold, 79 deg at tt.
+
+## Loop bench read the switch network's switches open
+Symptom: pm_dm of 48 to 54 deg at ss_cold and a noise estimate of 1184 uV there.
+Cause: the switch network's bootstrapped gates hold no charge in an operating point, so the flip
+and DAC switches sat at about 0.35 V of Vgs in the loop and noise benches.
+Fix: the small-signal frame sets each closed bootstrapped gate in the switch network at its boost
+over the node it passes, as it does for the core's gates; 77 to 79 deg and 188 to 248 uV.
+
+## Sub-ADC kickback sampled with the input
+Symptom: a D-signed residue error of 0.7 mV at tt and 1.2 to 1.6 mV at ff_cold.
+Cause: the latches strobed one inverter after PHI1E, while the top-plate switch was still closing.
+Fix: the strobe waits a kit delay cell (decision 0.84 ns from PHI1E at tt, 1.53 ns at ss_cold,
+inside the 2 ns before PHI2).
+
+## Next stage of the benches lagged at ss_cold
+Symptom: six faulty conversions at ss_cold with the stage's own output within 0.7 mV.
+Cause: the benches' next stage sampled through transmission gates at mid-rail, a 5 ns time
+constant on 0.5 pF at 1.08 V and -20 C.
+Fix: its switches are bootstrapped NMOS, as this stage's own.
+
+## A late timeout LS went uncounted
+Symptom: at ss_hot a conversion whose LS came from the timeout was not counted as a fault.
+Cause: the measurement took an LS as the timeout's only within 0.5 ns of its clock edge, and the
+forced LS came 0.64 ns after it.
+Fix: any LS at or after the timeout's clock edge counts; a test covers both sides.
+
+## Device-level headroom print failed on the extracted core
+Symptom: the loop bench stopped on "no such device" once the core was extracted.
+Cause: the extraction renames devices, and the headroom print read each device's Vds and Vdsat.
+Fix: the print moved to a bench of its own, run on the schematic by `make headroom`; the
+extraction adds capacitance only, so the operating point is the same.
