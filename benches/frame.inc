@@ -34,7 +34,8 @@ Rcmi cmi0 vcmi 25
 Rip vip0 vinp 100
 Rin vin0 vinn 100
 
-* clocks with real edges through kit buffers
+* clocks with real edges through kit buffers; the next stage's two edges drive bootstrap cells,
+* so their buffers are large enough to keep the edges apart at ss
 Vp1 p1s 0 PULSE({vddd} 0 23.5n 0.1n 0.1n 24.9n 50n)
 Vp1e p1es 0 PULSE({vddd} 0 23.0n 0.1n 0.1n 25.4n 50n)
 Vp2 p2s 0 PULSE(0 {vddd} 25n 0.1n 0.1n 22.3n 50n)
@@ -45,13 +46,13 @@ Vrst rsts 0 PWL(0 0 12n 0 12.1n {vddd})
 Xb1 phi1 p1s vbuf 0 sg13g2_buf_2
 Xb2 phi1e p1es vbuf 0 sg13g2_buf_2
 Xb3 phi2 p2s vbuf 0 sg13g2_buf_2
-Xb4 phi2n p2ns vbuf 0 sg13g2_buf_2
+Xb4 phi2n p2ns vbuf 0 sg13g2_buf_8
 Xb5 clk320 clks vbuf 0 sg13g2_buf_2
 Xb6 rst_n rsts vbuf 0 sg13g2_buf_2
-Xb10 phi2s p2ss vbuf 0 sg13g2_buf_2
-Xb11 phi2sb phi2s vbuf 0 sg13g2_inv_2
+Xb10 phi2s p2ss vbuf 0 sg13g2_buf_8
+Xb11 phi2sb phi2s vbuf 0 sg13g2_inv_4
 Xb7 phi1n phi1 vbuf 0 sg13g2_inv_2
-Xb8 phi2nb phi2n vbuf 0 sg13g2_inv_2
+Xb8 phi2nb phi2n vbuf 0 sg13g2_inv_4
 Xb9 phi2b phi2 vbuf 0 sg13g2_inv_2
 
 * static pins
