@@ -14,7 +14,8 @@ BENCHES = ["zcd", "subadc", "seq", "loop", "noise", "settle"]
 
 
 def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    # each run in its own folder: signoff refuses two runs of a bench in one
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", f"build/crossings/{bench}_{corner}"]
     started = datetime.datetime.now()
     result = subprocess.run(command, capture_output=True, text=True)
     minutes = (datetime.datetime.now() - started).total_seconds() / 60
