@@ -37,3 +37,13 @@ error between a D-signed offset and a gain error. The strobe has to come after t
 
 At ss_hot the +0.4 V conversion of run 6 (after +0.21 V) got its LS at 11.58 ns, the timeout, with a
 0.40 V residue, and function_faults did not count it: the residue post command passes no --tmo.
+
+## Drawn core in the whole stage (2026-12-24)
+
+| # | Date | Change | Command and corner | Result (extracted core) |
+|---|---|---|---|---|
+| 7 | 2026-12-24 | extracted core, delayed sub-ADC strobe, bootstrapped next stage, CMFB switches 2/4 um | `signoff sim signoff/valset.toml residue --corner C --out build/r5_C` | tt 0.82 mV, ff_cold 0.65 mV (one LS from the timeout at -FS); ss_hot and ss_cold not read: the next stage's two edges crossed at ss |
+| 8 | 2026-12-24 | next stage's clock edges from buf_8 | same, `--out build/r6_C` | ss_hot 0.94 mV, ss_cold 1.04 mV, no faulty conversion |
+
+The errors at tt follow the residue in the D = 0 segment (-0.69 mV at -0.19 V, +0.82 mV at
++0.21 V): the gain error of runs/gain_error.md, not an offset.
