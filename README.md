@@ -40,45 +40,65 @@ runs at transistor level in every whole-stage transient.
 
 | Block | File | Contents |
 |---|---|---|
-| valset_core | ip/valset_core.spice | telescopic NMOS input stage with a local CM loop, NMOS common-source second stages, Miller Cc switched at both plates, the HOLDC Cc section, PHI1 reset and CLS switches |
+| valset_core | ip/valset_core.spice | NMOS pair with PMOS-cascoded loads and a local CM loop, NMOS common-source second stages, Miller Cc switched at the stage-1 plate with an rppd nulling resistor, the HOLDC Cc section, PHI1 reset and CLS switches; drawn by layout/valset_core.py |
 | valset_cmfb | ip/valset_cmfb.spice | switched-capacitor CMFB on vap/van driving the second stages' sources |
 | valset_zcd | ip/valset_zcd.spice | three rppd-loaded preamplifiers into a comparator with hysteresis, tail-gated |
-| valset_subadc | ip/valset_subadc.spice | StrongARM latches at +/-Vref/4 (code) and at 0, +/-Vref/2 (direction), SR latches |
-| valset_swnet | ip/valset_swnet.spice | bottom-plate sampling, flip-around and DAC switches, Cs = Cf = 0.5 pF, CLS caps 1 pF |
+| valset_subadc | ip/valset_subadc.spice | StrongARM latches at +/-Vref/4 (code) and at 0, +/-Vref/2 (direction), strobed a kit delay cell after PHI1E, on their own reference pins |
+| valset_swnet | ip/valset_swnet.spice | bottom-plate sampling, flip-around and DAC switches (bootstrapped NMOS on mid-rail nodes), Cs = Cf = 0.5 pF, CLS caps 1 pF, and the core's switch drivers with their bootstraps |
 | valset_bias | ip/valset_bias.spice | IREF diode and one mirror branch for each bias line |
 | valset_seq | rtl/valset_seq.sv | phase sequencer, built into build/valset_seq.spice by `make` |
 | valset_top | ip/valset_top.spice | joins the blocks; included by the benches |
 
+The core is drawn by a klayout.db script on the kit's PCells (common-centroid input pair with
+dummies, channel-routed straps written out in the script), DRC clean and LVS matched, and every
+whole-stage bench simulates its extraction.
+
+![valset_core layout](docs/plots/valset_core_layout.png)
+
 ## Results
 
-Every row of the specification on the schematic: no block is drawn yet, so no figure comes from an
-extracted layout, and the model is not built.
+Every row of the specification, with the whole stage at transistor level and the core extracted
+from its layout (capacitance only). The schematic column gives the core's schematic where a run
+on it was made. The model is not built, so no figure comes from it yet.
 
-| Row | Limit | Value at tt | Worst corner (value) | From | State |
-|---|---|---|---|---|---|
-| settle | at most 20 ns | 15.94 ns | ss_cold (21.74 ns) | schematic | met at tt and ff_cold, pending at ss_hot and ss_cold |
-| residue_error | at most 1.0 mV | 2.50 mV | ss_cold (69.1 mV) | schematic | pending |
-| gain_error | within +/-0.25% at 3 sigma | mean +0.667%, sigma 0.076% (+0.44% to +0.90%) | tt, 30 samples | schematic | pending |
-| pm_dm | at least 60 deg | 115.1 deg | ss_cold (-43.6 deg) | schematic | met at tt and ff_cold (97.9 deg), pending at ss |
-| pm_cm | at least 45 deg | 96.0 deg (lowest of PHI1, E, D) | ff_cold (77.6 deg) | schematic | met at every corner |
-| noise (estimate) | at most 300 uV | 480.3 uV (444.5 amplifier, 182.1 kT/C) | ss_cold (1513 uV) | schematic, .noise plus kT/C | pending |
-| supply_current | at most 1600 uA at tt | 1083.6 uA | tt only | schematic | met |
-| model_agreement | at most 15% | not built | | model | pending |
-| held_slowdown (stretch) | at least 30% | not measured: the two-stage deck ran past its 40-minute time-out | tt only | schematic | pending |
-| sfdr (stretch) | at least 66 dB | not built | | model | pending |
-| function_typ | 0 faults | 0 | tt only | schematic | met |
-| function | 0 faults | 0 | ss_cold (12) | schematic | met at tt and ff_cold, pending at ss |
-| startup | at most 10 conversions | 1 | ss_cold (never right in 9) | schematic | met at tt and ff_cold, pending at ss |
-| logic_bench | 0 failures | 0 | no corner | Icarus, RTL and mapped netlist | met |
-| logic_reset | 0 unknown outputs | 0 | no corner | Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not built | | OpenROAD | pending |
+| Row | Limit | Extracted core, tt | Extracted core, worst corner | Schematic | Run | State |
+|---|---|---|---|---|---|---|
+| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 16.28, ff_cold 8.07) | | A | met |
+| residue_error | at most 1.0 mV | 0.82 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.65) | | B | pending |
+| gain_error | within +/-0.25% at 3 sigma | nominal +0.447% | 6 samples: mean +0.48%, sigma 0.098% | nominal +0.322% | C | pending |
+| pm_dm | at least 60 deg | 76.5 deg | 76.5 deg (tt); 76.5 to 78.6 | | D | met |
+| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | | D | met |
+| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | | E | met |
+| supply_current | at most 1600 uA at tt | 1009 uA | tt only | | B | met |
+| function_typ | 0 faults | 0 | tt only | | B | met |
+| function | 0 faults | 0 | ff_cold 1 (LS from the timeout at -FS) | | B | pending |
+| startup | at most 10 conversions | 1 | ff_cold 2 | | F | met |
+| held_slowdown (stretch) | at least 30% | 58.8% | tt only | | G | met |
+| core_pm_dm (drawn core alone) | at least 60 deg | | ss_hot 70.3 deg | | H | met |
+| model_agreement | at most 15% | not built | | | | pending |
+| sfdr (stretch) | at least 66 dB | not built | | | | pending |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | | I | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not built | | | | pending |
 
-Every figure comes from `bash .ci/run` (`signoff run signoff/valset.toml`, whole) on a clean clone on
-2026-12-23, except the ss worst cases, which come from the same run's corner runs; the loop and noise
-figures at tt were also reproduced with `signoff sim signoff/valset.toml loop --corner tt` and
-`... noise --corner tt` the same day. The pending reasons are in `signoff/pending`.
+Runs, all on 2026-12-24, one bench at one corner. Settle at tt and ss_hot, residue at ss_hot and
+ss_cold, loop and the core's own row ran on the final layout; the other figures ran one change of
+the layout's channel order earlier (that change moved the extracted core's common-mode margin, not
+the differential loop). CI's closing run gives every row of this tree.
 
-Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+| Run | Command |
+|---|---|
+| A | `signoff sim signoff/valset.toml settle --corner C` at each corner |
+| B | `signoff sim signoff/valset.toml residue --corner C` at each corner |
+| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0` (nominal) and `--samples 6`; the `--schematic` variant for the schematic column |
+| D | `signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold` |
+| E | `signoff sim signoff/valset.toml noise --corner tt,ss_hot,ss_cold,ff_cold`; .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C (the full band at the output pins is printed as wide_noise_uv, 227 to 272 uV) |
+| F | `signoff sim signoff/valset.toml startup --corner C` at each corner |
+| G | `signoff sim signoff/valset.toml held --corner tt` |
+| H | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
+| I | `make logic` |
+
+The pending reasons are in `signoff/pending`, which CI prints; the attempts at the pending rows are
+in runs/. The crossings outside CI are in runs/crossings.md.
 
 ## Using it
 
@@ -89,12 +109,15 @@ means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer and writes build/valset_seq.spice |
-| `make test` | runs the measurement tests and the sequencer's logic bench |
+| `make` | synthesises the sequencer into build/valset_seq.spice and draws build/gds/valset_core.gds |
+| `make test` | runs the measurement and layout-rule tests, the sequencer's logic bench, and the two kit rules measured on the drawn core (LU.b and wide-line space, layout/rules.py) |
 | `make run` | converts the residue bench's inputs at tt with the whole stage and prints each code and residue |
 | `make sim BENCH=settle CORNER=ss_hot` | runs one bench at one corner |
 | `make plot` | redraws docs/plots/full_scale_tt.png from a settle run at tt |
-| `bash .ci/run` | the CI run: install, build, test, and `signoff run` on each configuration (79 minutes on 8 cores on 2026-12-23) |
+| `make layout-plot` | redraws docs/plots/valset_core_layout.png from the drawn core |
+| `make headroom` | prints Vds - Vdsat of the core's stacked devices at each corner, on the schematic |
+| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes runs/crossings.md |
+| `bash .ci/run` | the CI run: install, build, test, and `signoff run` on each configuration (signoff/valset.toml for the stage, signoff/valset_core.toml for the drawn core) |
 
 The datasheet is docs/datasheet.md, the design failures met so far are in docs/failures.md, and the
 review table is docs/review.md.

@@ -2,9 +2,9 @@
 
 VALSET is the first stage of a 10-bit, 20 MS/s pipeline ADC: a fully differential 1.5-bit
 flip-around MDAC with a gain of two, correlated level shifting and switched compensation, on IHP
-SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). Every figure below comes from the schematic, with
-estimated wire and plate loads; no block is drawn yet, and no figure comes from an extracted layout
-or from a model.
+SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). The amplifier core is drawn, and every whole-stage
+figure below comes from the stage with the core extracted from its layout (capacitance only) and
+the other blocks as schematics with estimated wire and plate loads. No figure comes from a model.
 
 ## Operation
 
@@ -28,39 +28,43 @@ stage samples at 22.0 ns, PHI2 falls at 22.4 ns, and LS holds through the gap un
 | DCNT[2:0] | 0 | D after a kit delay cell; n counts CLK320 edges after LS |
 | HOLDC | 0 | 1 keeps the compensation connected (a conventional CLS stage) |
 
-## Figures at tt
+## Figures
 
-Whole stage, schematic, from `bash .ci/run` on a clean clone (2026-12-23), tt unless a corner is
-named. The row limits are the specification's; figures that miss them are listed in
-`signoff/pending`.
+Whole stage with the extracted core, 2026-12-24, one bench at one corner (`signoff sim
+signoff/valset.toml BENCH --corner C`); the row limits are the specification's, and the rows that
+miss them are listed in `signoff/pending`.
 
-| Figure | Value | Bench |
-|---|---|---|
-| Settling to 0.8 mV, full-scale step | 15.9 ns (5.7 ns at ff_cold; 21.2 and 21.7 ns at ss_hot and ss_cold) | settle |
-| Overshoot at LS | 96 mV differential | settle |
-| Residue error, 13 inputs | 2.50 mV, no faulty conversion | residue |
-| Gain error, 30 mismatch samples | mean +0.667%, sigma 0.076% | mismatch |
-| Phase margin, D phase, differential | 115 deg at 267 MHz | loop |
-| Phase margin, common mode (PHI1, E, D) | 96 deg, 77.6 deg at ff_cold | loop |
-| Phase margin, E phase with HOLDC | 102 deg | loop |
-| Output noise (estimate: .noise of D plus kT/C) | 480 uV (amplifier 444 uV, kT/C 182 uV) | noise |
-| Supply current, 20 MS/s, logic and IREF included | 1084 uA | residue |
-| Start-up after a supply and IREF ramp | right from the second conversion | startup |
+| Figure | tt | Other corners | Bench |
+|---|---|---|---|
+| Settling to 0.8 mV, full-scale step | 13.5 ns | 8.1 (ff_cold) to 19.1 ns (ss_hot) | settle |
+| Overshoot at LS | 24 mV | 15 to 58 mV | settle |
+| Residue error, 12 inputs | 0.82 mV | 0.65 (ff_cold) to 1.04 mV (ss_cold) | residue |
+| Gain error, nominal | +0.45% | 6 mismatch samples: mean +0.48%, sigma 0.098% | mismatch |
+| Phase margin, damped phase, differential | 76.5 deg at 60 MHz | 76.6 to 78.6 deg | loop |
+| Phase margin, common mode (PHI1, E, D) | 78.9 deg | 63.0 deg at ff_cold | loop |
+| Phase margin, estimation with HOLDC | 60.5 deg | 57.3 to 63.7 deg | loop |
+| DC gain of the amplifier | 47.8 dB | 45.6 to 49.5 dB | loop |
+| Output noise (estimate: .noise of D at the next stage's capacitor, plus kT/C) | 235 uV | 188 to 248 uV | noise |
+| Supply current, 20 MS/s, logic and IREF included | 1009 uA | | residue |
+| Start-up after a supply and IREF ramp | right from the second conversion | third at ff_cold | startup |
+| Settling with held compensation, against switched | +58.8% | | held |
 
-Blocks, each from its own bench at tt (2026-12-23):
+Blocks, each from its own bench on the schematic, 2026-12-24:
 
 | Block | Figure | Value | Run |
 |---|---|---|---|
-| valset_zcd | delay at 0.1 V/ns (0.02 V/ns) | 0.315 ns (0.433 ns); 0.38 to 0.40 ns at ss | `signoff sim signoff/valset.toml zcd --corner tt`, schematic |
-| valset_zcd | hysteresis, input noise | 1.8 mV, 438 uV rms | same |
-| valset_zcd | input capacitance a side | 11.9 fF | same |
-| valset_zcd | average current | 176 uA | same |
-| valset_subadc | decision at 1 mV overdrive | 0.59 ns; 1.05 ns at ss_cold | plain ngspice run of benches/subadc.sp with the corner's header, schematic |
-| valset_subadc | threshold error, systematic | 1.25 mV; 4.5 mV at ss_cold and ff_cold | same |
-| valset_subadc | average current | 28 uA | same |
-| valset_seq | zcd to LS, LS to COMP (DCNT = 0) | 0.155 ns, 0.347 ns | `signoff sim signoff/valset.toml seq --corner tt`, transistor level |
-| valset_seq | average current from VDDD | 66 uA | same |
-| valset_seq | synthesised size | 65 kit cells, 1020 um2 | `make` |
+| valset_zcd | delay at 0.1 V/ns; from enable at ss_cold | 0.314 ns; 0.427 ns | `signoff sim signoff/valset.toml zcd --corner C` |
+| valset_zcd | hysteresis | 1.80 mV | same |
+| valset_subadc | decision from PHI1E at 1 mV (strobe a kit delay cell after PHI1E) | 0.84 ns; 1.53 ns at ss_cold | `... subadc --corner C` |
+| valset_subadc | threshold error, systematic | 0.75 mV; 3.5 mV at ss_cold | same |
+| valset_seq | detector edge to LS | 0.158 ns; 0.253 ns at ss_hot | `... seq --corner C`, transistor level |
+| valset_seq | average current from VDDD | 48 uA | same |
+| valset_seq | synthesised size | 46 kit cells, 476 transistors | `make` |
+| valset_core | drawn area, wiring capacitance | 151 x 94 um, 770 fF | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
+
+![valset_core layout](plots/valset_core_layout.png)
+
+The layout picture is drawn by `make layout-plot` from build/gds/valset_core.gds.
 
 ## A full-scale conversion
 
@@ -72,9 +76,9 @@ node error is shown ten times enlarged. The detector fires about 1.4 ns after PH
 
 ## How the comparison with held compensation is made
 
-The held bench puts two stages in one deck with the same inputs, bias and loads. One runs with
-switched compensation (HOLDC = 0). The other has HOLDC = 1: its Miller capacitors stay connected in
+The held bench runs one stage twice in one deck, with the same inputs, bias and loads: first with
+switched compensation (HOLDC = 0), then, after a reset, with HOLDC = 1: its Miller capacitors stay connected in
 every phase, an added Cc section closes for a margin of at least 60 degrees in estimation (the loop
 bench prints it as pm_hold_deg), the detector is off and LS comes at the third CLK320 edge. Both
-draw the same amplifier current. slowdown_pct is the held stage's settling time over the switched
-one's, less one.
+draw the same amplifier current. slowdown_pct is the held run's settling time over the switched
+one's, less one. At tt the held run reaches its band at 21.4 ns, against 13.5 ns switched.
