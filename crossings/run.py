@@ -50,8 +50,8 @@ def main():
     with open(args.out, "w") as out:
         out.write("# Crossings\n\n")
         out.write(f"Run on {today} by `make crossings` (`signoff sim {CONFIG} BENCH --corner C` for each bench\n")
-        out.write("and crossing), with the core extracted from its layout and the other blocks as schematics. The
-corners are defined in the crossings configuration.\n")
+        out.write("and crossing), with the core extracted from its layout and the other blocks as schematics. The\n")
+        out.write("corners are defined in the crossings configuration.\n")
         out.write("A bench's rows are judged by signoff against the locked limits; 'missed' and 'run failed' are\n")
         out.write("kept as they came. A block bench with no row reads 'ok' when it ran and printed its figures.\n\n")
         out.write("| Bench | Crossing | Minutes | State | Figures and rows |\n|---|---|---|---|---|\n")
