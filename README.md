@@ -65,13 +65,13 @@ on it was made. The model is not built, so no figure comes from it yet.
 |---|---|---|---|---|---|---|
 | settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 16.28, ff_cold 8.07) | | A | met |
 | residue_error | at most 1.0 mV | 0.82 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.65) | | B | pending |
-| gain_error | within +/-0.25% at 3 sigma | nominal +0.447% | 6 samples: mean +0.48%, sigma 0.098% | nominal +0.322% | C | pending |
+| gain_error | within +/-0.25% at 3 sigma | nominal +0.447% | 30 samples: 3-sigma span -0.11% to +0.90% (6 samples: mean +0.48%, sigma 0.098%) | nominal +0.322% | C | pending |
 | pm_dm | at least 60 deg | 76.5 deg | 76.5 deg (tt); 76.5 to 78.6 | | D | met |
 | pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | | D | met |
 | noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | | E | met |
 | supply_current | at most 1600 uA at tt | 1009 uA | tt only | | B | met |
 | function_typ | 0 faults | 0 | tt only | | B | met |
-| function | 0 faults | 0 | ff_cold 1 (LS from the timeout at -FS) | | B | pending |
+| function | 0 faults | 0 | 0 at every corner | | B | met |
 | startup | at most 10 conversions | 1 | ff_cold 2 | | F | met |
 | held_slowdown (stretch) | at least 30% | 58.8% | tt only | | G | met |
 | core_pm_dm (drawn core alone) | at least 60 deg | | ss_hot 70.3 deg | | H | met |

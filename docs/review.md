@@ -9,7 +9,7 @@ specification row.
 
 | ID | Failing case | Severity | Fix | Test or run | State |
 |---|---|---|---|---|---|
-| R1 | direction latched from the detector's wake-up state, LS 1 ns early | critical | three direction latches on the sub-ADC strobe; arm on the starting sign, fire on the opposite | logic bench (both directions, wrong wake-up edge); residue bench (small and large residues of both signs; function_faults counts an LS before the output reached its target) | covered at every corner (residue bench: no early LS at tt, ss_hot, ss_cold, ff_cold) |
+| R1 | direction latched from the detector's wake-up state, LS 1 ns early | critical | three direction latches on the sub-ADC strobe; arm on the starting sign, fire on the opposite | logic bench (both directions, wrong wake-up edge); residue bench (small and large residues of both signs; function_faults counts an LS before the output reached its target) | covered at every corner (residue bench in the clean-clone CI run: no faulty conversion at tt, ss_hot, ss_cold, ff_cold) |
 | R2 | amplifier open loop in PHI1, railed by offset | critical | PHI1 reset of both stages and the outputs | mismatch bench prints vap_phi1_mv beside gain_err_pct | covered at tt (vap_phi1_mv 0.02 mV nominal, up to 2.1 mV over 6 samples) |
 | R3 | D waited 3 to 6 ns for a CLK320 edge | serious | DCNT = 0: D one kit delay cell after LS | logic bench (DCNT 0, 1, 7, timeout); settle bench at DCNT = 0 | covered; the model's side comes with the model |
 | R4 | Cc reconnected to vout | serious | Cc between the stage-1 output and vap, switched at the stage-1 plate | loop bench (D configuration); settle bench prints vap_mv | covered |
@@ -31,4 +31,4 @@ specification row.
 | V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |
-| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node in the whole-stage frame | logs of every bench at every corner | covered: no fallback in the loop, noise, core_loop and block benches at any corner, nor in settle and residue at ss_cold |
+| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node in the whole-stage frame | logs of every bench at every corner | open at ss_cold: the loop, noise, core_loop and block benches reach a direct operating point at every corner, but the settle, residue and startup decks at ss_cold fell back to the transient one in the clean-clone CI run (2026-12-24) once the bootstrapped next stage was in the frame |

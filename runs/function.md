@@ -9,3 +9,4 @@ without crossing its target: the static error of the open estimation loop (A0 of
 than its overshoot there, so the detector sees no crossing and the timeout fires LS. The residue is
 still right (+0.38 mV). The other eleven conversions at ff_cold and every conversion at tt, ss_hot
 and ss_cold took LS from the detector.
+| 1 | 2026-12-24 | channel and spine order of the core layout (aggressors apart from the CM loop's lines) | `bash .ci/run` on a clean clone (`signoff run signoff/valset.toml`), every corner | 0 faulty conversions at every corner: the row is met |

@@ -24,3 +24,4 @@ Each change moves the figure by 0.1 to 0.2 %, all in the same direction, so the 
 mismatch or one block; a slow settling component in the damped phase (the settle bench takes its
 final value at 21.9 ns and cannot see a drift slower than the phase) is the next thing to look at.
 The row stays in signoff/pending with these figures.
+| F | as A, 30 fixed-seed samples in the clean-clone CI run (`signoff run signoff/valset.toml`) | 3-sigma span -0.11 to +0.90 % |
