@@ -269,3 +269,13 @@ Symptom: the loop bench stopped on "no such device" once the core was extracted.
 Cause: the extraction renames devices, and the headroom print read each device's Vds and Vdsat.
 Fix: the print moved to a bench of its own, run on the schematic by `make headroom`; the
 extraction adds capacitance only, so the operating point is the same.
+
+## Gain error of +0.45 % that no settling time removes
+Symptom: the interstage gain is 0.3 to 0.45 % high at tt with no mismatch; a damped phase 30 ns
+longer leaves the error where it is (runs/gain_error.md, run L).
+Cause: the output node floats from the instant E opens, so it keeps the charge of an output that
+has run 25 mV past its target (0.47 ns of detector and LS delay on the E ramp); the damped phase
+corrects that charge only through the CLS cap's share of the node and A0 beta of about 110. The
+run-past grows with the step, so the error is a gain error.
+Fix: open. A 2 pF CLS cap halves it but misses the settle row at ss_hot (20.8 ns); more stage-2
+gain makes the E ramp faster and the error larger. Both rows stay pending with their attempts.

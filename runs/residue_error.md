@@ -47,3 +47,14 @@ At ss_hot the +0.4 V conversion of run 6 (after +0.21 V) got its LS at 11.58 ns,
 
 The errors at tt follow the residue in the D = 0 segment (-0.69 mV at -0.19 V, +0.82 mV at
 +0.21 V): the gain error of runs/gain_error.md, not an offset.
+
+## Cause and one more attempt (2026-12-24)
+
+| # | Date | Change | Command and corner | Result (extracted core) |
+|---|---|---|---|---|
+| 9 | 2026-12-24 | CLS caps 2 pF (see runs/gain_error.md, G2) | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0` on an edited deck; `signoff sim signoff/valset.toml settle --corner ss_hot --out build/c2set_ss_hot` | tt residue_err 0.41 mV (0.80 with 1 pF), but settle 20.84 ns at ss_hot misses its row; the ss_cold residue run was stopped unfinished. Rejected |
+
+The error is the charge the output holds when E opens (25 mV past the target at 0.168 V, tt),
+which the damped phase corrects only through the CLS cap's share of the output node and A0 beta;
+runs/gain_error.md has the runs that show it. The row stays pending at 1.04 mV (ss_cold).
+
