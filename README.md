@@ -63,39 +63,34 @@ on it was made. The model is not built, so no figure comes from it yet.
 
 | Row | Limit | Extracted core, tt | Extracted core, worst corner | Schematic | Run | State |
 |---|---|---|---|---|---|---|
-| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 16.28, ff_cold 8.07) | | A | met |
-| residue_error | at most 1.0 mV | 0.82 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.65) | | B | pending |
-| gain_error | within +/-0.25% at 3 sigma | nominal +0.447% | 30 samples: 3-sigma span -0.11% to +0.90% (6 samples: mean +0.48%, sigma 0.098%) | nominal +0.322% | C | pending |
-| pm_dm | at least 60 deg | 76.5 deg | 76.5 deg (tt); 76.5 to 78.6 | | D | met |
-| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | | D | met |
-| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | | E | met |
-| supply_current | at most 1600 uA at tt | 1009 uA | tt only | | B | met |
-| function_typ | 0 faults | 0 | tt only | | B | met |
-| function | 0 faults | 0 | 0 at every corner | | B | met |
-| startup | at most 10 conversions | 1 | ff_cold 2 | | F | met |
-| held_slowdown (stretch) | at least 30% | 58.8% | tt only | | G | met |
-| core_pm_dm (drawn core alone) | at least 60 deg | | ss_hot 70.3 deg | | H | met |
+| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 17.39, ff_cold 7.80) | | CI | met |
+| residue_error | at most 1.0 mV | 0.99 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.85) | | CI | pending |
+| gain_error | within +/-0.25% at 3 sigma | nominal +0.427% (C) | 30 samples: 3-sigma span -0.11% to +0.90% (CI) | nominal +0.299% (C) | C, CI | pending |
+| pm_dm | at least 60 deg | 76.5 deg | 76.5 deg (tt); 76.5 to 78.6 | | CI | met |
+| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | | CI | met |
+| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | | CI (E) | met |
+| supply_current | at most 1600 uA at tt | 1008 uA | tt only | | CI | met |
+| function_typ | 0 faults | 0 | tt only | | CI | met |
+| function | 0 faults | 0 | 0 at every corner | | CI | met |
+| startup | at most 10 conversions | 1 | ff_cold 2 | | CI | met |
+| held_slowdown (stretch) | at least 30% | 58.8% | tt only | | CI | met |
+| core_pm_dm (drawn core alone) | at least 60 deg | 73.5 deg | ss_cold 70.1 deg (ss_hot 70.1, ff_cold 76.4) | | CI | met |
 | model_agreement | at most 15% | not built | | | | pending |
 | sfdr (stretch) | at least 66 dB | not built | | | | pending |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | | I | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not built | | | | pending |
 
-Runs, all on 2026-12-24, one bench at one corner. Settle at tt and ss_hot, residue at ss_hot and
-ss_cold, loop and the core's own row ran on the final layout; the other figures ran one change of
-the layout's channel order earlier (that change moved the extracted core's common-mode margin, not
-the differential loop). CI's closing run gives every row of this tree.
+Runs, all on 2026-12-24. CI is the clean-clone `bash .ci/run` of commit 6dfb41f, whose
+`signoff run signoff/valset.toml` and `signoff run signoff/valset_core.toml` gave every row of this
+tree at every corner (38 minutes on 8 cores, 195 core-minutes of benches); C is a single bench on
+the same tree.
 
 | Run | Command |
 |---|---|
-| A | `signoff sim signoff/valset.toml settle --corner C` at each corner |
-| B | `signoff sim signoff/valset.toml residue --corner C` at each corner |
-| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0` (nominal) and `--samples 6`; the `--schematic` variant for the schematic column |
-| D | `signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold` |
-| E | `signoff sim signoff/valset.toml noise --corner tt,ss_hot,ss_cold,ff_cold`; .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C (the full band at the output pins is printed as wide_noise_uv, 227 to 272 uV) |
-| F | `signoff sim signoff/valset.toml startup --corner C` at each corner |
-| G | `signoff sim signoff/valset.toml held --corner tt` |
-| H | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
-| I | `make logic` |
+| CI | `bash .ci/run` on a clean clone of 6dfb41f (`signoff run signoff/valset.toml`, every corner, 30 mismatch samples) |
+| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0` (nominal, extracted core), and the same with `--schematic` for the schematic column |
+| E | the noise bench of the CI run: .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C (the full band at the output pins is printed as wide_noise_uv, 230 to 275 uV) |
+| I | `make logic` (also run by CI) |
 
 The pending reasons are in `signoff/pending`, which CI prints; the attempts at the pending rows are
 in runs/. The crossings outside CI are in runs/crossings.md.

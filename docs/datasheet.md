@@ -30,22 +30,23 @@ stage samples at 22.0 ns, PHI2 falls at 22.4 ns, and LS holds through the gap un
 
 ## Figures
 
-Whole stage with the extracted core, 2026-12-24, one bench at one corner (`signoff sim
-signoff/valset.toml BENCH --corner C`); the row limits are the specification's, and the rows that
-miss them are listed in `signoff/pending`.
+Whole stage with the extracted core, from the clean-clone `bash .ci/run` of commit 6dfb41f on
+2026-12-24 (`signoff run signoff/valset.toml`, every corner), except the nominal gain error (`signoff
+sim signoff/valset.toml mismatch --corner tt --samples 0`, same tree and day); the row limits are the
+specification's, and the rows that miss them are listed in `signoff/pending`.
 
 | Figure | tt | Other corners | Bench |
 |---|---|---|---|
-| Settling to 0.8 mV, full-scale step | 13.5 ns | 8.1 (ff_cold) to 19.1 ns (ss_hot) | settle |
-| Overshoot at LS | 24 mV | 15 to 58 mV | settle |
-| Residue error, 12 inputs | 0.82 mV | 0.65 (ff_cold) to 1.04 mV (ss_cold) | residue |
-| Gain error, nominal | +0.45% | 6 mismatch samples: mean +0.48%, sigma 0.098% | mismatch |
+| Settling to 0.8 mV, full-scale step | 13.5 ns | 7.8 (ff_cold) to 19.1 ns (ss_hot) | settle |
+| Overshoot at LS | 32 mV | 17 (ff_cold) to 72 mV (ss_cold) | settle |
+| Residue error, 12 inputs | 0.99 mV | 0.85 (ff_cold) to 1.04 mV (ss_cold) | residue |
+| Gain error | nominal +0.43% | 30 mismatch samples: 3-sigma span -0.11 to +0.90% | mismatch |
 | Phase margin, damped phase, differential | 76.5 deg at 60 MHz | 76.6 to 78.6 deg | loop |
 | Phase margin, common mode (PHI1, E, D) | 78.9 deg | 63.0 deg at ff_cold | loop |
 | Phase margin, estimation with HOLDC | 60.5 deg | 57.3 to 63.7 deg | loop |
 | DC gain of the amplifier | 47.8 dB | 45.6 to 49.5 dB | loop |
 | Output noise (estimate: .noise of D at the next stage's capacitor, plus kT/C) | 235 uV | 188 to 248 uV | noise |
-| Supply current, 20 MS/s, logic and IREF included | 1009 uA | | residue |
+| Supply current, 20 MS/s, logic and IREF included | 1008 uA | | residue |
 | Start-up after a supply and IREF ramp | right from the second conversion | third at ff_cold | startup |
 | Settling with held compensation, against switched | +58.8% | | held |
 

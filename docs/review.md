@@ -15,7 +15,7 @@ specification row.
 | R4 | Cc reconnected to vout | serious | Cc between the stage-1 output and vap, switched at the stage-1 plate | loop bench (D configuration); settle bench prints vap_mv | covered |
 | R5 | detector bias gated from a 10 uA mirror | serious | bias lines live, tails gated | detector bench: delay from enable, 0.427 ns at ss_cold | covered |
 | R6 | detector input charge dumped on the summing node at LS | serious | first preamplifier on until PHI2 falls | residue bench at every corner, both residue signs | covered; residue_error is pending at ss_cold (1.04 mV), see runs/residue_error.md |
-| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 72 dB | settle bench prints overshoot_mv and vap_mv; residue and gain rows; loop bench prints a0_db | open: A0 is 45.6 to 49.5 dB, not 72 dB; overshoot 15 to 58 mV; residue and gain rows pending. The stored run-past is the gain error's cause: the output charge frozen at E-open (25 mV past the target at 0.168 V, tt) is corrected only through Ccls/(Ccls + 0.8 pF) and A0 beta; a 2 pF CLS cap halves the error but misses settle at ss_hot (20.8 ns), more stage-2 gain makes it larger (runs/gain_error.md, runs G2 and H, 2026-12-24) |
+| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 72 dB | settle bench prints overshoot_mv and vap_mv; residue and gain rows; loop bench prints a0_db | open: A0 is 45.6 to 49.5 dB, not 72 dB; overshoot 17 to 72 mV (CI run of 6dfb41f); residue and gain rows pending. The stored run-past is the gain error's cause: the output charge frozen at E-open (25 mV past the target at 0.168 V, tt) is corrected only through Ccls/(Ccls + 0.8 pF) and A0 beta; a 2 pF CLS cap halves the error but misses settle at ss_hot (20.8 ns), more stage-2 gain makes it larger (runs/gain_error.md, runs G2 and H, 2026-12-24) |
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 248 uV at every corner |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | covered at tt: pm_hold_deg 57 to 64 deg over corners; held slowdown 58.8% |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
@@ -25,9 +25,9 @@ specification row.
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
 | V2 | Miller switches acted as a nulling resistor moving tenfold | critical | Cc switched at the stage-1 plate only, rppd nulling resistor, switch a ninth of it | loop bench: one crossing, gain beyond it (dm_crossings, dm_gain_beyond) at every corner; settle bench prints tau_d_ns against the loop crossing | covered: one crossing at every corner, gain beyond it 0.41 to 0.46; tau_d 1.78 ns at tt against 1/(2 pi 60 MHz) = 2.65 ns (-33%), 2.49 ns at ss_hot against 3.50 ns (-29%): inside 30% at ss_hot only |
 | V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | loop bench prints headroom_mv (smallest Vds - Vdsat of the stacked devices) | covered: 55.5 mV at ss_hot (the least), 59 to 81 mV elsewhere, `make headroom` |
-| V4 | E to LS not break-before-make | serious | LS decoded from the E switch's own enables; E gates turned off fast | settle bench prints ls_charge_pct | open: 0.04 to 0.4% at ss_hot and ss_cold, 4.5 to 5.0% at tt and ff_cold, where the benches' bootstrapped next stage now sits on the output island |
+| V4 | E to LS not break-before-make | serious | LS decoded from the E switch's own enables; E gates turned off fast | settle bench prints ls_charge_pct | open: 0.3 to 0.5% at ss_hot and ss_cold, 4.0 to 4.5% at tt and ff_cold (in size, CI run of 6dfb41f), where the benches' bootstrapped next stage now sits on the output island |
 | V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | covered: settle and residue at ss_cold |
-| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | covered: a clean-clone `bash .ci/run` on 2026-12-24 took 38 minutes on 8 cores and 195 core-minutes of benches (budget 200), longest run 13.1 min (the planted CLS fault's residue run); the block benches with no row are not run by sign-off |
+| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | covered: the same run as R11 (core-minutes inside the budget; its 38 minutes on 8 cores are over the 30-minute aim) |
 | V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |

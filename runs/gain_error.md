@@ -19,12 +19,12 @@ Nominal figure with no mismatch, `signoff sim signoff/valset.toml mismatch --cor
 | C | as A with the benches' next stage on transmission gates | +0.250 % |
 | D | as A with the sub-ADC strobe and the CMFB switches as before | +0.303 % |
 | E | as A, 6 fixed-seed samples (`--samples 6`) | mean +0.48 %, sigma 0.098 %, 3-sigma span +0.19 to +0.77 %; up to 2 faulty conversions a sample |
+| F | as A, 30 fixed-seed samples in the clean-clone CI run (`signoff run signoff/valset.toml`), repeated unchanged by the CI run of 6dfb41f | 3-sigma span -0.11 to +0.90 % |
 
 Each change moves the figure by 0.1 to 0.2 %, all in the same direction, so the error is not one
 mismatch or one block; a slow settling component in the damped phase (the settle bench takes its
 final value at 21.9 ns and cannot see a drift slower than the phase) is the next thing to look at.
 The row stays in signoff/pending with these figures.
-| F | as A, 30 fixed-seed samples in the clean-clone CI run (`signoff run signoff/valset.toml`) | 3-sigma span -0.11 to +0.90 % |
 
 ## Where the error comes from (2026-12-24)
 
@@ -37,19 +37,19 @@ Nominal runs at tt with no mismatch; the waveforms were read around LS and throu
 | B' | as A' with the core's schematic | `... --samples 0 --schematic --out build/gxs` | +0.299 % |
 | H | as B', stage-2 PMOS sources 72/0.6 um instead of 36/0.3 um (more A0) | ngspice on an edited copy of the schematic deck, tt | +0.616 %: worse, as the faster E phase ends 39 to 54 mV past its target |
 | G | as A', CLS caps 2 pF instead of 1 pF | ngspice on an edited copy of the extracted deck, tt | +0.212 %, residue_err 0.41 mV; LS 0.5 ns later |
+| G2 | G in the tree (CLS caps 2 pF, bottom-plate wire estimate 35 fF), extracted core | `signoff sim signoff/valset.toml settle --corner C --out build/c2set_C`, `signoff sim signoff/valset.toml mismatch --corner tt --samples 6 -j 3 --out build/c2mm6` | gain_err over 6 fixed-seed samples +0.139 to +0.316 % (sigma 0.076 %, 3-sigma span +0.008 to +0.462 %), up to 2 faulty conversions a sample (residue off by up to 5.7 mV); settle 20.84 ns at ss_hot (the row's 20 ns missed; 11.1 ns ff_cold, 16.0 ns ss_cold). Rejected: it trades a met row for a pending one; the tree keeps 1 pF |
 
 Reading: the output node floats from the instant E opens, so the charge it holds then is what the
 damped phase must correct, through the CLS cap only: the error left is about
 e_E (Ccls + C_out) / (Ccls A0 beta), with e_E how far the output ran past its target before E
 opened (25 mV at 0.168 V, tt: 0.47 ns of detector and LS delay at 55 mV/ns), C_out the rest of the
-output node (0.8 pF) and A0 beta about 110. The run L shows the error tracks e_E, not time. A
+output node (0.8 pF, estimated from the netlist) and A0 beta about 110 (estimated from the loop
+bench's DC gain and the capacitors). The run L shows the error tracks e_E, not time. A
 faster E phase (H) makes e_E larger faster than A0 helps; a larger CLS cap (G) both slows the
 ramp at the crossing and lets more of the correction through.
-| G2 | G in the tree (CLS caps 2 pF, bottom-plate wire estimate 35 fF), extracted core | `signoff sim signoff/valset.toml settle --corner C --out build/c2set_C`, `signoff sim signoff/valset.toml mismatch --corner tt --samples 6 -j 3 --out build/c2mm6` | gain_err over 6 fixed-seed samples +0.139 to +0.316 % (sigma 0.076 %, 3-sigma span +0.008 to +0.462 %), up to 2 faulty conversions a sample (residue off by up to 5.7 mV); settle 20.84 ns at ss_hot (the row's 20 ns missed; 11.1 ns ff_cold, 16.0 ns ss_cold). Rejected: it trades a met row for a pending one; the tree keeps 1 pF |
 
 So three changes were tried against the figure (G/G2, H, and the earlier bench and block variants
-C and D): none meets the row without breaking another. What would: less run-past at E-open (a
+C and D): none meets the row, and G2 breaks the settle row. What would: less run-past at E-open (a
 shorter detector-to-E-open path, 0.47 ns now) or more A0 beta in the damped phase without a faster
 E phase (A0 at 72 dB as planned, with the estimation phase's speed held). The row stays in
 signoff/pending at its best figure with the tree as it stands: 3-sigma span -0.11 to +0.90 % (F).
-

@@ -52,9 +52,10 @@ The errors at tt follow the residue in the D = 0 segment (-0.69 mV at -0.19 V, +
 
 | # | Date | Change | Command and corner | Result (extracted core) |
 |---|---|---|---|---|
-| 9 | 2026-12-24 | CLS caps 2 pF (see runs/gain_error.md, G2) | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0` on an edited deck; `signoff sim signoff/valset.toml settle --corner ss_hot --out build/c2set_ss_hot` | tt residue_err 0.41 mV (0.80 with 1 pF), but settle 20.84 ns at ss_hot misses its row; the ss_cold residue run was stopped unfinished. Rejected |
+| 9 | 2026-12-24 | CLS caps 2 pF (see runs/gain_error.md, G2) | ngspice on an edited copy of the deck of `signoff sim signoff/valset.toml mismatch --corner tt --samples 0`, read by `benches/measure.py gain`; `signoff sim signoff/valset.toml settle --corner ss_hot --out build/c2set_ss_hot` | tt residue_err 0.41 mV (0.80 with 1 pF), but settle 20.84 ns at ss_hot misses its row; the ss_cold residue run was stopped unfinished. Rejected |
 
 The error is the charge the output holds when E opens (25 mV past the target at 0.168 V, tt),
 which the damped phase corrects only through the CLS cap's share of the output node and A0 beta;
-runs/gain_error.md has the runs that show it. The row stays pending at 1.04 mV (ss_cold).
+runs/gain_error.md has the runs that show it. The row stays pending at 1.04 mV (ss_cold; 0.99 mV at tt
+in the clean-clone CI run of 6dfb41f).
 
