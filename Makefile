@@ -6,7 +6,7 @@ KIT_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 SEQ_RUN := build/run_seq
 SEQ_PORTS := phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
 
-.PHONY: all seq logic clean gds layout-rules layout-plot crossings headroom
+.PHONY: all seq logic seq-cases clean gds layout-rules layout-plot crossings headroom
 
 all: seq gds
 
@@ -29,6 +29,10 @@ logic: build/valset_seq.v
 	  tests/logic/valset_seq_tb.sv rtl/valset_seq.sv $(SEQ_RUN)/valset_seq_gl.v $(KIT_V) \
 	  2> $(SEQ_RUN)/iverilog.log || { cat $(SEQ_RUN)/iverilog.log; exit 1; }
 	@vvp -n $(SEQ_RUN)/logic.vvp
+
+# the logic bench's LS and D edges from the model (committed; a test checks they are current)
+seq-cases:
+	python3 model/seq_cases.py
 
 clean:
 	rm -rf $(SEQ_RUN) build/valset_seq.v build/valset_seq.spice build/gds
@@ -61,7 +65,8 @@ crossings: build/valset_seq.spice
 .PHONY: test run sim
 test: build/valset_seq.spice $(GDS)
 	python3 -m pytest -q tests
-	$(MAKE) logic
+	$(MAKE) -s logic | tee $(SEQ_RUN)/logic.log
+	grep -qx 'failures = 0' $(SEQ_RUN)/logic.log && grep -qx 'reset_unknowns = 0' $(SEQ_RUN)/logic.log
 	$(MAKE) layout-rules
 
 # whole stage at tt: codes and residues over the residue bench's inputs
