@@ -13,6 +13,8 @@ D    an edge counts for D only if LS was already high before it: the count flop 
        DCNT = 0   D = t_ls + t_dly (the kit delay cell, no clock)
        DCNT = n   D on edge min(a + n - 1, clamp_edge), the n-th counted edge, clamped
      and in every case never before t_ls + t_dly, since D is the delayed LS gated by the count.
+     In the circuit a crossing inside the flop's setup and hold window may count either way;
+     the logic bench keeps its crossings 0.05 ns off every edge.
 COMP is D during PHI2; with HOLDC it is high throughout (t_d = 0).
 
 Clamp: the count is W = 10 - TMO bits of thermometer code, filled with 5 - TMO ones on the first
@@ -34,9 +36,9 @@ class SeqParams:
     tmo: int = 4  # RTL parameter TMO: timeout edge
     hold_ls: int = 3  # RTL parameter HOLD_LS: HOLDC's LS edge
     clamp_edge: int = 6  # top bit of the RTL's count: D by this edge
-    t_fire_ns: float = 0.16  # zcd edge to LS, transistor level at tt (seq bench, 0.158 ns)
+    t_fire_ns: float = 0.16  # zcd rise to LS, seq bench at tt: 0.158 ns (a fall adds an inverter)
     t_dly_ns: float = 0.4  # kit delay cell: LS to D at DCNT = 0
-    t_cq_ns: float = 0.0  # edge to a counted LS or D through the count flops; 0 as in the RTL
+    t_cq_ns: float = 0.0  # gated edge to a counted LS or D through the flops; 0 as in the Verilog
 
 
 @dataclass(frozen=True)
@@ -74,14 +76,16 @@ def _check(p):
         raise ValueError("t_clk_ns must be > 0")
     for name, lo, hi in (("tmo", 1, 4), ("hold_ls", 1, 4), ("clamp_edge", 1, 64)):
         value = getattr(p, name)
-        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not lo <= value <= hi:
+        whole = isinstance(value, numbers.Integral) and not isinstance(value, bool)
+        if not whole or not lo <= value <= hi:
             raise ValueError(f"{name} must be an integer in {lo}..{hi}, not {value!r}")
 
 
 def edges(t_cross_ns, dcnt, p, holdc=False):
     """LS and D edges of one conversion; t_cross_ns None: the detector never crosses."""
     _check(p)
-    if isinstance(dcnt, bool) or not isinstance(dcnt, numbers.Integral) or not 0 <= dcnt <= DCNT_MAX:
+    whole = isinstance(dcnt, numbers.Integral) and not isinstance(dcnt, bool)
+    if not whole or not 0 <= dcnt <= DCNT_MAX:
         raise ValueError(f"dcnt must be an integer in 0..{DCNT_MAX}, not {dcnt!r}")
     if not isinstance(holdc, bool) and holdc not in (0, 1):
         raise ValueError(f"holdc must be a bool, not {holdc!r}")

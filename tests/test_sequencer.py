@@ -78,7 +78,8 @@ def test_crossing_beside_the_timeout():
     before = edges(E[4] - 0.17, 1, P)  # LS 0.01 ns before the 4th edge
     after = edges(E[4] - 0.15, 1, P)  # LS would come 0.01 ns after it
     # edge 4 counts, and the delay cell is the later of the two
-    assert near(before.t_ls_ns, E[4] - 0.01) and near(before.t_d_ns, E[4] + 0.39) and not before.timeout
+    assert near(before.t_ls_ns, E[4] - 0.01) and near(before.t_d_ns, E[4] + 0.39)
+    assert not before.timeout
     assert near(after.t_ls_ns, E[4]) and near(after.t_d_ns, E[5]) and after.timeout
     assert edges(30.0, 0, P).timeout
 
