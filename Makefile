@@ -69,11 +69,18 @@ test: build/valset_seq.spice $(GDS)
 	grep -qx 'failures = 0' $(SEQ_RUN)/logic.log && grep -qx 'reset_unknowns = 0' $(SEQ_RUN)/logic.log
 	$(MAKE) layout-rules
 
-# whole stage at tt: codes and residues over the residue bench's inputs
-RESIDUE_DIR := build/signoff/valset.sim.residue/spec/residue/tt
-run: build/valset_seq.spice
-	signoff sim signoff/valset.toml residue --corner tt
-	python3 benches/measure.py residue $(RESIDUE_DIR)/residue.txt --skip 1 --supply
+# the main job: the whole stage converts the inputs a user gives, at tt (or CORNER), and prints each
+# code and residue as the next stage takes it: make run INPUTS="0.31 -0.05"
+INPUTS ?= 0.31 -0.05
+RUN_DIR := build/run
+run: build/valset_seq.spice $(GDS)
+	@mkdir -p $(RUN_DIR)
+	@python3 run/inputs.py $(INPUTS) --out $(RUN_DIR)/inputs.inc
+	@start=$$(date +%s); \
+	signoff sim run/valset_run.toml convert --corner $(CORNER) --out $(RUN_DIR)/sim > $(RUN_DIR)/sim.log 2>&1 \
+	  || { cat $(RUN_DIR)/sim.log; exit 1; }; \
+	python3 benches/measure.py residue $(RUN_DIR)/sim/spec/convert/$(CORNER)/convert.txt --skip 1 --supply; \
+	echo "run: $(CORNER), $$(( ($$(date +%s) - start + 30) / 60 )) min"
 
 # one bench at one corner
 BENCH ?= residue
