@@ -12,17 +12,21 @@ BUDGET = 200.0
 def run_minutes(folder):
     """Every simulation run under folder (benches and planted faults): (bench, run, minutes).
 
-    A run is one ngspice thread from its deck's writing to its log's last line.
+    A run is one ngspice thread from its deck's writing to its log's last line; a command bench's
+    run (the model, the flow, the logic) from its command line's writing to its log's last line.
     """
     found = []
     for path, _, files in sorted(os.walk(folder)):
-        if "run.sp" in files and "run.log" in files:
-            minutes = (os.path.getmtime(os.path.join(path, "run.log")) - os.path.getmtime(os.path.join(path, "run.sp"))) / 60
+        for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+            if start not in files or end not in files:
+                continue
+            minutes = (os.path.getmtime(os.path.join(path, end)) - os.path.getmtime(os.path.join(path, start))) / 60
             parts = os.path.relpath(path, folder).split(os.sep)
             bench = parts[-2] if len(parts) > 1 else parts[0]
             if parts[0] == "faults":
                 bench = f"fault {parts[1]}: {bench}"
             found.append((bench, parts[-1], minutes))
+            break
     return found
 
 
