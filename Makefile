@@ -57,6 +57,12 @@ headroom: build/valset_seq.spice
 crossings: build/valset_seq.spice
 	python3 crossings/run.py
 
+# sequencer through the kit's stock OpenROAD flow (outputs in build/flow/):
+# prints violations, setup_slack_ns and hold_slack_ns
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
 # project tests: measurements and the logic bench
 .PHONY: test run sim
 test: build/valset_seq.spice $(GDS)
