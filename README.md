@@ -106,13 +106,41 @@ means that everything that failed is on the pending list.
 |---|---|
 | `make` | synthesises the sequencer into build/valset_seq.spice and draws build/gds/valset_core.gds |
 | `make test` | runs the measurement and layout-rule tests, the sequencer's logic bench, and the two kit rules measured on the drawn core (LU.b and wide-line space, layout/rules.py) |
-| `make run` | converts the residue bench's inputs at tt with the whole stage and prints each code and residue |
+| `make run INPUTS="0.31 -0.05"` | the main job: the whole stage converts the inputs given (differential volts, within +/-0.4 V; the default is these two, about 3 minutes at tt) after a warm-up conversion, and prints each code and the residue as the next stage takes it, with the run's minutes; `CORNER=ss_hot` picks another corner |
+| `make flow` | runs the sequencer through the kit's stock OpenROAD flow and prints its violations and slacks (below) |
 | `make sim BENCH=settle CORNER=ss_hot` | runs one bench at one corner |
 | `make plot` | redraws docs/plots/full_scale_tt.png from a settle run at tt |
 | `make layout-plot` | redraws docs/plots/valset_core_layout.png from the drawn core |
 | `make headroom` | prints Vds - Vdsat of the core's stacked devices at each corner, on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes runs/crossings.md |
 | `bash .ci/run` | the CI run: install, build, test, and `signoff run` on each configuration (signoff/valset.toml for the stage, signoff/valset_core.toml for the drawn core) |
+
+## Sequencer flow
+
+`make flow` runs the sequencer (rtl/valset_seq.sv) through the kit's stock OpenROAD flow
+(ihp-sg13g2; configuration and constraints in flow/) on two threads, with every output under
+build/flow/, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`; it is the command bench
+`flow` of the sign-off. `violations` counts the router's DRC markers, antenna nets and the markers of
+the kit's KLayout deck, except its chip-level density and coverage rules (whole-chip Activ, GatPoly
+and metal density, 800 um windows): a 92 x 95 um block has no chip density of its own, the stock
+flow fills only the top metals, and fill is a step of the chip that places this block. That count
+(15 markers) is printed apart and is not judged. The slacks are the worst over the slow and fast
+Liberty corners with a 5% derate (in the SDC, flow/valset_seq.sdc).
+
+Timed, since they are synchronous:
+- the edge count and the sampled LS on CLK320 gated to PHI2 (3.125 ns);
+- PHI2 into the clock gate's enable: it is locked to CLK320 and changes 1.56 to 2.09 ns after a
+  CLK320 rise;
+- the clocked outputs, which settle within their CLK320 period.
+
+Not timed, since they act without a clock:
+- the detector's edge ZCD sets LS at once through gates and latches; that delay and the fire pulse
+  are measured at transistor level by the seq bench;
+- DIR is settled before PHI2 rises;
+- PHI1 and RST_N clear the state only while PHI2 holds the gated clock stopped, each clear edge at
+  least 3 ns from a clock edge;
+- PHI1E, and PHI2's own paths to COMP and EN1, are phase edges that the analog stage takes;
+- DCNT and HOLDC are static in a run.
 
 The datasheet is docs/datasheet.md, the design failures met so far are in docs/failures.md, and the
 review table is docs/review.md.
