@@ -22,6 +22,11 @@ Bp vip0 0 V=0.6+v(vd)/2
 Bn vin0 0 V=0.6-v(vd)/2
 Vh holdc 0 0
 
+* Newton and truncation tolerance: the sign-off's 1e-4 is kept where a figure needs it. Here 1e-3
+* moves the nominal sample's gain error by 0.009 % (limit 0.25 %), its residues by 0.02 mV and the
+* 3-sigma span of 30 samples by 0.013 %, and the run takes 40 % of the time (runs/ci_cost.md)
+.option reltol=1e-3
+
 Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 

@@ -1,0 +1,38 @@
+# CI cost: core-minutes of a whole sign-off run
+
+The plan's budget is 200 core-minutes for the whole `signoff run` of every configuration, with no
+bench run over 20 minutes (CI about 30 minutes on 8 cores, inside the two-hour limit on 2). CI
+prints each run's minutes and the total (.ci/bench_minutes.py, from the run folders' file times).
+The same benches cost 166, 195 and 218 core-minutes in three clean-clone CI runs of 2026-12-24, so a
+run's cost moves by about 15 % with the machine's load.
+
+## Clean-clone CI of 7367c1d (2026-12-24), by bench
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| mismatch | 30 samples at tt, 147.8 ns each | 104.9 |
+| residue | 4 corners, 647.8 ns each | 57.7 |
+| startup | 4 corners, 247.8 ns each | 22.1 |
+| settle | 4 corners, 147.8 ns each | 13.9 |
+| planted CLS fault | the residue deck at tt | 11.5 |
+| held | tt, two transients of 97.8 ns | 4.3 |
+| loop, noise | AC, 4 corners each | 3.4 |
+| total | | 217.8 |
+
+## Levers tried
+
+| # | Change | Command and corner | Result | Kept |
+|---|---|---|---|---|
+| 1 | mismatch deck from an operating point at full supply (no ramp), two conversions with no warm-up | copy of the mismatch run folder, `ngspice -b run.sp`, tt, nominal, 2026-12-24 | the first conversion is 10.3 mV off (LS 0.6 ns late): the switched-capacitor CMFB's floating node starts at 0 V and its error halves each cycle | no |
+| 2 | every clock shifted by 25 ns so the warm-up is only the amplification phase under the supply ramp (122.8 ns a run) | same, tt, nominal | the first whole conversion's LS comes from the timeout, 19 mV off; the second is 1.8 ns late | no |
+| 3 | mismatch deck at reltol 3e-4 | same, tt, nominal | gain error +0.440 % against +0.447 % at 1e-4; 3970 time points against 5560 | no (4 is cheaper) |
+| 4 | mismatch deck at reltol 1e-3 | same, tt, nominal; then `signoff sim signoff/valset.toml mismatch --corner tt --samples 30 -j 2` | nominal +0.438 % against +0.447 %, residues within 0.02 mV; 30 samples: 3-sigma span -0.114 to +0.890 % against -0.110 to +0.903 % at 1e-4 (CI of 6dfb41f), function faults alike; 40.1 core-minutes for the 30 samples (1.2 to 1.6 min a sample, two runs sharing the machine with four others) against 104.9 | yes |
+| 5 | residue deck at reltol 1e-3 | `signoff sim signoff/valset.toml residue --corner ss_cold`, deck edited for the run | residue_err 1.073 mV against 1.042 mV at 1e-4; the -FS input's LS moves from 3.67 to 4.06 ns and its residue by 0.28 mV: the detector's edge is not resolved at this tolerance on a large step; 5.7 min against 14 | no |
+| 6 | startup deck at reltol 1e-3 | `signoff sim signoff/valset.toml startup --corner tt,ss_hot,ss_cold,ff_cold -j 2`, deck edited for the run | startup_cycles 1, 1, 1, 2 as at 1e-4 (CI of 6dfb41f); each conversion's error within 0.03 mV of that run's; 2.0 to 2.4 min a corner against 5.2 to 5.8 | yes |
+
+The detector's edge on a large step (row 5) is why residue, settle and held stay at 1e-4: their
+figures are read near the edge or on steps of up to full scale. The mismatch bench's steps are
++/-0.17 V, and the start-up bench counts conversions to a 4 mV band.
+
+At ss_cold the residue, settle and start-up decks take their operating point from ngspice's
+transient fallback ("Transient op started"), at either tolerance: the review's V10, still open.
