@@ -279,3 +279,27 @@ corrects that charge only through the CLS cap's share of the node and A0 beta of
 run-past grows with the step, so the error is a gain error.
 Fix: open. A 2 pF CLS cap halves it but misses the settle row at ss_hot (20.8 ns); more stage-2
 gain makes the E ramp faster and the error larger. Both rows stay pending with their attempts.
+
+## Whole-stage benches cost more than the CI budget
+Symptom: two clean-clone CI runs with the same circuits took 195 and 218 core-minutes of benches
+against a budget of 200, with the model and the flow still to come; the mismatch bench alone was
+105 (30 samples of three conversions).
+Cause: a whole-stage conversion costs about 70 s of one core, and each bench needs a warm-up
+conversion after the supply ramp: neither a start from a full-supply operating point nor a warm-up
+cut to the amplification phase gives a valid first conversion (the switched-capacitor CMFB and the
+detector need a whole cycle).
+Fix: the mismatch and start-up decks run at reltol 1e-3, where their figures match the 1e-4 runs
+(30-sample span within 0.013 %, start-up counts equal); the residue deck stays at 1e-4, since on a
+full-scale step the detector's edge moves 0.4 ns at 1e-3 (runs/ci_cost.md).
+
+## Start-up from zero state moves the second conversion
+Symptom: at ss_cold the settle, residue and start-up decks take their operating point from
+ngspice's transient fallback (the review's V10).
+Cause: with every supply at 0 V the operating point is a trivial one, but at ss_cold Newton, gmin
+and source stepping all fail on it.
+Tried: the start-up deck with `uic` (no operating point, every node from 0 V) reaches no fallback at
+any corner and counts 1 conversion everywhere, but the second conversion's error at tt grows from
+-0.39 to -1.15 mV: floating plates start uncharged instead of at their leakage levels, and the
+CMFB's error halves only each cycle. The benches that read from the second conversion would move,
+so it was not adopted (`signoff sim signoff/valset.toml startup --corner tt,ss_hot,ss_cold,ff_cold`
+with the deck's tran given `uic`, 2026-12-24). V10 stays open.
