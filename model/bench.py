@@ -205,6 +205,10 @@ def detect_deck():
     lines = deck_head("VALSET model: detector, sequencer and switch edges")
     lines += [
         f".include {ROOT}/build/valset_seq.spice",
+        "* a 1 Tohm shunt gives every node a DC path; with KLU the operating point is a direct one at",
+        "* ss_cold (without it, gmin and source stepping fail at iref)",
+        ".option rshunt=1e12",
+        ".option klu",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vddd}",
         "Iref vdda iref 10u",
@@ -224,11 +228,11 @@ def detect_deck():
         "Vs1n s1n 0 0.55",
         "Vap vap 0 0.6",
         "Van van 0 0.6",
-        "* clocks through kit buffers: PHI1 until 2 ns, PHI2 from 3 ns, reset released at 0.5 ns",
-        "Vp1 p1s 0 PULSE({vddd} 0 2n 0.1n 0.1n 20n 40n)",
-        "Vp1e p1es 0 PULSE({vddd} 0 1.5n 0.1n 0.1n 20n 40n)",
-        "Vp2 p2s 0 PULSE(0 {vddd} 3n 0.1n 0.1n 20n 40n)",
-        "Vrst rsts 0 PWL(0 0 0.5n 0 0.6n {vddd})",
+        "* clocks through kit buffers: PHI1 until 4 ns, PHI2 from 5 ns, reset released at 2 ns",
+        "Vp1 p1s 0 PWL(0 {vddd} 4n {vddd} 4.1n 0)",
+        "Vp1e p1es 0 PWL(0 {vddd} 3.5n {vddd} 3.6n 0)",
+        "Vp2 p2s 0 PWL(0 0 5n 0 5.1n {vddd})",
+        "Vrst rsts 0 PWL(0 0 2n 0 2.1n {vddd})",
         "Xb1 phi1 p1s vddd 0 sg13g2_buf_2",
         "Xb2 phi1e p1es vddd 0 sg13g2_buf_2",
         "Xb3 phi2 p2s vddd 0 sg13g2_buf_2",
@@ -239,14 +243,14 @@ def detect_deck():
         "Vdc1 dcnt1 0 0",
         "Vdc0 dcnt0 0 0",
         "Vh holdc 0 0",
-        "* summing node: 0.05 V/ns (differential) through zero at 6 ns, through 100 ohm a side",
-        "Vxp xsp 0 PWL(0 0.6 4n 0.6 10n 0.75)",
-        "Vxn xsn 0 PWL(0 0.7 4n 0.7 10n 0.55)",
+        "* summing node: 0.05 V/ns (differential) through zero at 9 ns, through 100 ohm a side",
+        "Vxp xsp 0 PWL(0 0.6 7n 0.6 13n 0.75)",
+        "Vxn xsn 0 PWL(0 0.7 7n 0.7 13n 0.55)",
         "Rxp xsp vxp 100",
         "Rxn xsn vxn 100",
-        "* a second detector: 0.2 V/ns through zero at 6 ns",
-        "Vyp ysp 0 PWL(0 0.6 5.5n 0.6 6.5n 0.7)",
-        "Vyn ysn 0 PWL(0 0.7 5.5n 0.7 6.5n 0.6)",
+        "* a second detector: 0.2 V/ns through zero at 8.5 ns",
+        "Vyp ysp 0 PWL(0 0.6 8n 0.6 9n 0.7)",
+        "Vyn ysn 0 PWL(0 0.7 8n 0.7 9n 0.6)",
         "Ryp ysp vyp 100",
         "Ryn ysn vyn 100",
         "Xsw vinp vinn vxp vxn voutp voutn clsbp clsbn vcm vcmi vrefp vrefn phi1 phi1e phi2 0 0",
@@ -269,9 +273,9 @@ def detect_deck():
         "Rop voutp vcm 1k",
         "Ron voutn vcm 1k",
         ".save v(phi2) v(vxp) v(vxn) v(vyp) v(vyn) v(zcd) v(zcd2) v(ls) v(comp) v(gep) v(glp) v(gcp)",
-        "+ v(voutp) v(vap) v(s1p) v(xsw.gfp)",
+        "+ v(voutp) v(vap) v(s1p) v(xsw.gfp) v(en_zcd) v(en1) v(vbz) v(rst_n) v(phi1)",
         ".control",
-        "tran 2p 12n",
+        "tran 5p 14n",
         "let vx = v(vxp)-v(vxn)",
         "let vy = v(vyp)-v(vyn)",
         "let phi2 = v(phi2)",
@@ -285,7 +289,12 @@ def detect_deck():
         "let gfp = v(xsw.gfp)-v(voutp)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata detect.txt vx vy phi2 zcd zcd2 ls comp gep glp gcp gfp",
+        "let en_zcd = v(en_zcd)",
+        "let en1 = v(en1)",
+        "let vbz = v(vbz)",
+        "let rst_n = v(rst_n)",
+        "let phi1 = v(phi1)",
+        "wrdata detect.txt vx vy phi2 zcd zcd2 ls comp gep glp gcp gfp en_zcd en1 vbz rst_n phi1",
         ".endc",
         ".end",
     ]
@@ -408,11 +417,11 @@ def edge(wave, name, level, after, rising=True):
 def read_detect(work, vddd):
     wave = measure.load(os.path.join(work, "detect.txt"))
     half = vddd / 2
-    phi2 = edge(wave, "phi2", half, 2.5e-9)
+    phi2 = edge(wave, "phi2", half, 4.5e-9)
     flip = edge(wave, "gfp", 0.4 * vddd, phi2)
-    cross1 = edge(wave, "vx", 0.0, 5e-9)
+    cross1 = edge(wave, "vx", 0.0, 7.5e-9)
     zcd1 = edge(wave, "zcd", half, cross1)
-    cross2 = edge(wave, "vy", 0.0, 5e-9)
+    cross2 = edge(wave, "vy", 0.0, 7.5e-9)
     zcd2 = edge(wave, "zcd2", half, cross2)
     ls = edge(wave, "ls", half, zcd1)
     comp = edge(wave, "comp", half, ls)

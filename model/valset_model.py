@@ -146,23 +146,28 @@ def estimation(target, p, stop_ns, start=0.0):
     return out
 
 
-def detector_edge(times, error, p):
-    """Time of the detector's edge, or None when it never fires.
+def detector_edge(times, error, target, p):
+    """Time of the detector's edge and of the zero crossing before it; (None, None) without one.
 
     Switched-compensation thesis, section 3.4 (the zero crossing of the summing node marks the
     output at its target) and 3.5 (preamplifier chain and hysteresis: the edge comes once the
-    input has passed the threshold, after the chain's latency). vx = -beta (target - vout).
-    The sequencer arms on the starting sign, so only a crossing away from it fires.
+    input has passed the threshold, after the chain's latency). vx = -beta (target - vout). The
+    sequencer arms once the detector shows the starting side, -sign(target) at vx, and fires on
+    the other side only.
     """
-    start_sign = math.copysign(1.0, error[0])
-    past = -start_sign * error * p["beta"] * 1e3  # vx past zero, in mV
-    crossed = np.nonzero(past >= p["zcd_vth_mv"])[0]
-    if len(crossed) == 0 or error[0] == 0:
+    if target == 0:
         return None, None
-    k = crossed[0]
+    start_sign = math.copysign(1.0, target)
+    armed = np.nonzero(error * start_sign > 0)[0]
+    if len(armed) == 0:
+        return None, None
+    past = -start_sign * error * p["beta"] * 1e3  # vx past zero, in mV
+    fired = np.nonzero(past[armed[0]:] >= p["zcd_vth_mv"])[0]
+    if len(fired) == 0:
+        return None, None
+    k = armed[0] + fired[0]
     zero = np.nonzero(past[:k + 1] <= 0)[0]
-    t_cross = times[zero[-1]] if len(zero) else times[0]
-    return times[k] + p["zcd_t0_ns"], t_cross
+    return times[k] + p["zcd_t0_ns"], times[zero[-1]]
 
 
 def sequencer_edges(t_zcd, p):
@@ -176,7 +181,7 @@ def sequencer_edges(t_zcd, p):
     return sequencer.edges(t_zcd, 0, seq)
 
 
-Timeline = namedtuple("Timeline", "t_cross t_zcd t_ls t_e_open t_d timeout v_e_open jump e_d")
+Timeline = namedtuple("Timeline", "t_cross t_zcd t_ls t_e_open t_d timeout e_ls v_e_open jump e_d")
 
 
 def level_shift_jump(v_e_open, p):
@@ -251,13 +256,14 @@ def conversion(target, p, vin=None):
     error = target - vout
 
     # crossing, detector edge, LS or the timeout
-    t_zcd, t_cross = detector_edge(times[live], error[live], p)
+    t_zcd, t_cross = detector_edge(times[live], error[live], target, p)
     edges = sequencer_edges(t_zcd, p)
     t_ls, timeout = edges.t_ls_ns, edges.timeout
     t_e_open = t_ls + p["e_open_ns"]
     t_d = max(edges.t_d_ns + p["comp_close_ns"], t_ls + p["ls_close_ns"])
 
     # E open: the island holds; LS: the jump; D: second-order settling
+    e_ls = float(np.interp(t_ls, times, vout)) - target
     v_e_open = float(np.interp(t_e_open, times, vout))
     e_open = v_e_open - target
     jump = level_shift_jump(v_e_open, p)
@@ -266,7 +272,7 @@ def conversion(target, p, vin=None):
     vout[held] = v_e_open
     in_d = times >= t_d
     vout[in_d] = target + damped(e_open + jump, e_final, p, times[in_d] - t_d)
-    line = Timeline(t_cross, t_zcd, t_ls, t_e_open, t_d, timeout, v_e_open, jump, e_open + jump)
+    line = Timeline(t_cross, t_zcd, t_ls, t_e_open, t_d, timeout, e_ls, v_e_open, jump, e_open + jump)
     return times, vout, line
 
 
@@ -289,16 +295,36 @@ def settle_ns(p, target=None):
     return settle_time(times, vout, p["sample_ns"], p["band_mv"] * 1e-3), line
 
 
-def residue_error_table(p, points=161):
-    """Output error at the end of the phase against the ideal residue, over +-Vref (odd in the residue)."""
-    targets = np.linspace(0.0, p["vref_v"], points // 2 + 1)
-    errors = np.empty_like(targets)
-    for k, target in enumerate(targets):
-        times, vout, _ = conversion(target, p) if target > 0 else (None, None, None)
-        errors[k] = 0.0 if target == 0 else float(np.interp(p["sample_ns"], times, vout)) - target
-    full_t = np.concatenate([-targets[:0:-1], targets])
-    full_e = np.concatenate([-errors[:0:-1], errors])
-    return full_t, full_e
+def residue_error_table(p, points=41):
+    """Output error at the end of the phase against the ideal residue, for each code over its
+    input range (the error is odd in the input). Returns {code: (vin, error)}."""
+    vref = p["vref_v"]
+    table = {}
+    for code, low, high in ((0, 0.0, vref / 4), (1, vref / 4, vref)):
+        vin = np.linspace(low, high, points)
+        error = np.empty_like(vin)
+        for k, level in enumerate(vin):
+            target = 2 * level - code * vref
+            if target == 0:
+                error[k] = 0.0
+                continue
+            times, vout, _ = conversion(target, p, level)
+            error[k] = float(np.interp(p["sample_ns"], times, vout)) - target
+        table[code] = (vin, error)
+    vin, error = table[0]
+    table[0] = (np.concatenate([-vin[:0:-1], vin]), np.concatenate([-error[:0:-1], error]))
+    vin, error = table[1]
+    table[-1] = (-vin[::-1], -error[::-1])
+    return table
+
+
+def table_error(vin, code, table):
+    """Model error of the residue for each input, read from its code's segment."""
+    error = np.zeros_like(vin)
+    for value, (grid, values) in table.items():
+        chosen = code == value
+        error[chosen] = np.interp(vin[chosen], grid, values)
+    return error
 
 
 def gains(p, rng=None):
@@ -327,10 +353,9 @@ def stage(vin, p, table=None, rng=None):
     vin = np.asarray(vin, dtype=float)
     code = sub_adc(vin, p["vref_v"])
     gain, weight = gains(p, rng)
-    ideal = 2 * vin - code * p["vref_v"]
     residue = gain * vin - weight * code * p["vref_v"]
     if table is not None:
-        residue = residue + np.interp(ideal, table[0], table[1])
+        residue = residue + table_error(vin, code, table)
     return code, residue
 
 
@@ -379,7 +404,7 @@ def spectrum_sfdr(samples, signal_bin):
     return 10 * math.log10(signal / spur), 10 * math.log10(signal / np.sum(others))
 
 
-def pipeline_sfdr(p, table, seeds=8, samples=4096, cycles=127, amplitude=0.999, noise=True):
+def pipeline_sfdr(p, table, seeds=8, samples=4096, cycles=127, amplitude=0.99, noise=True):
     """SFDR of a 10-bit pipeline with this stage first and an ideal back end: a coherent
     full-scale sine, seeded mismatch and noise draws. Returns the worst and the median."""
     n = np.arange(samples)
@@ -400,16 +425,18 @@ def evaluate(p, seeds=8):
     settle, line = settle_ns(p)
     table = residue_error_table(p)
     worst, median = pipeline_sfdr(p, table, seeds=seeds)
-    gain = np.polyfit(table[0], table[1], 1)[0]
+    code, residue = stage(np.array([-0.09, 0.09]), p, table)
+    gain = (residue[1] - residue[0]) / 0.36 - 1
     return {
         "settle_ns": settle,
         "t_cross_ns": line.t_cross if line.t_cross is not None else float("nan"),
         "t_ls_ns": line.t_ls,
         "t_d_ns": line.t_d,
-        "overshoot_mv": (line.v_e_open - p["vref_v"]) * 1e3,
+        "overshoot_mv": line.e_ls * 1e3,
+        "e_open_mv": (line.v_e_open - p["vref_v"]) * 1e3,
         "jump_mv": line.jump * 1e3,
         "timeout": int(line.timeout),
-        "final_err_mv": float(np.interp(p["vref_v"], table[0], table[1])) * 1e3,
+        "final_err_mv": float(table[1][1][-1]) * 1e3,
         "gain_err_pct": gain * 100,
         "inl_lsb": inl_lsb(p, table),
         "ktc_uv": ktc_noise(p) * 1e6,
