@@ -142,6 +142,12 @@ def loop_deck(pair, load, source):
     input pair, its loads and the second stage's current sources."""
     lines = deck_head("VALSET model: loop in D and E, operating point, E-loop step")
     lines.append(f".include {ROOT}/benches/dphase.inc")
+    lines += [
+        "* E-loop step: 100 fC into each summing node in 50 ps, as the DAC puts a 0.4 V residue",
+        "* there; the output moves 0.4 V (differential) to take it back. Zero in op and AC.",
+        "Iqp 0 xps PULSE(0 2m 1n 10p 10p 40p 100n)",
+        "Iqn xns 0 PULSE(0 2m 1n 10p 10p 40p 100n)",
+    ]
     gm1 = " + ".join(f"@n.xcore.{name}.nsg13_lv_nmos[gm]" for name in pair)
     gm2 = " + ".join(f"@n.xcore.{name}.nsg13_lv_pmos[gm]" for name in load)
     i3 = " + ".join(f"@n.xcore.{name}.nsg13_lv_pmos[ids]" for name in source)
@@ -193,6 +199,10 @@ def loop_deck(pair, load, source):
             "alterparam idm = 0",
         ]
     lines += [
+        "reset",
+        "tran 5p 7n",
+        "let vout = v(voutp)-v(voutn)",
+        "wrdata estep vout",
         ".endc",
         ".end",
     ]
@@ -273,7 +283,7 @@ def detect_deck():
         "Rop voutp vcm 1k",
         "Ron voutn vcm 1k",
         ".save v(phi2) v(vxp) v(vxn) v(vyp) v(vyn) v(zcd) v(zcd2) v(ls) v(comp) v(gep) v(glp) v(gcp)",
-        "+ v(voutp) v(vap) v(s1p) v(xsw.gfp) v(en_zcd) v(en1) v(vbz) v(rst_n) v(phi1)",
+        "+ v(voutp) v(vap) v(s1p) v(xsw.gfp)",
         ".control",
         "tran 5p 14n",
         "let vx = v(vxp)-v(vxn)",
@@ -289,12 +299,7 @@ def detect_deck():
         "let gfp = v(xsw.gfp)-v(voutp)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "let en_zcd = v(en_zcd)",
-        "let en1 = v(en1)",
-        "let vbz = v(vbz)",
-        "let rst_n = v(rst_n)",
-        "let phi1 = v(phi1)",
-        "wrdata detect.txt vx vy phi2 zcd zcd2 ls comp gep glp gcp gfp en_zcd en1 vbz rst_n phi1",
+        "wrdata detect.txt vx vy phi2 zcd zcd2 ls comp gep glp gcp gfp",
         ".endc",
         ".end",
     ]
@@ -402,8 +407,22 @@ def read_loop(work, log, caps):
     figures["beta"] = beta
     # E phase: each output slews at its current source's current into the output's load
     c_load = caps["ccls_pf"] + caps["cnext_pf"] + caps["csense_pf"] + caps["cf_pf"] * (1 - beta)
-    figures["slew_v_ns"] = 2 * echoed(log, "i3_a") / 2 / (c_load * 1e-12) * 1e-9
+    figures["slew_v_ns"] = echoed(log, "i3_a") / (c_load * 1e-12) * 1e-9
     return figures
+
+
+def e_slew(step):
+    """Slew rate of the E-loop step: its mean slope from 30% to 70% of the swing, clear of the
+    injection's own kick at the start and of the ringing at the end."""
+    vout = step["vout"] - step["vout"][0]
+    final = float(np.mean(vout[step["time"] > step["time"][-1] - 1e-9]))
+    if abs(final) < 0.2:
+        raise BenchError(f"E-loop step moved {final:.3f} V, not a full-scale step")
+    sign = math.copysign(1.0, final)
+    wave = {"time": step["time"], "v": vout * sign}
+    low = edge(wave, "v", 0.3 * abs(final), 1e-9)
+    high = edge(wave, "v", 0.7 * abs(final), low)
+    return 0.4 * abs(final) / (high - low) * 1e-9
 
 
 def edge(wave, name, level, after, rising=True):
@@ -444,13 +463,16 @@ def read_detect(work, vddd):
 
 
 def read_step(work):
-    """The transistors' settle figure, as the settle bench reads it (benches/measure.py)."""
+    """The transistors' settle figure, as the settle bench reads it (benches/measure.py), with
+    their LS edge and the overshoot there."""
     wave = measure.load(os.path.join(work, "step.txt"))
     starts, high = measure.conversions(wave, 1)
     settle, final = measure.settle_time(wave, starts[0])
-    if measure.first_after(measure.rising_edges(wave, "ls", high / 2), starts[0], starts[0] + 22e-9) is None:
+    ls = measure.first_after(measure.rising_edges(wave, "ls", high / 2), starts[0], starts[0] + 22e-9)
+    if ls is None:
         raise BenchError("no LS in the measured conversion")
-    return settle, final
+    overshoot = measure.at(wave, "vout", ls) - final
+    return settle, final, (ls - starts[0]) * 1e9, overshoot * 1e3
 
 
 def main():
@@ -486,13 +508,17 @@ def main():
     p = valset_model.load_parameters(path)
     figures = valset_model.evaluate(p)
 
-    settle_tr, final = read_step(results["step"][0])
+    settle_tr, final, ls_tr, overshoot_tr = read_step(results["step"][0])
+    e_loop_slew = e_slew(measure.load(os.path.join(results["loop"][0], "estep")))
     for name, value in sorted(p.items()):
         print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"settle_tr_ns = {settle_tr:.6g}")
     print(f"final_tr_v = {final:.6g}")
+    print(f"t_ls_tr_ns = {ls_tr:.6g}")
+    print(f"overshoot_tr_mv = {overshoot_tr:.6g}")
+    print(f"e_loop_slew_v_ns = {e_loop_slew:.6g}")
     print(f"settle_gap_pct = {100 * abs(figures['settle_ns'] - settle_tr) / settle_tr:.6g}")
     print(f"ngspice_core_s = {cpu:.6g}")
     print(f"bench_wall_s = {time.time() - started:.6g}")
