@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -495,7 +496,9 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {name: pool.submit(run, folder, name, text) for name, text in decks.items()}
         results = {name: job.result() for name, job in jobs.items()}
-    cpu = sum(result[2] for result in results.values())
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    wall = {name: result[2] for name, result in results.items()}
 
     p = {"vref_v": 0.4, "sample_ns": measure.SAMPLE_NS - measure.MARGIN_NS, "band_mv": measure.SETTLE_BAND * 1e3,
          "mismatch_pct_um": 1.0, "temp_k": temp + 273.15}
@@ -520,7 +523,9 @@ def main():
     print(f"overshoot_tr_mv = {overshoot_tr:.6g}")
     print(f"e_loop_slew_v_ns = {e_loop_slew:.6g}")
     print(f"settle_gap_pct = {100 * abs(figures['settle_ns'] - settle_tr) / settle_tr:.6g}")
-    print(f"ngspice_core_s = {cpu:.6g}")
+    print(f"ngspice_cpu_s = {cpu:.6g}")
+    for name, seconds in wall.items():
+        print(f"{name}_wall_s = {seconds:.6g}")
     print(f"bench_wall_s = {time.time() - started:.6g}")
     return 0
 

@@ -16,6 +16,10 @@ except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     from model import sequencer
 
+# Sections cited as "Thesis" are those of "Switched-compensation technique in switched-capacitor
+# circuits for achieving fast settling performance" (Iowa State, 2015); "Lecture notes" are the
+# lecture notes on switched-capacitor amplifiers.
+
 K_BOLTZMANN = 1.380649e-23
 STEP_NS = 0.002
 BITS = 10
@@ -93,7 +97,7 @@ def load_parameters(path):
 def two_pole_loop(fc_mhz, pm_deg):
     """Loop gain K / (s (s + p2)) with the measured crossing and margin.
 
-    Switched-compensation thesis, section 2.2 (a higher-order loop taken as a second-order one)
+    Thesis, section 2.2 (a higher-order loop taken as a second-order one)
     and 2.3.1 (two poles of the Miller amplifier): the dominant pole sits far below the crossing,
     so it is taken as an integrator, and the margin places the second pole, p2 = wc tan(PM).
     Returns (p2, wt) in rad/ns, wt = K / p2 being the integrator's unity-gain frequency.
@@ -114,7 +118,7 @@ def damping(fc_mhz, pm_deg):
 def flip_start(vin, target, p):
     """Output as the flip and DAC switches close, before the amplifier acts.
 
-    Switched-compensation thesis, section 2.4.3 and eq. 3.1 (charge conservation on the summing
+    Thesis, section 2.4.3 and eq. 3.1 (charge conservation on the summing
     node): Cf's bottom plate, at Vin from sampling, meets the output at 0 and its load (CLS cap,
     next stage, CMFB sense caps), while the summing node takes vx = beta (vout - target).
     """
@@ -125,7 +129,7 @@ def flip_start(vin, target, p):
 def estimation(target, p, stop_ns, start=0.0):
     """Output of the estimation phase from 0 at the switches' closing, sampled every STEP_NS.
 
-    Switched-compensation thesis, section 3.3 (rapid estimation: Cc open, the loop rings
+    Thesis, section 3.3 (rapid estimation: Cc open, the loop rings
     underdamped) and 2.3.1 (the second stage drives the load alone, so its current limits the
     slope). The output slope u follows the slope demanded by the error, wt (target - v), through
     the second pole p2; the demand is capped at the slew rate, so the phase starts slewing and
@@ -149,7 +153,7 @@ def estimation(target, p, stop_ns, start=0.0):
 def detector_edge(times, error, target, p):
     """Time of the detector's edge and of the zero crossing before it; (None, None) without one.
 
-    Switched-compensation thesis, section 3.4 (the zero crossing of the summing node marks the
+    Thesis, section 3.4 (the zero crossing of the summing node marks the
     output at its target) and 3.5 (preamplifier chain and hysteresis: the edge comes once the
     input has passed the threshold, after the chain's latency). vx = -beta (target - vout). The
     sequencer arms once the detector shows the starting side, -sign(target) at vx, and fires on
@@ -173,7 +177,7 @@ def detector_edge(times, error, target, p):
 def sequencer_edges(t_zcd, p):
     """LS and D edges as the RTL makes them (model/sequencer.py), at DCNT = 0.
 
-    Switched-compensation thesis, section 3.5.3 (the detector's edge sets the level-shift phase
+    Thesis, section 3.5.3 (the detector's edge sets the level-shift phase
     and the damped phase follows it by a delay). The gate delays are this corner's, from the
     block bench; the clock is the bench frame's.
     """
@@ -187,7 +191,7 @@ Timeline = namedtuple("Timeline", "t_cross t_zcd t_ls t_e_open t_d timeout e_ls 
 def level_shift_jump(v_e_open, p):
     """Output jump as the CLS cap's far plate moves from VCM onto the amplifier output.
 
-    Switched-compensation thesis, section 3.4, eqs. 3.2 to 3.9: charge is kept on the output
+    Thesis, section 3.4, eqs. 3.2 to 3.9: charge is kept on the output
     node (next stage and feedback network, C_L') and on the amplifier output with the CLS plate
     (C_po: CMFB sense caps and the Miller cap in series with the stage-1 plate, since D follows
     LS within a delay cell). vap falls to v C_po / (C_po + C_CLS C_L' / (C_CLS + C_L')) and the
@@ -203,7 +207,7 @@ def level_shift_jump(v_e_open, p):
 def static_error(e_open, p):
     """Output error left at the end of D by finite gain with CLS.
 
-    Switched-compensation thesis, section 2.5 (eqs. 2.16, 2.17) and 3.4: the output island (Cf,
+    Thesis, section 2.5 (eqs. 2.16, 2.17) and 3.4: the output island (Cf,
     the CLS cap and the next stage) keeps its charge from E-open. D moves the CLS plate until
     vx = -vap / A0 with vx = beta e, so the overshoot e_open stored on the island is divided by
     C_CLS A0 beta over the island's capacitance: the error of a CLS stage is the overshoot over
@@ -217,7 +221,7 @@ def static_error(e_open, p):
 def damped(e_start, e_final, p, times):
     """Error of the damped phase from e_start (at rest) towards e_final.
 
-    Switched-compensation thesis, section 3.3 and 3.4 (eq. 3.16: at D every internal node is at
+    Thesis, section 3.3 and 3.4 (eq. 3.16: at D every internal node is at
     its settled level, so the loop starts from rest) and 3.4 eq. 3.17 (the CLS cap's share of the
     loop gain, which the D-phase crossing includes): a second-order step with the D loop's
     natural frequency and damping.
@@ -330,8 +334,9 @@ def table_error(vin, code, table):
 def gains(p, rng=None):
     """Flip-around gain and DAC weight of each side, with cap_cmim mismatch when rng is given.
 
-    Switched-compensation thesis, section 2.4.3 (eq. 2.15): Vout = (1 + Cs/Cf) Vin - (Cs/Cf) D Vref
-    for each side; the differential stage takes the mean of the two sides. Each device draws
+    Thesis, section 2.4.3 (eq. 2.15), and the lecture notes' switched-capacitor amplifier (the
+    charge Vi Ci moves onto Cf): Vout = (1 + Cs/Cf) Vin - (Cs/Cf) D Vref for each side; the
+    differential stage takes the mean of the two sides. Each device draws
     sigma = mismatch / sqrt(area).
     """
     cs = np.full(2, p["cs_pf"])
@@ -377,7 +382,9 @@ def inl_lsb(p, table, points=2001):
 
 
 def ktc_noise(p):
-    """kT/C sampled on Cs + Cf a side, differential, at the output (times the gain of 2)."""
+    """kT/C sampled on Cs + Cf a side, differential, at the output (times the gain of 2).
+
+    Thesis, section 3.5.1 (sampling noise, set by the sampling capacitors)."""
     c = (p["cs_pf"] + p["cf_pf"]) * 1e-12
     return 2 * math.sqrt(2 * K_BOLTZMANN * p["temp_k"] / c)
 
@@ -385,6 +392,8 @@ def ktc_noise(p):
 def amplifier_noise(p):
     """Amplifier noise at the output in D, differential.
 
+    Thesis, section 3.5.1 (eq. 3.22: 8kT gamma / gm of the core's input stage) and 2.2 (eq. 2.5:
+    the closed loop's bandwidth is the loop's crossing).
     Input-referred density 2 x 4kT nf / gm1 (two input devices), times 1/beta^2 in band, over
     the closed loop's noise bandwidth wc/4 (a single-pole closed loop at the D crossing).
     """
