@@ -143,12 +143,6 @@ def loop_deck(pair, load, source):
     input pair, its loads and the second stage's current sources."""
     lines = deck_head("VALSET model: loop in D and E, operating point, E-loop step")
     lines.append(f".include {ROOT}/benches/dphase.inc")
-    lines += [
-        "* E-loop step: 100 fC into each summing node in 50 ps, as the DAC puts a 0.4 V residue",
-        "* there; the output moves 0.4 V (differential) to take it back. Zero in op and AC.",
-        "Iqp 0 xps PULSE(0 2m 1n 10p 10p 40p 100n)",
-        "Iqn xns 0 PULSE(0 2m 1n 10p 10p 40p 100n)",
-    ]
     gm1 = " + ".join(f"@n.xcore.{name}.nsg13_lv_nmos[gm]" for name in pair)
     gm2 = " + ".join(f"@n.xcore.{name}.nsg13_lv_pmos[gm]" for name in load)
     i3 = " + ".join(f"@n.xcore.{name}.nsg13_lv_pmos[ids]" for name in source)
@@ -200,10 +194,6 @@ def loop_deck(pair, load, source):
             "alterparam idm = 0",
         ]
     lines += [
-        "reset",
-        "tran 5p 7n",
-        "let vout = v(voutp)-v(voutn)",
-        "wrdata estep vout",
         ".endc",
         ".end",
     ]
@@ -239,11 +229,11 @@ def detect_deck():
         "Vs1n s1n 0 0.55",
         "Vap vap 0 0.6",
         "Van van 0 0.6",
-        "* clocks through kit buffers: PHI1 until 4 ns, PHI2 from 5 ns, reset released at 2 ns",
-        "Vp1 p1s 0 PWL(0 {vddd} 4n {vddd} 4.1n 0)",
-        "Vp1e p1es 0 PWL(0 {vddd} 3.5n {vddd} 3.6n 0)",
-        "Vp2 p2s 0 PWL(0 0 5n 0 5.1n {vddd})",
-        "Vrst rsts 0 PWL(0 0 2n 0 2.1n {vddd})",
+        "* clocks through kit buffers: PHI1 until 2.5 ns, PHI2 from 3.5 ns, reset released at 1 ns",
+        "Vp1 p1s 0 PWL(0 {vddd} 2.5n {vddd} 2.6n 0)",
+        "Vp1e p1es 0 PWL(0 {vddd} 2n {vddd} 2.1n 0)",
+        "Vp2 p2s 0 PWL(0 0 3.5n 0 3.6n {vddd})",
+        "Vrst rsts 0 PWL(0 0 1n 0 1.1n {vddd})",
         "Xb1 phi1 p1s vddd 0 sg13g2_buf_2",
         "Xb2 phi1e p1es vddd 0 sg13g2_buf_2",
         "Xb3 phi2 p2s vddd 0 sg13g2_buf_2",
@@ -254,14 +244,14 @@ def detect_deck():
         "Vdc1 dcnt1 0 0",
         "Vdc0 dcnt0 0 0",
         "Vh holdc 0 0",
-        "* summing node: 0.05 V/ns (differential) through zero at 9 ns, through 100 ohm a side",
-        "Vxp xsp 0 PWL(0 0.6 7n 0.6 13n 0.75)",
-        "Vxn xsn 0 PWL(0 0.7 7n 0.7 13n 0.55)",
+        "* summing node: 0.05 V/ns (differential) through zero at 7.5 ns, through 100 ohm a side",
+        "Vxp xsp 0 PWL(0 0.6 5.5n 0.6 11.5n 0.75)",
+        "Vxn xsn 0 PWL(0 0.7 5.5n 0.7 11.5n 0.55)",
         "Rxp xsp vxp 100",
         "Rxn xsn vxn 100",
-        "* a second detector: 0.2 V/ns through zero at 8.5 ns",
-        "Vyp ysp 0 PWL(0 0.6 8n 0.6 9n 0.7)",
-        "Vyn ysn 0 PWL(0 0.7 8n 0.7 9n 0.6)",
+        "* a second detector: 0.2 V/ns through zero at 7 ns",
+        "Vyp ysp 0 PWL(0 0.6 6.5n 0.6 7.5n 0.7)",
+        "Vyn ysn 0 PWL(0 0.7 6.5n 0.7 7.5n 0.6)",
         "Ryp ysp vyp 100",
         "Ryn ysn vyn 100",
         "Xsw vinp vinn vxp vxn voutp voutn clsbp clsbn vcm vcmi vrefp vrefn phi1 phi1e phi2 0 0",
@@ -286,7 +276,7 @@ def detect_deck():
         ".save v(phi2) v(vxp) v(vxn) v(vyp) v(vyn) v(zcd) v(zcd2) v(ls) v(comp) v(gep) v(glp) v(gcp)",
         "+ v(voutp) v(vap) v(s1p) v(xsw.gfp)",
         ".control",
-        "tran 5p 14n",
+        "tran 5p 12n",
         "let vx = v(vxp)-v(vxn)",
         "let vy = v(vyp)-v(vyn)",
         "let phi2 = v(phi2)",
@@ -412,20 +402,6 @@ def read_loop(work, log, caps):
     return figures
 
 
-def e_slew(step):
-    """Slew rate of the E-loop step: its mean slope from 30% to 70% of the swing, clear of the
-    injection's own kick at the start and of the ringing at the end."""
-    vout = step["vout"] - step["vout"][0]
-    final = float(np.mean(vout[step["time"] > step["time"][-1] - 1e-9]))
-    if abs(final) < 0.2:
-        raise BenchError(f"E-loop step moved {final:.3f} V, not a full-scale step")
-    sign = math.copysign(1.0, final)
-    wave = {"time": step["time"], "v": vout * sign}
-    low = edge(wave, "v", 0.3 * abs(final), 1e-9)
-    high = edge(wave, "v", 0.7 * abs(final), low)
-    return 0.4 * abs(final) / (high - low) * 1e-9
-
-
 def edge(wave, name, level, after, rising=True):
     edges = measure.rising_edges(wave, name, level) if rising else measure.falling_edges(wave, name, level)
     found = measure.first_after(edges, after, wave["time"][-1])
@@ -437,11 +413,11 @@ def edge(wave, name, level, after, rising=True):
 def read_detect(work, vddd):
     wave = measure.load(os.path.join(work, "detect.txt"))
     half = vddd / 2
-    phi2 = edge(wave, "phi2", half, 4.5e-9)
+    phi2 = edge(wave, "phi2", half, 3e-9)
     flip = edge(wave, "gfp", 0.4 * vddd, phi2)
-    cross1 = edge(wave, "vx", 0.0, 7.5e-9)
+    cross1 = edge(wave, "vx", 0.0, 6e-9)
     zcd1 = edge(wave, "zcd", half, cross1)
-    cross2 = edge(wave, "vy", 0.0, 7.5e-9)
+    cross2 = edge(wave, "vy", 0.0, 6e-9)
     zcd2 = edge(wave, "zcd2", half, cross2)
     ls = edge(wave, "ls", half, zcd1)
     comp = edge(wave, "comp", half, ls)
@@ -512,7 +488,6 @@ def main():
     figures = valset_model.evaluate(p)
 
     settle_tr, final, ls_tr, overshoot_tr = read_step(results["step"][0])
-    e_loop_slew = e_slew(measure.load(os.path.join(results["loop"][0], "estep")))
     for name, value in sorted(p.items()):
         print(f"{name} = {value:.6g}")
     for name, value in figures.items():
@@ -521,7 +496,6 @@ def main():
     print(f"final_tr_v = {final:.6g}")
     print(f"t_ls_tr_ns = {ls_tr:.6g}")
     print(f"overshoot_tr_mv = {overshoot_tr:.6g}")
-    print(f"e_loop_slew_v_ns = {e_loop_slew:.6g}")
     print(f"settle_gap_pct = {100 * abs(figures['settle_ns'] - settle_tr) / settle_tr:.6g}")
     print(f"ngspice_cpu_s = {cpu:.6g}")
     for name, seconds in wall.items():
