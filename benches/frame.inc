@@ -55,6 +55,10 @@ Xb7 phi1n phi1 vbuf 0 sg13g2_inv_2
 Xb8 phi2nb phi2n vbuf 0 sg13g2_inv_4
 Xb9 phi2b phi2 vbuf 0 sg13g2_inv_2
 
+* the code's load: the digital correction's input, one kit buffer a bit
+Xbdp dpo dp vbuf 0 sg13g2_buf_1
+Xbdn dno dn vbuf 0 sg13g2_buf_1
+
 * static pins
 Vdc2 dcnt2 0 0
 Vdc1 dcnt1 0 0

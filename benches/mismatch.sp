@@ -27,18 +27,18 @@ Vh holdc 0 0
 * 3-sigma span of 30 samples by 0.013 %, and the run takes 40 % of the time (runs/ci_cost.md)
 .option reltol=1e-3
 
-Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
+Xtop vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
-.save v(vip0) v(vin0) v(rp0) v(rn0) v(xtop.dp) v(xtop.dn) v(xtop.ls) v(clk320) v(nsp) v(nsn) v(nbp) v(nbn)
+.save v(vip0) v(vin0) v(rp0) v(rn0) v(dp) v(dn) v(xtop.ls) v(clk320) v(nsp) v(nsn) v(nbp) v(nbn)
 + v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(phi2) v(phi2n) v(phi2s)
 
 .control
 tran 0.1n 147.8n
 let vin = v(vip0)-v(vin0)
 let vref = v(rp0)-v(rn0)
-let dp = v(xtop.dp)
-let dn = v(xtop.dn)
+let dp = v(dp)
+let dn = v(dn)
 let ls = v(xtop.ls)
 let clk320 = v(clk320)
 let res = v(nsp)-v(nbp)-v(nsn)+v(nbn)

@@ -1,6 +1,7 @@
 * valset_top: the whole stage
 * The sub-ADC's ladder has its own reference pins, so its current never shifts the DAC's levels.
-.subckt valset_top vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref
+* dp, dn: the stage's code for the digital correction, held from the sub-ADC's strobe until the next.
+.subckt valset_top vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref
 + phi1 phi1e phi2 clk320 rst_n dcnt2 dcnt1 dcnt0 holdc vdda vddd vss
 
 Xbias  iref vbz vbp vbcp vcm1ref vbref vdda vss valset_bias

@@ -312,7 +312,7 @@ def step_deck():
         "Bp vip0 0 V=0.6+v(vd)/2",
         "Bn vin0 0 V=0.6-v(vd)/2",
         "Vh holdc 0 0",
-        "Xtop vinp vinn voutp voutn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n",
+        "Xtop vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n",
         "+ dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top",
         ".save v(phi2) v(voutp) v(voutn) v(xtop.ls) v(xtop.comp)",
         ".control",
