@@ -81,10 +81,40 @@ CORNER ?= tt
 sim: build/valset_seq.spice
 	signoff sim signoff/valset.toml $(BENCH) --corner $(CORNER)
 
-# datasheet plot of a full-scale conversion at tt (not part of CI)
+# datasheet plot of a full-scale conversion at tt (not part of CI; make plots draws it too)
 PLOT_DIR := build/signoff/valset.sim.settle/spec/settle/tt
 .PHONY: plot
 plot: build/valset_seq.spice
 	signoff sim signoff/valset.toml settle --corner tt
-	python3 benches/plot.py $(PLOT_DIR)/settle.txt docs/plots/full_scale_tt.png \
-	  "Schematic, tt, +FS after -FS: make plot ($$(date +%Y-%m-%d))"
+	python3 benches/plot.py full-scale $(PLOT_DIR)/settle.txt docs/plots/full_scale_tt.png
+
+# datasheet plots: each from the runs it names, the stage with its extracted core (not part of CI)
+# A run is remade when its deck, the blocks, the sequencer or the drawn core change.
+PLOTS := build/plots
+STAGE := signoff/valset.toml benches/frame.inc $(wildcard ip/*.spice) build/valset_seq.spice $(GDS)
+SETTLE_TT := $(PLOTS)/settle_tt/spec/settle/tt/settle.txt
+SETTLE_SS := $(PLOTS)/settle_ss_hot/spec/settle/ss_hot/settle.txt
+RESIDUE_TT := $(PLOTS)/residue_tt/spec/residue/tt/residue.txt
+HELD_TT := $(PLOTS)/held_tt/spec/held/tt/held_held.txt
+LOOP_ALL := $(PLOTS)/loop/spec/loop/ff_cold/loopi4
+.PHONY: plots plot-runs
+plots: plot-runs layout-plot
+	python3 benches/plot.py all $(PLOTS) docs/plots
+
+plot-runs: $(RESIDUE_TT) $(SETTLE_TT) $(SETTLE_SS) $(HELD_TT) $(LOOP_ALL)
+
+$(SETTLE_TT): benches/settle.sp $(STAGE)
+	signoff sim signoff/valset.toml settle --corner tt --out $(PLOTS)/settle_tt
+
+$(SETTLE_SS): benches/settle.sp $(STAGE)
+	signoff sim signoff/valset.toml settle --corner ss_hot --out $(PLOTS)/settle_ss_hot
+
+$(RESIDUE_TT): benches/residue.sp $(STAGE)
+	signoff sim signoff/valset.toml residue --corner tt --out $(PLOTS)/residue_tt
+
+$(HELD_TT): benches/held.sp $(STAGE)
+	signoff sim signoff/valset.toml held --corner tt --out $(PLOTS)/held_tt
+
+# the four corners one after another; ff_cold's last file is written last
+$(LOOP_ALL): benches/loop.sp benches/dphase.inc $(STAGE)
+	signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out $(PLOTS)/loop
