@@ -39,21 +39,25 @@ RUNS = {
 # ---- where a figure comes from ----
 
 def run_info(path):
-    """Corner, core and date of the sign-off run that wrote path (a file or the run's folder).
+    """Corner, conditions, core and date of the sign-off run that wrote path (a file or its folder).
 
-    The run's folder holds run.sp, whose first line is "* run at CORNER, ...", and cells.spice, the
-    netlist of the blocks, where an extracted valset_core is headed "valset_core, extracted".
+    Sign-off runs a bench at a corner in a folder named after the corner, beside run.sp, whose
+    first line is "* run at PROCESS, VDD V, TEMP C", and cells.spice, the netlist of the blocks,
+    where an extracted valset_core is headed "valset_core, extracted".
     """
-    folder = path if os.path.isdir(path) else os.path.dirname(path)
+    folder = os.path.abspath(path if os.path.isdir(path) else os.path.dirname(path))
     deck = os.path.join(folder, "run.sp")
     cells = os.path.join(folder, "cells.spice")
     for name in (path, deck, cells):
         if not os.path.exists(name):
             raise MeasureError(f"no {name}: not a sign-off run")
+    corner = os.path.basename(folder)
     with open(deck) as handle:
-        match = re.match(r"\*\s*run at (\w+),", handle.readline())
+        match = re.match(r"\*\s*run at (\w+), ([-\d.]+) V, ([-\d.]+) C", handle.readline())
     if not match:
-        raise MeasureError(f"{deck}: first line does not name the corner")
+        raise MeasureError(f"{deck}: first line does not name the process, supply and temperature")
+    if corner.split("_")[0] != match.group(1):
+        raise MeasureError(f"{deck}: process {match.group(1)} in a folder named {corner}")
     with open(cells) as handle:
         text = handle.read()
     if re.search(r"^\*\s*valset_core, extracted", text, re.M):
@@ -63,7 +67,8 @@ def run_info(path):
     else:
         raise MeasureError(f"{cells}: no valset_core in the run's netlist")
     when = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).date()
-    return {"corner": match.group(1), "core": core, "date": when.isoformat()}
+    return {"corner": corner, "conditions": f"{match.group(2)} V, {match.group(3)} C", "core": core,
+            "date": when.isoformat()}
 
 
 def caption(bench, infos, note=""):
@@ -116,13 +121,15 @@ def draw_full_scale(path, out, footer=None):
     top.plot(t, trace["vx"] * 10, label="Vx x10")
     top.axvline(trace["settle_ns"], color="0.4", ls="--", lw=0.8)
     top.axvline(measure.SAMPLE_NS, color="0.4", ls=":", lw=0.8)
-    top.text(trace["settle_ns"], 0.82, f" settled to 0.8 mV at {trace['settle_ns']:.1f} ns", fontsize=8, va="top")
+    top.text(trace["settle_ns"], 0.82, f"settled to 0.8 mV at {trace['settle_ns']:.1f} ns ", fontsize=8,
+             ha="right", va="top")
     top.text(measure.SAMPLE_NS, -0.55, "next stage\nsamples ", fontsize=7, ha="right", va="bottom")
     top.set_ylabel("differential (V)")
     top.set_ylim(-0.6, 0.9)
-    top.legend(loc="upper right", fontsize=8, ncol=3)
+    top.legend(loc="lower center", fontsize=8, ncol=3)
     top.grid(True, alpha=0.3)
-    top.set_title(f"Full-scale conversion at {info['corner']}: +FS after -FS, final {trace['final']:+.4f} V",
+    top.set_title(f"Full-scale conversion at {info['corner']} ({info['conditions']}): +FS after -FS, "
+                  f"final {trace['final']:+.4f} V",
                   fontsize=10)
     for offset, name in enumerate(("ls", "comp", "en_zcd")):
         bottom.plot(t, trace[name] + 1.2 * offset, lw=1.2)
@@ -209,10 +216,7 @@ def draw_loop(folder, out, corners=LOOP_CORNERS):
     infos = []
     for color, corner in enumerate(corners):
         path = os.path.join(folder, corner)
-        info = run_info(os.path.join(path, "loopi0"))
-        if info["corner"] != corner:
-            raise MeasureError(f"{path}: the run is at {info['corner']}, not {corner}")
-        infos.append(info)
+        infos.append(run_info(os.path.join(path, "loopi0")))
         curve = loop_curve(path)
         label = f"{corner}: {curve['margin']:.1f} deg at {curve['crossing'] / 1e6:.0f} MHz"
         top.semilogx(curve["f"], curve["db"], color=f"C{color}", label=label)

@@ -17,10 +17,11 @@ EXTRACTED = "* valset_core, extracted by Magic\n.subckt valset_core vxp vxn\n.en
 SCHEMATIC = "* VALSET core\n.subckt valset_core vxp vxn\n.ends\n"
 
 
-def run_folder(folder, corner="tt", cells=EXTRACTED):
-    """A sign-off run's deck and netlist beside its output."""
+def run_folder(base, corner="tt", cells=EXTRACTED, process=None):
+    """A sign-off run's folder, named after its corner, with its deck and netlist."""
+    folder = base / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(f"* run at {corner}, 1.2 V, 27 C\n.end\n")
+    (folder / "run.sp").write_text(f"* run at {process or corner.split('_')[0]}, 1.08 V, -20 C\n.end\n")
     (folder / "cells.spice").write_text(cells)
     return folder
 
@@ -32,6 +33,7 @@ def test_run_info_names_corner_and_core(tmp_path):
     (folder / "settle.txt").write_text("time x\n")
     info = plot.run_info(str(folder / "settle.txt"))
     assert info["corner"] == "ss_hot"
+    assert info["conditions"] == "1.08 V, -20 C"
     assert info["core"] == "extracted core"
     assert re.fullmatch(r"\d{4}-\d\d-\d\d", info["date"])
     folder = run_folder(tmp_path / "b", "ff_cold", SCHEMATIC)
@@ -52,6 +54,9 @@ def test_run_info_fails_on_a_missing_or_garbled_run(tmp_path):
     folder = run_folder(tmp_path / "c")
     (folder / "run.sp").write_text("* a deck\n")
     with pytest.raises(MeasureError):
+        plot.run_info(str(folder))
+    folder = run_folder(tmp_path / "d", "ss_hot", process="ff")
+    with pytest.raises(MeasureError, match="process ff in a folder named ss_hot"):
         plot.run_info(str(folder))
 
 
@@ -165,9 +170,9 @@ def test_loop_curve_fails_on_missing_or_garbled_file(tmp_path):
 def test_loop_figure_checks_each_corner_folder(tmp_path):
     frequency = np.logspace(3, 11, 801)
     for corner in plot.LOOP_CORNERS:
-        folder = run_folder(tmp_path / corner, "tt" if corner == "ff_cold" else corner)
+        folder = run_folder(tmp_path, corner, process="tt" if corner == "ff_cold" else None)
         write_injections(folder, 0, frequency, two_pole(frequency, 1000, 1e5, 1e8), np.full(801, 1e12 + 0j))
-    with pytest.raises(MeasureError, match="not ff_cold"):
+    with pytest.raises(MeasureError, match="process tt in a folder named ff_cold"):
         plot.draw_loop(str(tmp_path), str(tmp_path / "loop.png"))
 
 
