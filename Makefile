@@ -89,9 +89,11 @@ plot: build/valset_seq.spice
 	python3 benches/plot.py full-scale $(PLOT_DIR)/settle.txt docs/plots/full_scale_tt.png
 
 # datasheet plots: each from the runs it names, the stage with its extracted core (not part of CI)
-# A run is remade when its deck, the blocks, the sequencer or the drawn core change.
+# A run is remade when its deck, the blocks, the sequencer, the drawn core or the corners change;
+# signoff/valset.toml is left out, since adding a bench to it changes none of these runs (after a
+# change of its [spice] options, remove build/plots to remake them).
 PLOTS := build/plots
-STAGE := signoff/valset.toml benches/frame.inc $(wildcard ip/*.spice) build/valset_seq.spice $(GDS)
+STAGE := signoff/valset.limits.toml benches/frame.inc $(wildcard ip/*.spice) build/valset_seq.spice $(GDS)
 SETTLE_TT := $(PLOTS)/settle_tt/spec/settle/tt/settle.txt
 SETTLE_SS := $(PLOTS)/settle_ss_hot/spec/settle/ss_hot/settle.txt
 RESIDUE_TT := $(PLOTS)/residue_tt/spec/residue/tt/residue.txt
