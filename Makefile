@@ -100,8 +100,9 @@ RESIDUE_TT := $(PLOTS)/residue_tt/spec/residue/tt/residue.txt
 HELD_TT := $(PLOTS)/held_tt/spec/held/tt/held_held.txt
 LOOP_ALL := $(PLOTS)/loop/spec/loop/ff_cold/loopi4
 .PHONY: plots plot-runs
+MODEL_PARAMS := tests/cases/model_params.json
 plots: plot-runs layout-plot
-	python3 benches/plot.py all $(PLOTS) docs/plots
+	python3 benches/plot.py all $(PLOTS) docs/plots --model $(MODEL_PARAMS)
 
 plot-runs: $(RESIDUE_TT) $(SETTLE_TT) $(SETTLE_SS) $(HELD_TT) $(LOOP_ALL)
 

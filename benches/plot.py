@@ -8,18 +8,23 @@ was made and the figure drawn.
 
 import argparse
 import datetime
+import math
 import os
 import re
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model import valset_model as model  # noqa: E402
 
 SIZE = (8.0, 4.5)
 DPI = 100
@@ -87,8 +92,9 @@ def figure(rows=1, **options):
 
 
 def save(fig, out, footer):
-    fig.text(0.01, 0.01, footer, fontsize=6.5, color="0.3", ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(footer, 150)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.3", ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.02 + 0.022 * len(lines), 1, 1))
     fig.savefig(out, dpi=DPI)
     plt.close(fig)
 
@@ -283,15 +289,104 @@ def draw_held(folder, out):
     save(fig, out, caption("held", [info], " in two transients"))
 
 
+# ---- the model: INL and a pipeline spectrum ----
+
+def model_parameters(path):
+    try:
+        return model.load_parameters(path)
+    except model.ParameterError as error:
+        raise MeasureError(str(error))
+
+
+def model_caption(path, what):
+    today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+    return (f"model/valset_model.py, {os.path.relpath(path)} ({what}); no simulation; "
+            f"drawn {today} by benches/plot.py")
+
+
+def model_inl(p, table, points=2001):
+    """Stage INL in 10-bit LSBs over the input, as model.inl_lsb takes its largest value."""
+    vin = np.linspace(-p["vref_v"], p["vref_v"], points) * 0.999
+    code, residue = model.stage(vin, p, table)
+    estimate = code * p["vref_v"] / 2 + residue / 2
+    fit = np.polyval(np.polyfit(vin, estimate, 1), vin)
+    return vin, (estimate - fit) / (2 * p["vref_v"] / 2 ** model.BITS)
+
+
+def model_spectrum(p, table, seeds=8, samples=4096, cycles=127, amplitude=0.999):
+    """The worst of model.pipeline_sfdr's draws: its output spectrum (dB to the signal) and figures."""
+    n = np.arange(samples)
+    vin = amplitude * p["vref_v"] * np.sin(2 * np.pi * cycles * n / samples)
+    sigma = math.hypot(model.ktc_noise(p), model.amplifier_noise(p))
+    draws = []
+    for seed in range(seeds):
+        rng = np.random.default_rng(seed)
+        code, residue = model.stage(vin, p, table, rng)
+        residue = residue + sigma * rng.standard_normal(samples)
+        out = model.reconstruct(code, residue, p["vref_v"])
+        sfdr, sinad = model.spectrum_sfdr(out, cycles)
+        draws.append((sfdr, sinad, seed, out))
+    sfdr, sinad, seed, out = min(draws, key=lambda draw: draw[0])
+    power = np.abs(np.fft.rfft(out - np.mean(out))) ** 2
+    power[0] = np.nan
+    db = 10 * np.log10(power / power[cycles])
+    return {"f": np.arange(len(power)) / samples, "db": db, "sfdr": sfdr, "sinad": sinad, "seed": seed,
+            "median_sfdr": float(np.median([draw[0] for draw in draws])), "seeds": seeds, "samples": samples,
+            "cycles": cycles}
+
+
+def draw_model_inl(params, out, table=None):
+    p = model_parameters(params)
+    table = model.residue_error_table(p) if table is None else table
+    vin, inl = model_inl(p, table)
+    fig, axis = figure()
+    axis.plot(vin, inl, lw=1)
+    axis.axhline(0, color="0.4", lw=0.8)
+    for edge in (-p["vref_v"] / 4, p["vref_v"] / 4):
+        axis.axvline(edge, color="0.6", ls=":", lw=0.8)
+    axis.set_xlabel("differential input (V); sub-ADC thresholds dotted")
+    axis.set_ylabel("INL (LSB of 10 bits)")
+    axis.grid(True, alpha=0.3)
+    axis.set_title(f"Model: stage INL, nominal capacitors, settling error in, ideal back end: "
+                   f"largest {np.max(np.abs(inl)):.2f} LSB", fontsize=10)
+    save(fig, out, model_caption(params, "nominal, no mismatch or noise"))
+
+
+def draw_model_spectrum(params, out, table=None):
+    p = model_parameters(params)
+    table = model.residue_error_table(p) if table is None else table
+    spectrum = model_spectrum(p, table)
+    fig, axis = figure()
+    axis.plot(spectrum["f"], spectrum["db"], lw=0.8)
+    axis.set_xlabel("frequency / sample rate")
+    axis.set_ylabel("power (dB to the signal)")
+    axis.set_xlim(0, 0.5)
+    axis.set_ylim(-130, 5)
+    axis.axhline(-spectrum["sfdr"], color="C3", ls="--", lw=0.8)
+    axis.text(0.49, -spectrum["sfdr"] + 2, f"largest spur -{spectrum['sfdr']:.1f} dB", color="C3",
+              fontsize=8, ha="right", va="bottom")
+    axis.grid(True, alpha=0.3)
+    axis.set_title(f"Model: 10-bit pipeline, this stage first, ideal back end: SFDR {spectrum['sfdr']:.1f} dB, "
+                   f"SINAD {spectrum['sinad']:.1f} dB", fontsize=10)
+    what = (f"{spectrum['samples']} points, {spectrum['cycles']} cycles, 0.999 FS; worst of {spectrum['seeds']} "
+            f"mismatch and noise draws, seed {spectrum['seed']}; median SFDR {spectrum['median_sfdr']:.1f} dB")
+    save(fig, out, model_caption(params, what))
+
+
 # ---- all of them ----
 
-def draw_all(runs, out):
+def draw_all(runs, out, params=None):
     path = {name: os.path.join(runs, rel) for name, rel in RUNS.items()}
     draw_full_scale(path["settle_tt"], os.path.join(out, "full_scale_tt.png"))
     draw_full_scale(path["settle_ss_hot"], os.path.join(out, "full_scale_ss_hot.png"))
     draw_residue(path["residue_tt"], os.path.join(out, "residue.png"))
     draw_loop(path["loop"], os.path.join(out, "loop_gain.png"))
     draw_held(path["held_tt"], os.path.join(out, "held.png"))
+    if params:
+        p = model_parameters(params)
+        table = model.residue_error_table(p)
+        draw_model_inl(params, os.path.join(out, "model_inl.png"), table)
+        draw_model_spectrum(params, os.path.join(out, "model_spectrum.png"), table)
 
 
 def main(argv=None):
@@ -300,17 +395,22 @@ def main(argv=None):
     one = sub.add_parser("all", help="every figure from the runs of make plots")
     one.add_argument("runs", help="the run folder of make plots")
     one.add_argument("out", help="folder for the PNGs")
+    one.add_argument("--model", help="the model's parameter file (JSON): also draw its INL and spectrum")
     for kind in ("full-scale", "residue", "loop", "held"):
         one = sub.add_parser(kind)
         one.add_argument("source", help="wrdata file (settle, residue) or run folder (loop, held)")
         one.add_argument("out", help="PNG")
+    for kind in ("model-inl", "model-spectrum"):
+        one = sub.add_parser(kind)
+        one.add_argument("source", help="the model's parameter file (JSON)")
+        one.add_argument("out", help="PNG")
     args = parser.parse_args(argv)
     try:
         if args.kind == "all":
-            draw_all(args.runs, args.out)
+            draw_all(args.runs, args.out, args.model)
         else:
-            {"full-scale": draw_full_scale, "residue": draw_residue, "loop": draw_loop,
-             "held": draw_held}[args.kind](args.source, args.out)
+            {"full-scale": draw_full_scale, "residue": draw_residue, "loop": draw_loop, "held": draw_held,
+             "model-inl": draw_model_inl, "model-spectrum": draw_model_spectrum}[args.kind](args.source, args.out)
     except MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

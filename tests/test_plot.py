@@ -1,5 +1,6 @@
 """Known answers for what the datasheet plots read from the runs."""
 
+import json
 import math
 import os
 import re
@@ -190,3 +191,45 @@ def test_held_traces_settling_in_both_orders(tmp_path):
     (tmp_path / "held_held.txt").unlink()
     with pytest.raises(MeasureError):
         plot.held_traces(str(tmp_path))
+
+
+# ---- the model's figures ----
+
+PARAMS = os.path.join(os.path.dirname(__file__), "cases", "model_params.json")
+
+
+def test_model_inl_curve_peaks_where_the_model_says():
+    p = plot.model_parameters(PARAMS)
+    table = plot.model.residue_error_table(p, points=21)
+    vin, inl = plot.model_inl(p, table)
+    assert np.max(np.abs(inl)) == pytest.approx(plot.model.inl_lsb(p, table), rel=1e-9)
+    assert vin[0] == pytest.approx(-0.3996) and vin[-1] == pytest.approx(0.3996)
+    # a settling error that grows with the residue shows as INL of the same size
+    bent = (table[0], table[1] + 2e-3 * np.sign(table[0]))
+    assert np.max(np.abs(plot.model_inl(p, bent)[1])) > np.max(np.abs(inl)) + 1
+
+
+def test_model_spectrum_is_the_worst_draw():
+    p = plot.model_parameters(PARAMS)
+    table = plot.model.residue_error_table(p, points=21)
+    spectrum = plot.model_spectrum(p, table)
+    worst, median = plot.model.pipeline_sfdr(p, table)
+    assert spectrum["sfdr"] == pytest.approx(worst, abs=1e-9)
+    assert spectrum["median_sfdr"] == pytest.approx(median, abs=1e-9)
+    assert spectrum["db"][127] == pytest.approx(0.0)
+    spurs = np.delete(spectrum["db"][1:], 126)
+    assert np.max(spurs) == pytest.approx(-spectrum["sfdr"], abs=1e-6)
+
+
+def test_model_parameters_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        plot.model_parameters(str(tmp_path / "none.json"))
+    garbled = tmp_path / "p.json"
+    values = json.load(open(PARAMS))
+    values["a0"] = "x"
+    garbled.write_text(json.dumps(values))
+    with pytest.raises(MeasureError):
+        plot.model_parameters(str(garbled))
+    garbled.write_text("{not json")
+    with pytest.raises(MeasureError):
+        plot.model_parameters(str(garbled))
