@@ -232,8 +232,8 @@ def draw_loop(folder, out, corners=LOOP_CORNERS):
         bottom.vlines(curve["crossing"], -180, curve["margin"] - 180, color=f"C{color}", lw=1.5)
     top.axhline(0, color="0.4", lw=0.8)
     top.set_ylabel("|T| (dB)")
-    top.set_ylim(-40, 60)
-    top.legend(loc="lower left", fontsize=8, title="phase margin at the crossing", title_fontsize=8)
+    top.set_ylim(-40, 40)
+    top.legend(loc="upper right", fontsize=8, title="phase margin at the crossing", title_fontsize=8)
     top.grid(True, which="both", alpha=0.3)
     top.set_title("Differential loop gain, damped phase (Miller capacitors in, CLS caps in series)",
                   fontsize=10)
@@ -244,7 +244,7 @@ def draw_loop(folder, out, corners=LOOP_CORNERS):
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_xlim(1e6, 1e10)
     bottom.grid(True, which="both", alpha=0.3)
-    save(fig, out, caption("loop", infos))
+    save(fig, out, caption("loop", infos, " at the damped phase's switch levels (small signal)"))
 
 
 # ---- switched against held compensation (held bench) ----
@@ -277,7 +277,7 @@ def draw_held(folder, out):
         bottom.plot(trace["t"], trace["ls"] + 1.2 * color, color=f"C{color}")
     top.axvline(measure.SAMPLE_NS, color="0.4", ls=":", lw=0.8)
     top.set_ylabel("vout differential (V)")
-    top.set_ylim(-0.5, 0.6)
+    top.set_ylim(-0.05, 0.6)
     top.legend(loc="lower right", fontsize=8)
     top.grid(True, alpha=0.3)
     slowdown = (traces["held"]["settle_ns"] / traces["sct"]["settle_ns"] - 1) * 100
