@@ -163,10 +163,19 @@ def residue_points(path, skip=1):
     return np.array(points)
 
 
-def ideal_residue(vin, vref):
-    """2 Vin - D Vref with D from the thresholds at +/-Vref/4."""
-    code = np.where(vin > vref / 4, 1, np.where(vin < -vref / 4, -1, 0))
-    return 2 * vin - code * vref
+def ideal_segments(vin, code, vref, span=None):
+    """Input span of each code's ideal line 2 Vin - D Vref: its nominal range between the
+    thresholds at +/-Vref/4, widened to every input where the sub-ADC chose that code (the
+    1.5-bit redundancy lets it decide either way near a threshold)."""
+    span = vref if span is None else span
+    nominal = {-1: (-span, -vref / 4), 0: (-vref / 4, vref / 4), 1: (vref / 4, span)}
+    segments = []
+    for d, (low, high) in nominal.items():
+        taken = vin[code == d]
+        if len(taken):
+            low, high = min(low, float(np.min(taken))), max(high, float(np.max(taken)))
+        segments.append((d, low, high))
+    return segments
 
 
 def draw_residue(path, out):
@@ -174,10 +183,10 @@ def draw_residue(path, out):
     info = run_info(path)
     vin, code, res, _, err, vref = points.T
     fig, axis = figure()
-    line = np.linspace(-0.4, 0.4, 801)
-    ideal = ideal_residue(line, float(np.mean(vref)))
-    ideal[np.abs(np.abs(line) - float(np.mean(vref)) / 4) < 1e-3] = np.nan
-    axis.plot(line, ideal, color="0.6", lw=1, label="ideal 2 Vin - D Vref")
+    vref_mean = float(np.mean(vref))
+    for d, low, high in ideal_segments(vin, code, vref_mean):
+        axis.plot([low, high], [2 * low - d * vref_mean, 2 * high - d * vref_mean], color="0.6", lw=1,
+                  label="ideal 2 Vin - D Vref, D as decided" if d == -1 else None)
     axis.plot(vin, res, "o", color="C0", ms=5, label="residue at the next stage")
     axis.set_xlabel("differential input Vin (V)")
     axis.set_ylabel("residue (V)", color="C0")

@@ -117,9 +117,14 @@ def test_residue_points_known_errors(tmp_path):
     assert vref == pytest.approx(0.4)
 
 
-def test_ideal_residue_steps_at_the_thresholds():
-    vin = np.array([-0.4, -0.11, -0.09, 0.0, 0.09, 0.11, 0.4])
-    assert plot.ideal_residue(vin, 0.4) == pytest.approx([-0.4, 0.18, -0.18, 0.0, 0.18, -0.18, 0.4])
+def test_ideal_segments_widen_to_the_codes_chosen():
+    vin = np.array([-0.4, -0.105, 0.0, 0.105, 0.12, 0.4])
+    code = np.array([-1, 0, 0, 0, 1, 1])
+    segments = plot.ideal_segments(vin, code, 0.4)
+    assert np.array(segments).ravel() == pytest.approx([-1, -0.4, -0.1, 0, -0.105, 0.105, 1, 0.1, 0.4])
+    # a code never chosen keeps its nominal range
+    segments = plot.ideal_segments(vin[:3], code[:3], 0.4)
+    assert list(segments[2]) == pytest.approx([1, 0.1, 0.4])
 
 
 def test_residue_points_fail_on_missing_or_garbled_file(tmp_path):
