@@ -128,3 +128,17 @@ $(HELD_TT): benches/held.sp $(STAGE)
 # the four corners one after another; ff_cold's last file is written last
 $(LOOP_ALL): benches/loop.sp benches/dphase.inc $(STAGE)
 	signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out $(PLOTS)/loop
+
+# a denser residue curve than the residue bench's 12 inputs: 40 inputs from -0.39 to 0.39 V
+# through the convert bench at tt, one run of about 40 core-minutes (outside CI and make plots;
+# it writes make run's input file, so not while make run runs)
+DENSE_INPUTS := $(shell seq -0.39 0.02 0.39)
+DENSE := $(PLOTS)/residue_dense_tt/spec/convert/tt/convert.txt
+.PHONY: residue-dense
+residue-dense: $(DENSE)
+	python3 benches/plot.py residue $(DENSE) docs/plots/residue_dense.png
+
+$(DENSE): benches/convert.sp run/inputs.py run/valset_run.toml $(STAGE)
+	@mkdir -p $(RUN_DIR)
+	python3 run/inputs.py $(DENSE_INPUTS) --out $(RUN_DIR)/inputs.inc
+	signoff sim run/valset_run.toml convert --corner tt --out $(PLOTS)/residue_dense_tt

@@ -29,6 +29,8 @@ from model import valset_model as model  # noqa: E402
 SIZE = (8.0, 4.5)
 DPI = 100
 LOOP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# benches run from a configuration of their own; the rest are signoff/valset.toml's
+CONFIGS = {"convert": "run/valset_run.toml"}
 RESIDUE_LIMIT_MV = 1.0
 
 # the runs `make plots` makes, relative to its run folder
@@ -72,8 +74,8 @@ def run_info(path):
     else:
         raise MeasureError(f"{cells}: no valset_core in the run's netlist")
     when = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).date()
-    return {"corner": corner, "conditions": f"{match.group(2)} V, {match.group(3)} C", "core": core,
-            "date": when.isoformat()}
+    return {"corner": corner, "bench": os.path.basename(os.path.dirname(folder)),
+            "conditions": f"{match.group(2)} V, {match.group(3)} C", "core": core, "date": when.isoformat()}
 
 
 def caption(bench, infos, note=""):
@@ -82,7 +84,8 @@ def caption(bench, infos, note=""):
     dates = sorted({info["date"] for info in infos})
     corners = ", ".join(info["corner"] for info in infos)
     today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    return (f"signoff sim signoff/valset.toml {bench} --corner {corners}: whole stage{note}, "
+    config = CONFIGS.get(bench, "signoff/valset.toml")
+    return (f"signoff sim {config} {bench} --corner {corners}: whole stage{note}, "
             f"{' and '.join(cores)}; run {', '.join(dates)}, drawn {today} by benches/plot.py")
 
 
@@ -204,7 +207,7 @@ def draw_residue(path, out):
     worst = float(np.max(np.abs(err))) * 1e3
     axis.set_title(f"Residue over the input range at {info['corner']}: {len(vin)} inputs, "
                    f"largest error {worst:.2f} mV", fontsize=10)
-    save(fig, out, caption("residue", [info]))
+    save(fig, out, caption(info["bench"], [info]))
 
 
 # ---- differential loop gain in the damped phase (loop bench) ----

@@ -18,9 +18,9 @@ EXTRACTED = "* valset_core, extracted by Magic\n.subckt valset_core vxp vxn\n.en
 SCHEMATIC = "* VALSET core\n.subckt valset_core vxp vxn\n.ends\n"
 
 
-def run_folder(base, corner="tt", cells=EXTRACTED, process=None):
-    """A sign-off run's folder, named after its corner, with its deck and netlist."""
-    folder = base / corner
+def run_folder(base, corner="tt", cells=EXTRACTED, process=None, bench="settle"):
+    """A sign-off run's folder, spec/BENCH/CORNER, with its deck and netlist."""
+    folder = base / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(f"* run at {process or corner.split('_')[0]}, 1.08 V, -20 C\n.end\n")
     (folder / "cells.spice").write_text(cells)
@@ -35,6 +35,7 @@ def test_run_info_names_corner_and_core(tmp_path):
     info = plot.run_info(str(folder / "settle.txt"))
     assert info["corner"] == "ss_hot"
     assert info["conditions"] == "1.08 V, -20 C"
+    assert info["bench"] == "settle"
     assert info["core"] == "extracted core"
     assert re.fullmatch(r"\d{4}-\d\d-\d\d", info["date"])
     folder = run_folder(tmp_path / "b", "ff_cold", SCHEMATIC)
@@ -64,7 +65,8 @@ def test_run_info_fails_on_a_missing_or_garbled_run(tmp_path):
 def test_caption_names_bench_corners_core_and_dates():
     infos = [{"corner": c, "core": "extracted core", "date": "2026-12-24"} for c in ("tt", "ss_hot")]
     text = plot.caption("loop", infos)
-    assert "valset.toml loop --corner tt, ss_hot" in text
+    assert "signoff/valset.toml loop --corner tt, ss_hot" in text
+    assert "run/valset_run.toml convert --corner tt" in plot.caption("convert", infos[:1])
     assert "extracted core" in text and "run 2026-12-24" in text and "drawn " in text
 
 
@@ -176,10 +178,10 @@ def test_loop_curve_fails_on_missing_or_garbled_file(tmp_path):
 def test_loop_figure_checks_each_corner_folder(tmp_path):
     frequency = np.logspace(3, 11, 801)
     for corner in plot.LOOP_CORNERS:
-        folder = run_folder(tmp_path, corner, process="tt" if corner == "ff_cold" else None)
+        folder = run_folder(tmp_path, corner, process="tt" if corner == "ff_cold" else None, bench="loop")
         write_injections(folder, 0, frequency, two_pole(frequency, 1000, 1e5, 1e8), np.full(801, 1e12 + 0j))
     with pytest.raises(MeasureError, match="process tt in a folder named ff_cold"):
-        plot.draw_loop(str(tmp_path), str(tmp_path / "loop.png"))
+        plot.draw_loop(str(tmp_path / "loop"), str(tmp_path / "loop.png"))
 
 
 # ---- held against switched ----
