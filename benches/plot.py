@@ -85,7 +85,7 @@ def caption(bench, infos, note=""):
     corners = ", ".join(info["corner"] for info in infos)
     today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     config = CONFIGS.get(bench, "signoff/valset.toml")
-    return (f"signoff sim {config} {bench} --corner {corners}: whole stage{note}, "
+    return (f"signoff sim {config} {bench} --corner {corners}: whole stage as sign-off runs it{note}, "
             f"{' and '.join(cores)}; run {', '.join(dates)}, drawn {today} by benches/plot.py")
 
 
@@ -120,7 +120,7 @@ def full_scale(path):
     return trace
 
 
-def draw_full_scale(path, out, footer=None):
+def draw_full_scale(path, out):
     trace = full_scale(path)
     info = run_info(path)
     fig, (top, bottom) = figure(2, sharex=True, height_ratios=[2.3, 1])
@@ -145,7 +145,7 @@ def draw_full_scale(path, out, footer=None):
     bottom.set_yticks([0.5, 1.7, 2.9], ["LS", "COMP", "EN_ZCD"])
     bottom.set_xlabel("time from PHI2 rising (ns)")
     bottom.grid(True, axis="x", alpha=0.3)
-    save(fig, out, footer or caption("settle", [info]))
+    save(fig, out, caption(info["bench"], [info]))
 
 
 # ---- residue over the input range (residue bench) ----
@@ -359,7 +359,7 @@ def draw_model_inl(params, out, table=None):
     axis.set_xlabel("differential input (V); sub-ADC thresholds dotted")
     axis.set_ylabel("INL (LSB of 10 bits)")
     axis.grid(True, alpha=0.3)
-    axis.set_title(f"Model: stage INL, nominal capacitors, settling error in, ideal back end: "
+    axis.set_title(f"Model: stage INL with its residue error, nominal capacitors, ideal back end: "
                    f"largest {np.max(np.abs(inl)):.2f} LSB", fontsize=10)
     save(fig, out, model_caption(params, "nominal, no mismatch or noise"))
 
