@@ -8,6 +8,7 @@ was made and the figure drawn.
 
 import argparse
 import datetime
+import inspect
 import math
 import os
 import re
@@ -325,10 +326,14 @@ def model_inl(p, table, points=2001):
     return vin, (estimate - fit) / (2 * p["vref_v"] / 2 ** model.BITS)
 
 
-def model_spectrum(p, table, seeds=8, samples=4096, cycles=127, amplitude=0.999):
-    """The worst of model.pipeline_sfdr's draws: its output spectrum (dB to the signal) and figures."""
+def model_spectrum(p, table):
+    """The worst of model.pipeline_sfdr's draws, with its record and draws: its output spectrum
+    (dB to the signal) and figures."""
+    record = {name: value.default for name, value in inspect.signature(model.pipeline_sfdr).parameters.items()
+              if name in ("seeds", "samples", "cycles", "amplitude")}
+    seeds, samples, cycles = record["seeds"], record["samples"], record["cycles"]
     n = np.arange(samples)
-    vin = amplitude * p["vref_v"] * np.sin(2 * np.pi * cycles * n / samples)
+    vin = record["amplitude"] * p["vref_v"] * np.sin(2 * np.pi * cycles * n / samples)
     sigma = math.hypot(model.ktc_noise(p), model.amplifier_noise(p))
     draws = []
     for seed in range(seeds):
@@ -343,8 +348,7 @@ def model_spectrum(p, table, seeds=8, samples=4096, cycles=127, amplitude=0.999)
     power[0] = np.nan
     db = 10 * np.log10(power / power[cycles])
     return {"f": np.arange(len(power)) / samples, "db": db, "sfdr": sfdr, "sinad": sinad, "seed": seed,
-            "median_sfdr": float(np.median([draw[0] for draw in draws])), "seeds": seeds, "samples": samples,
-            "cycles": cycles}
+            "median_sfdr": float(np.median([draw[0] for draw in draws])), **record}
 
 
 def draw_model_inl(params, out, table=None):
@@ -380,7 +384,8 @@ def draw_model_spectrum(params, out, table=None):
     axis.grid(True, alpha=0.3)
     axis.set_title(f"Model: 10-bit pipeline, this stage first, ideal back end: SFDR {spectrum['sfdr']:.1f} dB, "
                    f"SINAD {spectrum['sinad']:.1f} dB", fontsize=10)
-    what = (f"{spectrum['samples']} points, {spectrum['cycles']} cycles, 0.999 FS; worst of {spectrum['seeds']} "
+    what = (f"{spectrum['samples']} points, {spectrum['cycles']} cycles, {spectrum['amplitude']:g} FS; worst of "
+            f"{spectrum['seeds']} "
             f"mismatch and noise draws, seed {spectrum['seed']}; median SFDR {spectrum['median_sfdr']:.1f} dB")
     save(fig, out, model_caption(params, what))
 

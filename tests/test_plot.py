@@ -211,9 +211,15 @@ def test_model_inl_curve_peaks_where_the_model_says():
     vin, inl = plot.model_inl(p, table)
     assert np.max(np.abs(inl)) == pytest.approx(plot.model.inl_lsb(p, table), rel=1e-9)
     assert vin[0] == pytest.approx(-0.3996) and vin[-1] == pytest.approx(0.3996)
-    # a settling error that grows with the residue shows as INL of the same size
-    bent = (table[0], table[1] + 2e-3 * np.sign(table[0]))
-    assert np.max(np.abs(plot.model_inl(p, bent)[1])) > np.max(np.abs(inl)) + 1
+    # no residue error: no INL; an even error 4 mV (vin/0.4)^2 at the residue is 2 mV at the
+    # input, whose best-fit line leaves +2/3 of it at the ends and -1/3 in the middle
+    flat = {code: (grid, np.zeros_like(grid)) for code, (grid, _) in table.items()}
+    assert np.max(np.abs(plot.model_inl(p, flat)[1])) < 1e-6
+    bent = {code: (grid, 4e-3 * (grid / 0.4) ** 2) for code, (grid, _) in table.items()}
+    inl = plot.model_inl(p, bent)[1]
+    lsb = 0.8 / 1024
+    assert np.max(inl) == pytest.approx(2e-3 * 2 / 3 / lsb, abs=0.03)
+    assert np.min(inl) == pytest.approx(-2e-3 / 3 / lsb, abs=0.03)
 
 
 def test_model_spectrum_is_the_worst_draw():
