@@ -129,10 +129,11 @@ $(HELD_TT): benches/held.sp $(STAGE)
 $(LOOP_ALL): benches/loop.sp benches/dphase.inc $(STAGE)
 	signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out $(PLOTS)/loop
 
-# a denser residue curve than the residue bench's 12 inputs: 40 inputs from -0.39 to 0.39 V
-# through the convert bench at tt, one run of about 40 core-minutes (outside CI and make plots;
-# it writes make run's input file, so not while make run runs)
-DENSE_INPUTS := $(shell seq -0.39 0.02 0.39)
+# a denser residue curve than the residue bench's 12 inputs: 23 inputs 35 mV apart from -0.385 to
+# 0.385 V through the convert bench at tt, one run of about 22 core-minutes, inside the bench's
+# 30-minute time-out, which 40 inputs overran (outside CI and make plots; it writes make run's
+# input file, so not while make run runs)
+DENSE_INPUTS := $(shell seq -0.385 0.035 0.385)
 DENSE := $(PLOTS)/residue_dense_tt/spec/convert/tt/convert.txt
 .PHONY: residue-dense
 residue-dense: $(DENSE)
