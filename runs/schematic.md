@@ -1,0 +1,24 @@
+# The stage with the core's schematic
+
+The datasheet's schematic column. Every block as its schematic with estimated wire and plate loads
+(the core's estimated loads included), 2026-12-24, tree of commit 4ef6df3 (before dp and dn became
+pins; the stage's circuits are the same), each with `--schematic`:
+
+    signoff sim signoff/valset.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 3
+    (held and residue at tt only)
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| settle_ns | 10.39 | 13.35 | 12.07 | 9.66 |
+| overshoot_mv | 17.6 | 20.2 | 57.4 | 10.9 |
+| ls_charge_pct | -1.99 | -0.09 | -0.07 | -2.02 |
+| pm_dm_deg (crossing MHz) | 81.6 (68.8) | 81.9 (52.6) | 85.3 (83.5) | 82.4 (88.7) |
+| pm_cm_deg | 97.5 | 104.4 | 99.7 | 92.5 |
+| a0_db | 47.7 | 45.5 | 49.4 | 49.1 |
+| noise_uv (estimate) | 237.8 | 249.6 | 186.6 | 236.9 |
+| startup_cycles | 1 | 1 | 1 | 1 |
+| residue_err_mv, function_faults, supply_ua | 0.61, 0, 1050.5 | | | |
+| held slowdown_pct (switched 10.39 ns, held 21.54 ns) | 107.4 | | | |
+
+The extracted core's wiring capacitance (770 fF in all) slows the damped phase: settle at ss_hot
+is 19.06 ns extracted against 13.35 ns here, and the margin falls from 81.6 to 76.5 degrees at tt.
