@@ -1,10 +1,15 @@
 # VALSET datasheet
 
 VALSET is the first stage of a 10-bit, 20 MS/s pipeline ADC: a fully differential 1.5-bit
-flip-around MDAC with a gain of two, correlated level shifting and switched compensation, on IHP
-SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). The amplifier core is drawn, and every whole-stage
-figure below comes from the stage with the core extracted from its layout (capacitance only) and
-the other blocks as schematics with estimated wire and plate loads. No figure comes from a model.
+flip-around MDAC with a gain of two, correlated level shifting (CLS) and switched compensation, on
+IHP SG13G2 at 1.2 V. It takes a 0.8 Vpp differential input, gives the next stage a residue
+2 Vin - D Vref (Vref = 0.4 V) and the digital correction a code D in {-1, 0, +1} on two pins. The
+amplifier core is drawn (layout/valset_core.py) and extracted; the switch network, detector,
+sub-ADC, CMFB and bias are schematics with estimated wire and plate loads, and the phase sequencer
+is SystemVerilog synthesised to the kit's standard cells and simulated as transistors.
+
+Each figure below names its view (schematic, extracted core, model) and the run that made it; the
+runs are listed at the end.
 
 ## Operation
 
@@ -17,63 +22,101 @@ direction the latches predicted; the CLS caps then go in series between vap and 
 delay cell later (DCNT = 0) COMP reconnects the Miller capacitors for the damped phase. The next
 stage samples at 22.0 ns, PHI2 falls at 22.4 ns, and LS holds through the gap until PHI1.
 
-| Signal | Level | Notes |
-|---|---|---|
-| Input | 0.8 Vpp differential, CM 0.6 V | through 100 ohm a side |
-| VREFP, VREFN | 0.8 V, 0.4 V | 25 ohm a pin |
-| VCM, VCMI | 0.6 V, 0.65 V | output and amplifier input common mode |
-| IREF | 10 uA into iref | counted in the supply current |
-| PHI1, PHI1E, PHI2 | 20 MS/s | PHI2 high 0 to 22.4 ns, PHI1 23.5 to 48.5 ns, PHI1E falls at 48.0 ns |
-| CLK320 | 320 MHz | rising 1.5625 ns after PHI2 and every 3.125 ns |
-| DCNT[2:0] | 0 | D after a kit delay cell; n counts CLK320 edges after LS |
-| HOLDC | 0 | 1 keeps the compensation connected (a conventional CLS stage) |
+## Pins
 
-## Figures
-
-Whole stage with the extracted core, from the clean-clone `bash .ci/run` of commit 6dfb41f on
-2026-12-24 (`signoff run signoff/valset.toml`, every corner), except the nominal gain error (`signoff
-sim signoff/valset.toml mismatch --corner tt --samples 0`, same tree and day); the row limits are the
-specification's, and the rows that miss them are listed in `signoff/pending`.
-
-| Figure | tt | Other corners | Bench |
+| Pin | Direction | Level | Notes |
 |---|---|---|---|
-| Settling to 0.8 mV, full-scale step | 13.5 ns | 7.8 (ff_cold) to 19.1 ns (ss_hot) | settle |
-| Overshoot at LS | 32 mV | 17 (ff_cold) to 72 mV (ss_cold) | settle |
-| Residue error, 12 inputs | 0.99 mV | 0.85 (ff_cold) to 1.04 mV (ss_cold) | residue |
-| Gain error | nominal +0.43% | 30 mismatch samples: 3-sigma span -0.11 to +0.90% | mismatch |
-| Phase margin, damped phase, differential | 76.5 deg at 60 MHz | 76.6 to 78.6 deg | loop |
-| Phase margin, common mode (PHI1, E, D) | 78.9 deg | 63.0 deg at ff_cold | loop |
-| Phase margin, estimation with HOLDC | 60.5 deg | 57.3 to 63.7 deg | loop |
-| DC gain of the amplifier | 47.8 dB | 45.6 to 49.5 dB | loop |
-| Output noise (estimate: .noise of D at the next stage's capacitor, plus kT/C) | 235 uV | 188 to 248 uV | noise |
-| Supply current, 20 MS/s, logic and IREF included | 1008 uA | | residue |
-| Start-up after a supply and IREF ramp | right from the second conversion | third at ff_cold | startup |
-| Settling with held compensation, against switched | +58.8% | | held |
+| VINP, VINN | in | 0.6 V +/- 0.2 V each, 0.8 Vpp differential | sampled on Cs and Cf (0.5 pF each a side) in PHI1; the benches drive them through 100 ohm a side |
+| VOUTP, VOUTN | out | 0.6 V +/- 0.2 V each | residue, valid at 22.0 ns after PHI2 rises and held by LS until PHI1; load 0.5 pF a side (the next stage) |
+| DP, DN | out | VDDD logic | code: DP high for Vin > +Vref/4, DN high for Vin < -Vref/4; decided about 1 ns after PHI1E falls and held until the next strobe; each drives a kit buffer's input in the benches |
+| VREFP, VREFN | in | 0.8 V, 0.4 V | DAC references, 25 ohm a pin |
+| VREFPA, VREFNA | in | 0.8 V, 0.4 V | the sub-ADC ladder's own references, so its current never moves the DAC's levels |
+| VCM | in | 0.6 V | output and DAC common mode |
+| VCMI | in | 0.65 V | amplifier input common mode, on the top plates in PHI1 |
+| IREF | in | 10 uA into the pin, from VDDA | every bias line is mirrored from it |
+| PHI1, PHI1E, PHI2 | in | VDDD logic, 20 MS/s | non-overlapping phases, timing below |
+| CLK320 | in | VDDD logic, 320 MHz | locked to PHI2; counts the timeout, and D's edge when DCNT > 0 |
+| RST_N | in | VDDD logic | asynchronous reset of the sequencer; while low the compensation stays connected |
+| DCNT[2:0] | in | static | 0: D one kit delay cell after LS; n: D on the n-th CLK320 edge after LS, by the 6th edge at the latest |
+| HOLDC | in | static | 1: a conventional CLS stage, compensation always connected, LS on the 3rd CLK320 edge |
+| VDDA, VDDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | analog and logic supplies, common ground |
 
-Blocks, each from its own bench on the schematic, 2026-12-24:
+## Operating conditions
 
-| Block | Figure | Value | Run |
-|---|---|---|---|
-| valset_zcd | delay at 0.1 V/ns; from enable at ss_cold | 0.314 ns; 0.427 ns | `signoff sim signoff/valset.toml zcd --corner C` |
-| valset_zcd | hysteresis | 1.80 mV | same |
-| valset_subadc | decision from PHI1E at 1 mV (strobe a kit delay cell after PHI1E) | 0.84 ns; 1.53 ns at ss_cold | `... subadc --corner C` |
-| valset_subadc | threshold error, systematic | 0.75 mV; 3.5 mV at ss_cold | same |
-| valset_seq | detector edge to LS | 0.158 ns; 0.253 ns at ss_hot | `... seq --corner C`, transistor level |
-| valset_seq | average current from VDDD | 48 uA | same |
-| valset_seq | synthesised size | 46 kit cells, 476 transistors | `make` |
-| valset_core | drawn area, wiring capacitance | 151 x 94 um, 770 fF | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
+| Condition | Value |
+|---|---|
+| Supply VDDA = VDDD | 1.08 to 1.32 V, 1.2 V typical |
+| Temperature | -20 to 85 C |
+| Conversion rate | 20 MS/s: 50 ns a conversion, PHI2 high 22.4 ns, PHI1 high 25 ns |
+| Corners held | tt (1.2 V, 27 C); ss with wcs passives at 1.08 V and 85 C (ss_hot) and -20 C (ss_cold); ff with bcs passives at 1.32 V and -20 C (ff_cold); four more crossings in runs/crossings.md |
+
+## Timing
+
+One conversion, t = 0 at PHI2 rising (the benches' clocks, benches/frame.inc):
+
+```
+t (ns)   0  E      t_ls t_d                   22.0 22.4  23.5                     48.0 48.5 50
+PHI2     /''''''''''''''''''''''''''''''''''''''''''\___________________________________________
+PHI1     ______________________________________________/'''''''''''''''''''''''''''''''\____
+PHI1E    ______________________________________________/''''''''''''''''''''''''''\_________
+LS       _____________/''''''''''''''''''''''''''''''''''''''''\______________________________
+COMP     \_____________/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''
+EN_ZCD   '''''''''''''\____________________________________________________________/''''''''
+DP, DN   =====================================================================X new code ~1 ns after PHI1E falls
+         E: Cc open    LS, then D: Cc back   next stage samples at 22.0; output held until PHI1
+```
+
+CLK320 rises 1.5625 ns after PHI2 and every 3.125 ns after. With no crossing by its 4th edge the
+sequencer forces LS (the timeout).
+
+## Specification
+
+Every row of the specification. "Extracted" is the stage with the drawn core extracted from its
+layout (capacitance only), as sign-off simulates it; "Schematic" is the same stage with the core's
+schematic; "Model" is model/valset_model.py with its parameters from block simulations at the same
+corner. The worst corner is the extracted stage's.
+
+ROWS_TABLE
+
+## Plots
+
+Drawn by `make plots` (benches/plot.py) from the runs named in each plot's footer.
+
+![A full-scale conversion at tt](plots/full_scale_tt.png)
+
+A +FS step after -FS at tt, extracted core: the detector fires LS about 3.4 ns after PHI2, COMP
+follows a kit delay cell later, and the output is inside its 0.8 mV band at 13.5 ns.
+
+![A full-scale conversion at ss_hot](plots/full_scale_ss_hot.png)
+
+The same at ss_hot (1.08 V, 85 C), the slowest corner: LS at about 4.7 ns, settled at 19.1 ns.
+
+![Residue against input at tt](plots/residue.png)
+
+The residue as the next stage takes it at the residue bench's 12 inputs (both ends, both thresholds
++/-5 mV, zero, small residues of both signs), against 2 Vin - D Vref.
+
+![Residue over the input range, 23 inputs](plots/residue_dense.png)
+
+23 inputs 35 mV apart through the convert bench (`make residue-dense`, outside CI).
+
+![Damped-phase loop gain at each corner](plots/loop_gain.png)
+
+The differential loop gain of the damped phase at the four corners, each crossing and margin marked.
+
+![Model: stage INL](plots/model_inl.png)
+
+![Model: spectrum of a 10-bit pipeline with this stage](plots/model_spectrum.png)
+
+The model's stage INL, and the spectrum of a 10-bit pipeline with this stage first and an ideal back
+end (a coherent full-scale sine, worst of 8 seeded mismatch draws), from the parameter file named in
+the footer.
+
+![Switched against held compensation at tt](plots/held.png)
 
 ![valset_core layout](plots/valset_core_layout.png)
 
-The layout picture is drawn by `make layout-plot` from build/gds/valset_core.gds.
-
-## A full-scale conversion
-
-![vout, vap and Vx with LS, COMP and EN_ZCD over one +FS conversion at tt](plots/full_scale_tt.png)
-
-The figure is drawn by `make plot` from the settle bench at tt (schematic, 2026-12-23). The summing
-node error is shown ten times enlarged. The detector fires about 1.4 ns after PHI2, COMP rises
-0.35 ns later, and the output is inside its settling band well before the next stage samples.
+The drawn core (`make layout-plot`, from build/gds/valset_core.gds).
 
 ## How the comparison with held compensation is made
 
@@ -83,3 +126,7 @@ every phase, an added Cc section closes for a margin of at least 60 degrees in e
 bench prints it as pm_hold_deg), the detector is off and LS comes at the third CLK320 edge. Both
 draw the same amplifier current. slowdown_pct is the held run's settling time over the switched
 one's, less one. At tt the held run reaches its band at 21.4 ns, against 13.5 ns switched.
+
+## Runs
+
+RUNS_TABLE
