@@ -101,3 +101,9 @@ plot: build/valset_seq.spice
 	signoff sim signoff/valset.toml settle --corner tt
 	python3 benches/plot.py $(PLOT_DIR)/settle.txt docs/plots/full_scale_tt.png \
 	  "Schematic, tt, +FS after -FS: make plot ($$(date +%Y-%m-%d))"
+
+# the model's figures from the nominal parameters (model/params_tt.json, written by the model
+# bench at tt) with the switch network's own Cs, Cf and CLS caps
+.PHONY: model-caps
+model-caps:
+	python3 model/valset_model.py model/params_tt.json --netlist ip/valset_swnet.spice --only gain_err_pct,inl_lsb,sfdr_db

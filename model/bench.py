@@ -19,12 +19,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 from model import valset_model  # noqa: E402
+from model.netlist_caps import (CAP_SCALE, NetlistError, cap_between, next_stage_cap,  # noqa: E402
+                                subckt_body, switch_network_caps)
 
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_DIR = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
-CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
-CMIM_AREA_F = 1.5e-15
-CMIM_EDGE_F = 40e-18
 NOISE_FACTOR = 2.0
 RUN_MINUTES = 8
 
@@ -40,56 +39,11 @@ def env(name):
     return value
 
 
-# ---- capacitors from the netlist text ----
-
-def cmim_pf(w_um, l_um, scale):
-    """cap_cmim as the kit computes it: area and edge terms, scaled by the corner."""
-    return (CMIM_AREA_F * w_um * l_um + CMIM_EDGE_F * 2 * (w_um + l_um)) * scale * 1e12
-
-
-def number(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)(u|n|p|f)?", text)
-    if not match:
-        raise BenchError(f"unreadable size {text}")
-    return float(match.group(1)) * {"u": 1, "n": 1e-3, "p": 1e-6, "f": 1e-9, None: 1e6}[match.group(2)]
-
-
-def subckt_body(text, name):
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError(f"no subcircuit {name} in the netlist")
-    return match.group(0)
-
-
-def cap_between(body, first, second, scale):
-    """Sum of the cap_cmim devices between two nets (either orientation), in pF."""
-    total = 0.0
-    for line in body.splitlines():
-        fields = line.split()
-        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
-            continue
-        if {fields[1], fields[2]} != {first, second}:
-            continue
-        sizes = dict(f.split("=", 1) for f in fields[4:] if "=" in f)
-        total += cmim_pf(number(sizes["w"]), number(sizes["l"]), scale)
-    if total == 0:
-        raise BenchError(f"no cap_cmim between {first} and {second}")
-    return total
-
-
-def cap_area(body, first, second):
-    for line in body.splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[3].lower() == "cap_cmim" and {fields[1], fields[2]} == {first, second}:
-            sizes = dict(f.split("=", 1) for f in fields[4:] if "=" in f)
-            return number(sizes["w"]) * number(sizes["l"])
-    raise BenchError(f"no cap_cmim between {first} and {second}")
-
+# ---- capacitors from the netlist text (model/netlist_caps.py) ----
 
 def capacitors(netlist, frame, scale):
     """Cs, Cf, CLS, Cc, the stage-1 plate cap and the CMFB sense cap from the cells, the next
     stage's cap from the bench frame."""
-    swnet = subckt_body(netlist, "valset_swnet")
     core = subckt_body(netlist, "valset_core")
     cmfb = subckt_body(netlist, "valset_cmfb")
     cc_series = None
@@ -102,17 +56,14 @@ def capacitors(netlist, frame, scale):
                 cc_series = other
     if cc_series is None:
         raise BenchError("no Miller cap on vap in valset_core")
-    return {
-        "cs_pf": cap_between(swnet, "vxp", "bsp", scale),
-        "cf_pf": cap_between(swnet, "vxp", "bfp", scale),
-        "cs_area_um2": cap_area(swnet, "vxp", "bsp"),
-        "cf_area_um2": cap_area(swnet, "vxp", "bfp"),
-        "ccls_pf": cap_between(swnet, "voutp", "clsbp", scale),
+    caps = switch_network_caps(netlist, scale)
+    caps.update({
         "cc_pf": cap_between(core, cc_series, "vap", scale),
         "cs1_pf": cap_between(core, "s1p", "vss", scale),
         "csense_pf": cap_between(cmfb, "vcmfb", "vap", scale),
-        "cnext_pf": cap_between(frame, "nsp", "nbp", scale),
-    }
+        "cnext_pf": next_stage_cap(frame, scale),
+    })
+    return caps
 
 
 def devices(netlist, drain, gate, source):
@@ -481,9 +432,14 @@ def main():
     p.update(caps)
     p.update(read_loop(results["loop"][0], results["loop"][1], caps))
     p.update(read_detect(results["detect"][0], vddd))
+    corner = os.path.basename(os.path.normpath(folder))
+    head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    p["source"] = (f"model/bench.py at {corner}, {os.path.basename(netlist_path)}, "
+                   f"head {head.stdout.strip() or 'unknown'}, {time.strftime('%Y-%m-%d', time.gmtime())}")
     path = os.path.join(folder, "model_params.json")
     with open(path, "w") as handle:
         json.dump(p, handle, indent=1, sort_keys=True)
+    p.pop("source")
     p = valset_model.load_parameters(path)
     figures = valset_model.evaluate(p)
 
@@ -507,6 +463,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, valset_model.ParameterError) as error:
+    except (BenchError, NetlistError, measure.MeasureError, valset_model.ParameterError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,10 +11,12 @@ from collections import namedtuple
 import numpy as np
 
 try:
-    from model import sequencer
+    from model import netlist_caps, sequencer
 except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    from model import sequencer
+    from model import netlist_caps, sequencer
+
+FRAME = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "frame.inc")
 
 # Sections cited as "Thesis" are those of "Switched-compensation technique in switched-capacitor
 # circuits for achieving fast settling performance" (Iowa State, 2015); "Lecture notes" are the
@@ -59,6 +61,9 @@ PARAMETERS = {
     "comp_close_ns": "COMP to the Miller switch closed (ns)",
 }
 
+# The one text entry a parameter file may also hold: which run wrote it.
+SOURCE_KEY = "source"
+
 
 class ParameterError(Exception):
     pass
@@ -73,6 +78,9 @@ def load_parameters(path):
         raise ParameterError(f"{path}: {error}")
     if not isinstance(data, dict):
         raise ParameterError(f"{path}: not a table of parameters")
+    source = data.pop(SOURCE_KEY, "")
+    if not isinstance(source, str):
+        raise ParameterError(f"{path}: {SOURCE_KEY} = {source!r} is not a text")
     missing = sorted(set(PARAMETERS) - set(data))
     unknown = sorted(set(data) - set(PARAMETERS))
     if missing:
@@ -455,17 +463,50 @@ def evaluate(p, seeds=8):
     }
 
 
+def netlist_capacitors(path, corner="typ"):
+    """Cs, Cf, the CLS cap and the next stage's cap from a netlist text, read as the bench reads
+    them (model/netlist_caps.py). The next stage's cap is the text's own top-level cap between
+    nsp and nbp, else the bench frame's."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+        scale = netlist_caps.CAP_SCALE[corner]
+        caps = netlist_caps.switch_network_caps(text, scale)
+        try:
+            caps["cnext_pf"] = netlist_caps.next_stage_cap(text, scale)
+        except netlist_caps.NetlistError:
+            with open(FRAME) as handle:
+                caps["cnext_pf"] = netlist_caps.next_stage_cap(handle.read(), scale)
+    except (OSError, netlist_caps.NetlistError) as error:
+        raise ParameterError(f"{path}: {error}")
+    return caps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="VALSET error and noise model")
     parser.add_argument("parameters", help="parameter file (JSON)")
     parser.add_argument("--seeds", type=int, default=8, help="mismatch and noise draws for the SFDR")
+    parser.add_argument("--netlist", help="netlist text whose Cs, Cf, CLS and next-stage caps replace the file's")
+    parser.add_argument("--cap-corner", default="typ", choices=sorted(netlist_caps.CAP_SCALE),
+                        help="cap_cmim corner for --netlist (default typ)")
+    parser.add_argument("--only", help="comma-separated figures to print (default: all)")
     args = parser.parse_args(argv)
     try:
         p = load_parameters(args.parameters)
+        if args.netlist:
+            p.update(netlist_capacitors(args.netlist, args.cap_corner))
     except ParameterError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in evaluate(p, args.seeds).items():
+    figures = evaluate(p, args.seeds)
+    if args.only:
+        names = args.only.split(",")
+        unknown = [name for name in names if name not in figures]
+        if unknown:
+            print(f"model: no figure {', '.join(unknown)}", file=sys.stderr)
+            return 1
+        figures = {name: figures[name] for name in names}
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -134,3 +134,76 @@ def test_garbled_parameter_file_fails(tmp_path):
         vm.load_parameters(write(tmp_path, data))
     with pytest.raises(vm.ParameterError):
         vm.load_parameters(str(tmp_path / "absent.json"))
+
+
+# ---- capacitors from a netlist (--netlist) ----
+
+SWNET = os.path.join(ROOT, "ip", "valset_swnet.spice")
+NOMINAL = os.path.join(ROOT, "model", "params_tt.json")
+
+
+def model_gain_error(tmp_path, netlist_text, capsys):
+    path = tmp_path / "swnet.spice"
+    path.write_text(netlist_text)
+    code = vm.main([NOMINAL, "--netlist", str(path), "--seeds", "1", "--only", "gain_err_pct"])
+    out = capsys.readouterr()
+    return code, out
+
+
+def resized_cf(text, side_um):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("XCfp", "XCfn")):
+            line = line.replace("w=18.26u l=18.26u", f"w={side_um}u l={side_um}u")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_netlist_cf_smaller_raises_gain_error(tmp_path, capsys):
+    # Cf 3 % smaller: Cs/Cf rises 3.1 %, the gain 1 + Cs/Cf by half of it, +1.5 % on the error
+    text = open(SWNET).read()
+    code, out = model_gain_error(tmp_path, text, capsys)
+    assert code == 0
+    nominal = float(out.out.split("=")[1])
+    side = 18.26 * math.sqrt(0.97)
+    code, out = model_gain_error(tmp_path, resized_cf(text, f"{side:.3f}"), capsys)
+    assert code == 0
+    shift = float(out.out.split("=")[1]) - nominal
+    assert shift == pytest.approx((1 / 0.97 - 1) / 2 * 100, rel=0.1)
+
+
+def test_netlist_caps_read_as_the_bench_reads_them():
+    caps = vm.netlist_capacitors(SWNET)
+    # 18.26 um square: 1.5 fF/um^2 and 40 aF/um of edge, 0.503 pF; the CLS cap 25.8 um, 1.003 pF
+    assert caps["cs_pf"] == pytest.approx(0.503, abs=0.001)
+    assert caps["cf_pf"] == pytest.approx(0.503, abs=0.001)
+    assert caps["ccls_pf"] == pytest.approx(1.003, abs=0.001)
+    # the switch network holds no next stage: the bench frame's 18.26 um cap
+    assert caps["cnext_pf"] == pytest.approx(0.503, abs=0.001)
+    # slow cap corner: 10 % larger
+    assert vm.netlist_capacitors(SWNET, "wcs")["cf_pf"] == pytest.approx(1.1 * caps["cf_pf"], rel=1e-9)
+
+
+def test_netlist_without_cf_fails(tmp_path, capsys):
+    text = "\n".join(line for line in open(SWNET).read().splitlines() if not line.startswith(("XCfp", "XCfn")))
+    code, out = model_gain_error(tmp_path, text + "\n", capsys)
+    assert code == 1
+    assert "no cap_cmim between vxp and bfp" in out.err
+    code, out = model_gain_error(tmp_path, "* nothing here\n", capsys)
+    assert code == 1
+
+
+def test_nominal_parameter_file_names_its_source(tmp_path):
+    data = json.load(open(NOMINAL))
+    assert "model/bench.py at tt" in data["source"]
+    # the source key is accepted, any other unknown key still fails
+    data["colour"] = 1.0
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(vm.ParameterError, match="unknown colour"):
+        vm.load_parameters(str(path))
+    data.pop("colour")
+    data["source"] = 3.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(vm.ParameterError, match="not a text"):
+        vm.load_parameters(str(path))
