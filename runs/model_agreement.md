@@ -14,3 +14,48 @@ Bench command (one corner per run while designing):
 | 1 | 2026-12-24 | D phase starting at the integrator's rate instead of from rest (earlier designer) | head before 491ad29, same command, four corners | gaps 5.1 %; 10.4 %; 16.2 %; 33.7 % (settle figures not kept) | dropped: worse at the slow corners, ff_cold still out |
 | 2 | 2026-12-24 | E-phase slew from the E loop stepped alone in the dphase.inc configuration (0.28 to 0.45 V/ns) instead of i3 / C_load (earlier designer) | head before 491ad29, same command, four corners | gaps 2.0 %; 8.9 %; 21.6 %; 38.6 % (settle figures not kept) | dropped: the isolated loop slews two to three times faster than the whole stage |
 | 0' | 2026-12-24 | base again after merging main (c1b5fa8: only the capacitor reader moved to model/netlist_caps.py) | `... model --corner tt -j 1 --out build/b_tt`; `... --corner ff_cold -j 1 --out build/b0` (b0 at 4ef6df3) | 13.63 / 13.51 / 0.9 %; -; -; 11.00 / 7.80 / 41.0 % | base (reproduces 0) |
+| 3 | 2026-12-24 | E phase: the output slope may grow no faster than the second stage turns the stage-1 slew into current, du/dt <= gm2 I_tail / (C_s1 C_L) (Thesis 2.3.1, the two-stage Miller amplifier's stages; Lecture notes, slewing of the two-stage amplifier), gm2 and I_tail from the loop deck's D operating point (M2 and the tail devices' gm and ids, echoed in a copy of each corner's loop deck, 15 s a corner), C_s1 and C_L from the netlist's caps | loop decks copied from build/m7 with two echoes (`cd build/lx_C && ngspice -b run.sp`), then the model on build/m7's parameters with the limit (`python3 /tmp/att3.py`, not committed) | 13.63 / 13.51 / 0.9 %; 18.03 / 19.06 / 5.4 %; 15.12 / 17.39 / 13.1 %; 11.00 / 7.80 / 41.0 % (limit 0.98, 0.55, 0.63, 1.67 V/ns^2) | dropped: the limit never binds; the transistors' slope grows at about 0.14 V/ns^2 at ff_cold, ten times below it |
+
+## Whole stage at ff_cold, node by node (2026-12-24)
+
+The bench's own step deck at ff_cold (build/b0, head 4ef6df3) copied to build/scr_ff with vap, van,
+vxp, vxn, s1p, s1n, clsbp, clsbn, vcmfb and the switch gates saved (`cd build/scr_ff && ngspice -b
+run.sp`, about 70 s of one core). Times from PHI2 of the measured +FS conversion (75.13 ns).
+
+| t (ns) | vout (V) | vx (mV) | s1p - s1n (V) | vx CM | s1 CM | vout CM | vcmfb | event |
+|---|---|---|---|---|---|---|---|---|
+| 0.0 | 0.013 | -6 | -0.012 | 0.566 | 0.492 | 0.656 | 0.729 | PHI2 |
+| 0.2 | 0.049 | -122 | -0.012 | 0.659 | 0.489 | 0.608 | 0.700 | flip closes |
+| 0.6 | 0.078 | -124 | -0.152 | 0.659 | 0.390 | 0.651 | 0.749 | |
+| 1.2 | 0.160 | -86 | -0.231 | 0.665 | 0.410 | 0.666 | 0.759 | peak slope 0.16 V/ns |
+| 2.0 | 0.284 | -38 | -0.206 | 0.671 | 0.420 | 0.673 | 0.764 | |
+| 2.9 | 0.387 | 0 | -0.132 | 0.677 | 0.425 | 0.683 | 0.771 | crossing |
+| 3.4 | 0.420 | +11 | -0.083 | 0.681 | 0.429 | 0.689 | 0.774 | LS (overshoot 20 mV) |
+| 3.9 | 0.507 | +48 | +0.045 | | | 0.673 | 0.722 | CLS plate on vap: jump +92 mV |
+| 5.0 | 0.444 | +16 | +0.054 | | | 0.700 | 0.752 | D: error 94 to 44 mV in 1 ns |
+| 8.0 | 0.4009 | 0.2 | +0.005 | | | 0.700 | 0.752 | in the 0.8 mV band |
+| 9.5 | 0.3999 | -0.1 | +0.002 | | | 0.698 | 0.750 | undershoot 0.6 mV |
+| 21.5 | 0.4005 | +0.1 | +0.002 | | | 0.690 | 0.740 | creep back with the CM drift |
+
+What the waveforms show:
+- Flip: the summing node's common mode jumps 93 mV at the flip (0.566 to 0.659 V) while the
+  differential kick (-122 mV) is what the flip's charge sharing gives. The stage-1 outputs then fall
+  in common mode by 60 to 110 mV (0.49 to 0.38 to 0.43 V): the falling side s1p reaches 0.30 V.
+- E slope: the stage-1 differential output stops at -0.233 V although vx stays beyond -80 mV, the
+  falling side doing nearly all of it (s1p -0.19 V, s1n +0.035 V). The output slope, 0.16 V/ns at
+  its peak, is what the second stage's gm2 on that clipped, lopsided s1 swing gives into C_L (about
+  140 uA a side), not i3 (296 uA a side) and not the stage-1 slew (attempt 3). The model's E phase
+  (two poles at the E-loop AC, 30 degrees) overshoots 69 mV against 17 mV; the transistors cross
+  later (2.9 against 2.1 ns) and nearly without ringing.
+- CMFB: vcmfb rises 45 mV over E (0.729 to 0.774 V), cutting the output current sources while the
+  output common mode climbs 30 mV; in D it sags again and both drift for 15 ns afterwards.
+- LS jump: +92 mV for vap 0.42 V at E open; the model's level_shift_jump gives 86 mV here, so the
+  jump equation holds.
+- D: the error falls 94 to 44 to 16 to 5 to 0.9 mV over 4 ns (rates 0.76, 1.0, 1.2, 1.7 per ns,
+  rising), against the D loop's slower closed-loop pole of about 0.8 per ns. The creep after the
+  0.6 mV undershoot follows the output common-mode drift (0.700 to 0.690 V over 12 ns), the CMFB's
+  own settling, not the differential loop.
+
+Not finished: the clipped stage-1 swing and the CMFB's E-phase excursion are not in the model; each
+needs a block simulation (a DC sweep of the E configuration's differential input with the flip's
+common-mode step, and the CMFB's step in E) that was not built in this session.
