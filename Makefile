@@ -113,7 +113,7 @@ RESIDUE_TT := $(PLOTS)/residue_tt/spec/residue/tt/residue.txt
 HELD_TT := $(PLOTS)/held_tt/spec/held/tt/held_held.txt
 LOOP_ALL := $(PLOTS)/loop/spec/loop/ff_cold/loopi4
 .PHONY: plots plot-runs
-MODEL_PARAMS := tests/cases/model_params.json
+MODEL_PARAMS := model/params_tt.json
 plots: plot-runs layout-plot
 	python3 benches/plot.py all $(PLOTS) docs/plots --model $(MODEL_PARAMS)
 
@@ -149,3 +149,9 @@ $(DENSE): benches/convert.sp run/inputs.py run/valset_run.toml $(STAGE)
 	@mkdir -p $(RUN_DIR)
 	python3 run/inputs.py $(DENSE_INPUTS) --out $(RUN_DIR)/inputs.inc
 	signoff sim run/valset_run.toml convert --corner tt --out $(PLOTS)/residue_dense_tt
+
+# the model's figures from the nominal parameters (model/params_tt.json, written by the model
+# bench at tt) with the switch network's own Cs, Cf and CLS caps
+.PHONY: model-caps
+model-caps:
+	python3 model/valset_model.py model/params_tt.json --netlist ip/valset_swnet.spice --only gain_err_pct,inl_lsb,sfdr_db
