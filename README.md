@@ -58,42 +58,43 @@ whole-stage bench simulates its extraction.
 ## Results
 
 Every row of the specification, with the whole stage at transistor level and the core extracted
-from its layout (capacitance only). The schematic column gives the core's schematic where a run
-on it was made. The model is not built, so no figure comes from it yet.
+from its layout (capacitance only), as sign-off simulates it. The schematic column is the same stage
+with the core's schematic (runs/schematic.md); the model column is model/valset_model.py with its
+parameters from the model bench's block simulations at the same corner.
 
-| Row | Limit | Extracted core, tt | Extracted core, worst corner | Schematic | Run | State |
-|---|---|---|---|---|---|---|
-| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 17.39, ff_cold 7.80) | | CI | met |
-| residue_error | at most 1.0 mV | 0.99 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.85) | | CI | pending |
-| gain_error | within +/-0.25% at 3 sigma | nominal +0.427% (C) | 30 samples: 3-sigma span -0.11% to +0.90% (CI) | nominal +0.299% (C) | C, CI | pending |
-| pm_dm | at least 60 deg | 76.5 deg | 76.5 deg (tt); 76.5 to 78.6 | | CI | met |
-| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | | CI | met |
-| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | | CI (E) | met |
-| supply_current | at most 1600 uA at tt | 1008 uA | tt only | | CI | met |
-| function_typ | 0 faults | 0 | tt only | | CI | met |
-| function | 0 faults | 0 | 0 at every corner | | CI | met |
-| startup | at most 10 conversions | 1 | ff_cold 2 | | CI | met |
-| held_slowdown (stretch) | at least 30% | 58.8% | tt only | | CI | met |
-| core_pm_dm (drawn core alone) | at least 60 deg | 73.5 deg | ss_cold 70.1 deg (ss_hot 70.1, ff_cold 76.4) | | CI | met |
-| model_agreement | at most 15% | not built | | | | pending |
-| sfdr (stretch) | at least 66 dB | not built | | | | pending |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | | I | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not built | | | | pending |
+| Row | Limit | Extracted core, tt | Extracted core, worst corner | Schematic, worst corner | Model | Run | State |
+|---|---|---|---|---|---|---|---|
+| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 17.39, ff_cold 7.79) | ss_hot 13.35 ns | 13.63 ns tt, 18.03 ss_hot, 15.12 ss_cold, 11.00 ff_cold | CI, S, M | met |
+| residue_error | at most 1.0 mV | 0.99 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.86) | tt 0.61 mV (tt only) | | CI, S | pending |
+| gain_error | within +/-0.25% at 3 sigma | 30 samples: 3-sigma span -0.04% to +0.82% | tt only | nominal +0.30% (C) | nominal +0.56% | CI, C, M | pending |
+| pm_dm | at least 60 deg | 76.5 deg | tt 76.5 deg (76.5 to 78.6) | tt 81.6 deg | | CI, S | met |
+| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | ff_cold 92.5 deg | | CI, S | met |
+| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | ss_hot 250 uV | kT/C 182 uV and amplifier 121 uV at tt | CI, S, M | met |
+| supply_current | at most 1600 uA at tt | 1008 uA | tt only | 1050 uA | | CI, S | met |
+| model_agreement | at most 15% | 0.9% | ff_cold 41.1% (ss_cold 13.1, ss_hot 5.4) | | model against the extracted stage | CI | pending |
+| sfdr (stretch) | at least 66 dB | 60.9 dB | 60.9 dB at tt and ff_cold (64.3 at ss_cold) | | worst of 8 mismatch draws; median 63.4 dB at tt | CI (M) | missed, stretch |
+| function_typ | 0 faults | 0 | tt only | 0 | | CI, S | met |
+| function | 0 faults | 0 | 0 at every corner | 0 at tt | | CI, S | met |
+| startup | at most 10 conversions | 1 | ff_cold 2 | 1 at every corner | | CI, S | met |
+| held_slowdown (stretch) | at least 30% | 58.7% | tt only | 107% | | CI, S | met |
+| core_pm_dm (drawn core alone) | at least 60 deg | 73.5 deg | ss_cold 70.1 deg (ss_hot 70.1, ff_cold 76.4) | | | CI | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | | the expected LS and D edges are the model's (model/sequencer.py) | CI | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0; 0.797 ns; 0.118 ns | slow and fast Liberty corners, 5% derate | | | CI | met |
 
-Runs, all on 2026-12-24. CI is the clean-clone `bash .ci/run` of commit 6dfb41f, whose
-`signoff run signoff/valset.toml` and `signoff run signoff/valset_core.toml` gave every row of this
-tree at every corner (38 minutes on 8 cores, 195 core-minutes of benches); C is a single bench on
-the same tree.
+Runs, all on 2026-12-24. CI is the clean-clone `bash .ci/run` of commit f332024, whose `signoff run
+signoff/valset.toml` and `signoff run signoff/valset_core.toml` gave every row of this tree at every
+corner (36 minutes on 8 cores, 187.4 core-minutes of benches).
 
 | Run | Command |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of 6dfb41f (`signoff run signoff/valset.toml`, every corner, 30 mismatch samples) |
-| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0` (nominal, extracted core), and the same with `--schematic` for the schematic column |
-| E | the noise bench of the CI run: .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C (the full band at the output pins is printed as wide_noise_uv, 230 to 275 uV) |
-| I | `make logic` (also run by CI) |
+| CI | `bash .ci/run` on a clean clone of f332024 (`signoff run signoff/valset.toml`, every corner, 30 mismatch samples; the noise bench's figure is an estimate: .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C) |
+| M | the model bench of the CI run (`model` in signoff/valset.toml, `python3 model/bench.py` at each corner): model figures beside the transistors' |
+| S | `signoff sim signoff/valset.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 3` (held and residue at tt), runs/schematic.md |
+| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0 --schematic` (nominal), runs/gain_error.md |
 
 The pending reasons are in `signoff/pending`, which CI prints; the attempts at the pending rows are
-in runs/. The crossings outside CI are in runs/crossings.md.
+in runs/ (residue_error.md, gain_error.md, model_agreement.md). The crossings outside CI are in
+runs/crossings.md, CI's cost in runs/ci_cost.md.
 
 ## Using it
 
@@ -110,6 +111,9 @@ means that everything that failed is on the pending list.
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow and prints its violations and slacks (below) |
 | `make sim BENCH=settle CORNER=ss_hot` | runs one bench at one corner |
 | `make plot` | redraws docs/plots/full_scale_tt.png from a settle run at tt |
+| `make plots` | runs the benches the datasheet's plots name (outside CI) and redraws every plot in docs/plots |
+| `make residue-dense` | 23 inputs through the convert bench at tt, drawn as docs/plots/residue_dense.png (about 25 core-minutes) |
+| `make model-caps` | prints the model's gain error, INL and SFDR from model/params_tt.json with the switch network's own capacitors |
 | `make layout-plot` | redraws docs/plots/valset_core_layout.png from the drawn core |
 | `make headroom` | prints Vds - Vdsat of the core's stacked devices at each corner, on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes runs/crossings.md |

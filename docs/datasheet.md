@@ -76,7 +76,41 @@ layout (capacitance only), as sign-off simulates it; "Schematic" is the same sta
 schematic; "Model" is model/valset_model.py with its parameters from block simulations at the same
 corner. The worst corner is the extracted stage's.
 
-ROWS_TABLE
+| Row | Limit | Extracted core, tt | Extracted core, worst corner | Schematic, worst corner | Model | Run | State |
+|---|---|---|---|---|---|---|---|
+| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 17.39, ff_cold 7.79) | ss_hot 13.35 ns | 13.63 ns tt, 18.03 ss_hot, 15.12 ss_cold, 11.00 ff_cold | CI, S, M | met |
+| residue_error | at most 1.0 mV | 0.99 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.86) | tt 0.61 mV (tt only) | | CI, S | pending |
+| gain_error | within +/-0.25% at 3 sigma | 30 samples: 3-sigma span -0.04% to +0.82% | tt only | nominal +0.30% (C) | nominal +0.56% | CI, C, M | pending |
+| pm_dm | at least 60 deg | 76.5 deg | tt 76.5 deg (76.5 to 78.6) | tt 81.6 deg | | CI, S | met |
+| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | ff_cold 92.5 deg | | CI, S | met |
+| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | ss_hot 250 uV | kT/C 182 uV and amplifier 121 uV at tt | CI, S, M | met |
+| supply_current | at most 1600 uA at tt | 1008 uA | tt only | 1050 uA | | CI, S | met |
+| model_agreement | at most 15% | 0.9% | ff_cold 41.1% (ss_cold 13.1, ss_hot 5.4) | | model against the extracted stage | CI | pending |
+| sfdr (stretch) | at least 66 dB | 60.9 dB | 60.9 dB at tt and ff_cold (64.3 at ss_cold) | | worst of 8 mismatch draws; median 63.4 dB at tt | CI (M) | missed, stretch |
+| function_typ | 0 faults | 0 | tt only | 0 | | CI, S | met |
+| function | 0 faults | 0 | 0 at every corner | 0 at tt | | CI, S | met |
+| startup | at most 10 conversions | 1 | ff_cold 2 | 1 at every corner | | CI, S | met |
+| held_slowdown (stretch) | at least 30% | 58.7% | tt only | 107% | | CI, S | met |
+| core_pm_dm (drawn core alone) | at least 60 deg | 73.5 deg | ss_cold 70.1 deg (ss_hot 70.1, ff_cold 76.4) | | | CI | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | | the expected LS and D edges are the model's (model/sequencer.py) | CI | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0; 0.797 ns; 0.118 ns | slow and fast Liberty corners, 5% derate | | | CI | met |
+
+The noise row is an estimate: ngspice has no periodic noise analysis, so it is .noise of the
+damped phase read across the next stage's sampling capacitor, plus kT/C. The pending rows, with
+their reasons, are in signoff/pending; their attempts are in runs/.
+
+Blocks, each from its own bench on the schematic, 2026-12-24:
+
+| Block | Figure | Value | Run |
+|---|---|---|---|
+| valset_zcd | delay at 0.1 V/ns; from enable at ss_cold | 0.314 ns; 0.427 ns | `signoff sim signoff/valset.toml zcd --corner C` |
+| valset_zcd | hysteresis | 1.80 mV | same |
+| valset_subadc | decision from PHI1E at 1 mV (strobe a kit delay cell after PHI1E) | 0.84 ns; 1.53 ns at ss_cold | `... subadc --corner C` |
+| valset_subadc | threshold error, systematic | 0.75 mV; 3.5 mV at ss_cold | same |
+| valset_seq | detector edge to LS | 0.158 ns; 0.253 ns at ss_hot | `... seq --corner C`, transistor level |
+| valset_seq | average current from VDDD | 48 uA | same |
+| valset_seq | synthesised size | 46 kit cells, 476 transistors | `make` |
+| valset_core | drawn area, wiring capacitance | 151 x 94 um, 770 fF | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
 
 ## Plots
 
@@ -129,4 +163,15 @@ one's, less one. At tt the held run reaches its band at 21.4 ns, against 13.5 ns
 
 ## Runs
 
-RUNS_TABLE
+All on 2026-12-24. CI is the clean-clone `bash .ci/run` of commit f332024: `signoff run` on
+signoff/valset.toml (SIGNOFF OPEN: residue_error, gain_error and model_agreement pending) and on
+signoff/valset_core.toml (SIGNOFF PASS: DRC 0, LVS match, core_pm_dm met), 36 minutes on 8 cores,
+187.4 core-minutes of benches; the three planted faults of the stage and the layout fault of the core
+were caught. Plots name their own runs in their footers.
+
+| Run | Command |
+|---|---|
+| CI | `bash .ci/run` on a clean clone of f332024 (`signoff run signoff/valset.toml`, every corner, 30 mismatch samples; the noise bench's figure is an estimate: .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C) |
+| M | the model bench of the CI run (`model` in signoff/valset.toml, `python3 model/bench.py` at each corner): model figures beside the transistors' |
+| S | `signoff sim signoff/valset.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 3` (held and residue at tt), runs/schematic.md |
+| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0 --schematic` (nominal), runs/gain_error.md |

@@ -36,3 +36,28 @@ figures are read near the edge or on steps of up to full scale. The mismatch ben
 
 At ss_cold the residue, settle and start-up decks take their operating point from ngspice's
 transient fallback ("Transient op started"), at either tolerance: the review's V10, still open.
+
+## Clean-clone CI of f332024 (2026-12-24), by bench
+
+Exit 0, 36 minutes on 8 cores. The stage's config ended SIGNOFF OPEN, the core's SIGNOFF PASS.
+
+| Bench | Core-minutes |
+|---|---|
+| residue, 4 corners | 62.4 |
+| mismatch, 30 samples at reltol 1e-3 | 51.6 |
+| settle, 4 corners | 14.0 |
+| planted CLS fault (residue at tt) | 13.9 |
+| planted Cf fault (residue at tt) | 13.8 |
+| model, 4 corners | 11.4 |
+| startup, 4 corners at reltol 1e-3 | 11.0 |
+| held | 4.7 |
+| loop, noise | 3.4 |
+| flow | 1.0 |
+| logic and the planted logic fault | 0.0 |
+| core_loop (signoff/valset_core.toml) | 0.2 |
+| total | 187.4 |
+
+The longest run was 16.3 minutes. A command bench is counted by its wall time: the model bench runs
+its three decks side by side (152 to 249 s of ngspice CPU a corner in the runs of 2026-12-24, against
+155 to 191 s of wall time here) and the flow two OpenROAD threads, so the cores spent are about 3
+core-minutes more than the count, about 190.
