@@ -303,3 +303,15 @@ any corner and counts 1 conversion everywhere, but the second conversion's error
 CMFB's error halves only each cycle. The benches that read from the second conversion would move,
 so it was not adopted (`signoff sim signoff/valset.toml startup --corner tt,ss_hot,ss_cold,ff_cold`
 with the deck's tran given `uic`, 2026-12-24). V10 stays open.
+
+## Model's settling 41 % slow at ff_cold
+Symptom: the model bench gives settle_ns 11.00 ns at ff_cold against the transistors' 7.79 ns
+(gap 41 %), while tt, ss_hot and ss_cold lie within 0.9 to 13.1 %.
+Cause: the model's estimation phase is the small-signal two-pole loop capped by a slew rate. On the
+transistors at ff_cold the flip lifts the summing node's common mode by 93 mV, the stage-1
+differential output clips lopsided at -0.23 V, and the second stage drives that clipped swing into
+the output at 0.16 V/ns: LS comes later (3.35 against 2.51 ns) with 17 mV of overshoot against the
+model's 69 mV. After D the CMFB's drift moves the output for about 15 ns.
+Fix: open. Three recorded attempts (runs/model_agreement.md) change neither gap enough; the clipped
+stage-1 swing and the CMFB's excursion each need a block simulation of their own before they can
+enter the model. The row stays pending.
