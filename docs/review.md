@@ -19,7 +19,7 @@ specification row.
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 248 uV at every corner |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | covered at tt: pm_hold_deg 57 to 64 deg over corners; held slowdown 58.8% |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
-| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | covered: the clean-clone `bash .ci/run` of f332024 (2026-12-24) took 36 minutes on 8 cores and 187.4 core-minutes counted by .ci/bench_minutes.py (budget 200), longest run 16.3 min (the planted CLS fault's residue run); the count takes a command bench's wall time, so the model bench's three parallel decks and the flow's two threads add about 3 more (runs/ci_cost.md). The earlier runs took 195 and 218; the cost moves about 15 % with the machine's load |
+| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | open, at the edge of the budget: two clean-clone `bash .ci/run` of 2026-12-24 with the same circuits, on f332024 and 9122a01, took 36 and 37 minutes on 8 cores and 187.4 and 198.9 core-minutes by .ci/bench_minutes.py's count (budget 200), longest runs 16.3 and 17.8 min; the count takes a command bench's wall time, and the model bench's parallel decks and the flow's two threads add about 3, so the second run spent about 202. The mismatch and start-up decks run at reltol 1e-3 (runs/ci_cost.md); the next levers are the residue deck's length and the planted faults' residue runs |
 | R12 | loop bench operating point undefined | lesser | bias-only DC paths, stated in the bench | loop and noise benches: no transient fallback at any corner | covered |
 | R13 | output jump at LS | lesser | small CMFB sense caps; the jump is inside the D budget | settle bench, datasheet plot | covered |
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
@@ -27,7 +27,7 @@ specification row.
 | V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | loop bench prints headroom_mv (smallest Vds - Vdsat of the stacked devices) | covered: 55.5 mV at ss_hot (the least), 59 to 81 mV elsewhere, `make headroom` |
 | V4 | E to LS not break-before-make | serious | LS decoded from the E switch's own enables; E gates turned off fast | settle bench prints ls_charge_pct | open: 0.3 to 0.5% at ss_hot and ss_cold, 4.0 to 4.5% at tt and ff_cold (in size, CI run of f332024), where the benches' bootstrapped next stage sits on the output island |
 | V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | covered: settle and residue at ss_cold |
-| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | covered: the same run as R11 (187.4 core-minutes counted, about 190 with the parallel decks, 36 minutes on 8 cores); the mismatch and start-up decks run at reltol 1e-3 where their figures match the 1e-4 runs (runs/ci_cost.md) |
+| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | open: the same runs as R11 (187.4 and 198.9 core-minutes counted, about 190 and 202 spent; 36 and 37 minutes on 8 cores) |
 | V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |

@@ -61,3 +61,7 @@ The longest run was 16.3 minutes. A command bench is counted by its wall time: t
 its three decks side by side (152 to 249 s of ngspice CPU a corner in the runs of 2026-12-24, against
 155 to 191 s of wall time here) and the flow two OpenROAD threads, so the cores spent are about 3
 core-minutes more than the count, about 190.
+
+A second clean-clone CI, of 9122a01 (docs changed only), gave the same figures in 37 minutes and
+198.7 + 0.2 core-minutes by the count (longest run 17.8 min), about 202 with the parallel decks: the
+budget holds with no margin, so V6 stays open in docs/review.md.
