@@ -315,3 +315,29 @@ model's 69 mV. After D the CMFB's drift moves the output for about 15 ns.
 Fix: open. Three recorded attempts (runs/model_agreement.md) change neither gap enough; the clipped
 stage-1 swing and the CMFB's excursion each need a block simulation of their own before they can
 enter the model. The row stays pending.
+
+## Sequencer flow stopped in the power grid, placement and timing repair
+Symptom: the stock flow stopped on PDN-0185 (insufficient width), then IFP-0028 (core origin off
+the row grid, one row lost), RSZ-3006 on net clr_n, and judged hold at the fast corner with slow
+delays up to the clock gate.
+Cause: the stock grid's top-metal straps need 53.6 um of core each way; the core's y origin was not
+on the 3.78 um row grid; clr_n's fanout of 9 exceeds the Liberty limit of 8 and the resizer cannot
+split a net at a do-not-touch latch; a generated clock on the clock gate's output mixes the two
+corners' latencies in one session.
+Fix: a 57.6 x 56.7 um core at (17.28, 18.90); the two latches left unmarked (a final check
+confirms their kit cells survive); no generated clock, CLK320 passes through the gate; the timing
+repair after the clock tree runs with set_propagated_clock (flow/post_cts.tcl).
+
+## Logic bench read an unknown field as a number
+Symptom: a case line holding `x` passed the bench's check of the generated case file.
+Cause: `$sscanf %d` reads `x` into an integer field.
+Fix: four-state fields and `$isunknown` on each; a missing, short or garbled case file counts as
+failures. The bench now prints its figures and exits 0 on misses, so a planted fault shows as a
+figure and not a crash; `make test` checks both figures itself.
+
+## Datasheet plot named the wrong corner; the dense residue run timed out
+Symptom: a settle plot's footer said "ss" for ss_hot; a 40-input convert run was stopped by the
+bench's 30-minute time-out.
+Cause: a run's deck names only the process; 40 conversions take more than 30 minutes at tt.
+Fix: the corner is read from the run folder and checked against the deck; `make residue-dense`
+converts 23 inputs (about 27 minutes).
