@@ -6,8 +6,8 @@
 * At ff_cold the pair's drain may sit only Vgs1 + Vgs2 - VCMI (about 0.16 V) over the tail, so
 * the stage is cascoded on the PMOS side only.
 XMt    tail vbn vss vss sg13_lv_nmos w=80u l=1u ng=16       ; 200 uA, 20x the IREF diode, vdss 0.13 V
-XM1a   s1n vxp tail vss sg13_lv_nmos w=53.2u l=0.4u ng=8    ; 100 uA, gm/Id 17, gm1 1.7 mS; low Vgs leaves the tail room
-XM1b   s1p vxn tail vss sg13_lv_nmos w=53.2u l=0.4u ng=8    ; matched to XM1a
+XM1a   s1n vxp tail vss sg13_lv_nmos w=40u l=0.4u ng=8    ; 100 uA, gm/Id 17, gm1 1.7 mS; low Vgs leaves the tail room
+XM1b   s1p vxn tail vss sg13_lv_nmos w=40u l=0.4u ng=8    ; matched to XM1a
 
 * stage-1 loads: fixed part plus a part steered by the local CM loop
 XMla   pa vbp vdda vdda sg13_lv_pmos w=42.4u l=0.5u ng=8    ; 80 uA, 59 to 85 over corners, vdss 0.15 V at ss_cold
@@ -18,6 +18,10 @@ XMpca  s1n vbcp pa vdda sg13_lv_pmos w=20u l=0.2u ng=4      ; cascode, doubles s
 XMpcb  s1p vbcp pb vdda sg13_lv_pmos w=20u l=0.2u ng=4      ; matched
 XCsp   s1p vss cap_cmim w=11.5u l=11.5u                     ; 0.2 pF: makes s1 the local CM loop's dominant pole
 XCsn   s1n vss cap_cmim w=11.5u l=11.5u                     ; matched
+
+* stage-1 cross-coupled pair: a negative conductance against the pair's output conductance
+XMxa   s1n s1p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1      ; mirror of the vcm1ref replica
+XMxb   s1p s1n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1      ; matched
 
 * stage-1 local CM loop: two sense pairs against the stage-2 replica level
 * A fifth of the load is steered, with range for the fixed part's 59 to 85 uA over corners.
@@ -31,10 +35,17 @@ XMdx   cmx cmx vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1      ; dummy diode, keeps
 XMdy   cmg cmg vdda vdda sg13_lv_pmos w=1.34u l=0.5u ng=1   ; 5 uA at balance, mirrors 7.5x: 0 to 75 uA range
 
 * stage 2: NMOS common source, PMOS sources set by the CMFB
-XM2p   vap s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 230 uA at the replica's Vgs (narrower, so weaker), gm2 1.9 mS
-XM2n   van s1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; matched
-XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; 230 uA, gm/Id 8, 0.2 V headroom at 1.08 V
-XM3n   van vcmfb vdda vdda sg13_lv_pmos w=36u l=0.3u ng=6   ; matched
+XM2p   d2p s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 230 uA at the replica's Vgs (narrower, so weaker), gm2 1.9 mS
+XM2n   d2n s1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; matched
+XM4p   vap vbcn d2p vss sg13_lv_nmos w=28u l=0.3u ng=4      ; cascode
+XM4n   van vbcn d2n vss sg13_lv_nmos w=28u l=0.3u ng=4      ; matched
+XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; 230 uA
+XM3n   van vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; matched
+
+* stage-2 cascode bias
+XMbc   vbcn vbp vdda vdda sg13_lv_pmos w=5.34u l=0.5u ng=1  ; 10 uA from the load bias
+XMbd   vbcn vbcn rbc vss sg13_lv_nmos w=1.14u l=0.3u ng=1   ; cascode replica
+XRbc   rbc vss vss rppd w=0.5u l=60u b=0                    ; 31 kohm
 
 * Miller Cc: switched at the stage-1 plate, explicit nulling resistor, bottom plate on vap
 * The switch gates are bootstrapped by their drivers to about 0.8 VDD over the switched node.
