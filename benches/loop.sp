@@ -47,12 +47,6 @@ repeat 5
   let fb = v(fbs)
   let vref1 = v(vcm1ref)
   echo "# phase $k: vcmfb $&fb V, vap CM $&vapcm V, stage-1 CM $&s1cm V, vcm1ref $&vref1 V"
-  if $k = 0
-    * DC gain: the caps leave no DC path round the loop, so the injection source sees it open
-    tf v(vap,van) Vzp
-    let a0 = 20*log10(abs(transfer_function))
-    echo "a0_db = $&a0"
-  end
 
   * voltage injection, then current injection
   if $dm > 0.5
@@ -92,5 +86,44 @@ repeat 5
   let kk = $k + 1
   set k = "$&kk"
 end
+
+* low-frequency loop gain of the D configuration, with the amplifier's gain and the CLS divider
+* The bias-only resistors go to 10 Gohm so that the summing and output nodes' caps, not the
+* resistors, set their loads above 100 Hz; the sweep lies below the dominant pole (0.1 MHz and up).
+alterparam c_phi1 = 0
+alterparam c_phi1e = 0
+alterparam c_phi2 = 1
+alterparam c_ls = 1
+alterparam c_comp = 1
+alterparam c_holdc = 0
+alterparam c_en = 0
+alterparam c_en1 = 1
+alterparam rbias = 10G
+alterparam idm = 0
+alterparam vcmac = 0
+alterparam icmac = 0
+alterparam vdm = 1
+reset
+ac dec 10 1e3 1e4
+let tv = -(v(xps)-v(xns))/(v(xpc)-v(xnc))
+let amp = (v(vap)-v(van))/(v(xpc)-v(xnc))
+let cls = (v(voutp)-v(voutn))/(v(vap)-v(van))
+let re = real(tv)
+let im = imag(tv)
+wrdata loopv_lf re im
+let a0re = real(amp)
+let a0im = imag(amp)
+let clsre = real(cls)
+let clsim = imag(cls)
+wrdata loopa_lf a0re a0im clsre clsim
+alterparam vdm = 0
+alterparam idm = 1
+reset
+ac dec 10 1e3 1e4
+let iy = i(vzp) - i(vzn)
+let ti = iy/(2 - iy)
+let re = real(ti)
+let im = imag(ti)
+wrdata loopi_lf re im
 .endc
 .end

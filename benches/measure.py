@@ -423,6 +423,40 @@ def gain_beyond(frequency, gain, crossing, factor=2.0):
 
 
 LOOP_PHASES = ("dm_d", "cm_d", "cm_e", "cm_phi1", "dm_hold")
+FLAT_SHARE = 0.05
+
+
+def flat_value(frequency, value, what):
+    """A low-frequency figure at the sweep's middle frequency, where the sweep shows it flat."""
+    magnitude = np.abs(value)
+    middle = magnitude[len(magnitude) // 2]
+    if not middle > 0:
+        raise MeasureError(f"{what} is zero at {frequency[len(frequency) // 2]:.3g} Hz")
+    spread = np.max(np.abs(magnitude / middle - 1))
+    if spread > FLAT_SHARE:
+        raise MeasureError(f"{what} moves by {spread * 100:.1f}% over {frequency[0]:.3g} to {frequency[-1]:.3g} Hz: "
+                           "a pole or the bias resistors inside the sweep")
+    return float(middle)
+
+
+def loop_gain_static(directory):
+    """A0, beta and A0 beta of the damped-phase loop from its low-frequency sweep.
+
+    T = A0 kcls beta round the loop: A0 from the summing node to vap, kcls the CLS divider from vap
+    to vout, and beta from vout back to the summing node with the input pair's own capacitance
+    (Cgs and the Miller-multiplied Cgd), which only the double injection's T contains.
+    """
+    voltage = load(os.path.join(directory, "loopv_lf"), "frequency")
+    current = load(os.path.join(directory, "loopi_lf"), "frequency")
+    parts = load(os.path.join(directory, "loopa_lf"), "frequency")
+    frequency, gain = loop_gain(voltage, current)
+    if not np.allclose(frequency, parts["time"]):
+        raise MeasureError("the loop and its parts were swept at different frequencies")
+    loop = flat_value(frequency, gain, "the loop gain")
+    a0 = flat_value(frequency, column(parts, "a0re") + 1j * column(parts, "a0im"), "the amplifier's gain")
+    kcls = flat_value(frequency, column(parts, "clsre") + 1j * column(parts, "clsim"), "the CLS divider")
+    a0beta = loop / kcls
+    return a0, a0beta / a0, a0beta
 
 
 def run_loop(directory, args):
@@ -442,6 +476,10 @@ def run_loop(directory, args):
         if phase == "dm_d":
             report("dm_crossings", count)
             report("dm_gain_beyond", beyond)
+    a0, beta, a0beta = loop_gain_static(directory)
+    report("a0_db", 20 * math.log10(a0))
+    report("beta", beta)
+    report("a0beta", a0beta)
     report("fc_dm_mhz", crossings["dm_d"] / 1e6)
     report("pm_dm_deg", margins["dm_d"])
     report("pm_cm_deg", min(margins["cm_d"], margins["cm_e"], margins["cm_phi1"]))

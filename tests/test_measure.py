@@ -205,6 +205,66 @@ def write_injections(tmp_path, index, frequency, tv, ti):
         with open(tmp_path / f"loop{kind}{index}", "w") as handle:
             handle.write("frequency re im\n")
             np.savetxt(handle, np.column_stack([frequency, value.real, value.imag]))
+    if not (tmp_path / "loopa_lf").exists():
+        write_static(tmp_path, lambda f: np.full(len(f), 300.0 + 0j), 2000.0, 0.5)
+
+
+def write_static(tmp_path, loop, a0, kcls):
+    """The low-frequency sweep: loop(frequency) as Tv with an ideal current injection, A0 and kcls."""
+    frequency = np.logspace(3, 4, 11)
+    write_injections_lf(tmp_path, frequency, loop(frequency), np.full(11, 1e12 + 0j))
+    with open(tmp_path / "loopa_lf", "w") as handle:
+        handle.write("frequency a0re a0im clsre clsim\n")
+        np.savetxt(handle, np.column_stack([frequency, np.full(11, -a0), np.zeros(11),
+                                            np.full(11, kcls), np.zeros(11)]))
+
+
+def write_injections_lf(tmp_path, frequency, tv, ti):
+    for kind, value in (("v", tv), ("i", ti)):
+        with open(tmp_path / f"loop{kind}_lf", "w") as handle:
+            handle.write("frequency re im\n")
+            np.savetxt(handle, np.column_stack([frequency, value.real, value.imag]))
+
+
+def loop_files(tmp_path):
+    frequency = np.logspace(3, 11, 801)
+    for index in range(5):
+        write_injections(tmp_path, index, frequency, two_pole(frequency, 1000, 1e5, 1e8), np.full(801, 1e12 + 0j))
+
+
+def test_loop_static_gain_known_answer(tmp_path, capsys):
+    # T = 300 with A0 = 2000 and the CLS divider 0.5: A0 beta = 600, beta = 0.3, A0 = 66.02 dB
+    loop_files(tmp_path)
+    write_static(tmp_path, lambda f: np.full(len(f), 300.0 + 0j), 2000.0, 0.5)
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["a0beta"] == pytest.approx(600, rel=1e-3)
+    assert found["beta"] == pytest.approx(0.3, rel=1e-3)
+    assert found["a0_db"] == pytest.approx(66.02, abs=0.01)
+
+
+def test_loop_static_gain_combines_both_injections(tmp_path, capsys):
+    # Tv = 600, Ti = 600: 1/(1+T) = 2/601, so T = 299.5
+    loop_files(tmp_path)
+    frequency = np.logspace(3, 4, 11)
+    write_static(tmp_path, lambda f: np.full(len(f), 600.0 + 0j), 1000.0, 0.5)
+    write_injections_lf(tmp_path, frequency, np.full(11, 600.0 + 0j), np.full(11, 600.0 + 0j))
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    assert figures(capsys)["a0beta"] == pytest.approx(599, rel=1e-3)
+
+
+def test_loop_static_gain_fails_on_a_pole_in_the_sweep_or_a_missing_file(tmp_path, capsys):
+    loop_files(tmp_path)
+    write_static(tmp_path, lambda f: 300.0 / (1 + 1j * f / 3e3), 2000.0, 0.5)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    write_static(tmp_path, lambda f: np.full(len(f), 300.0 + 0j), 2000.0, 0.5)
+    (tmp_path / "loopa_lf").unlink()
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    write_static(tmp_path, lambda f: np.full(len(f), 300.0 + 0j), 2000.0, 0.5)
+    with open(tmp_path / "loopi_lf", "w") as handle:
+        handle.write("frequency re im\n1e3 nan 0\n")
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    capsys.readouterr()
 
 
 def test_loop_phase_margin_known_answer(tmp_path, capsys):
