@@ -12,11 +12,11 @@ Vcmi cmi0 0 0.65
 Rcmi cmi0 vcmi 25
 
 * bias and common-mode feedback of the stage
-Xbias iref vbz vbp vbcp vcm1ref vbref vdda 0 valset_bias
+Xbias iref vbz vbp vbcp vcm1ref vdda 0 valset_bias
 Vp1 phi1 0 0
 Vp2 phi2 0 {vddd}
 Vdd2 vddd 0 {vddd}
-Xcmfb vap van vcm vbref vcmfb phi1 phi2 vdda vddd 0 valset_cmfb
+Xcmfb vap van voutp voutn vcmfb phi1 vdda vddd 0 valset_cmfb
 
 * the core, damped phase: Miller Cc and the LS switches closed, E, PHI1 and HOLDC open
 * Each closed switch gate sits vboost over the node it passes and follows it, as its bootstrap
@@ -58,12 +58,13 @@ Izn 0 xnc DC 0 AC {idm} 180
 
 * bias-only DC paths
 * The summing nodes, the outputs and vcmfb have no DC path through capacitors. Each gets a very
-* large resistor to its level, vcmfb through a 0.16 Hz filter to where the SC CMFB holds it.
+* large resistor to its level, vcmfb through a 0.16 Hz filter to where the CMFB's PHI1 diode
+* leaves it, the stage-2 balance with vap at VCM.
 Rxp xps vcmi 1G
 Rxn xns vcmi 1G
 Rop voutp vcm 1G
 Ron voutn vcm 1G
-Bfb vfbn 0 V=(v(vap)+v(van))/2-v(vcm)+v(vbref)
+Bfb vfbn 0 V=v(vcmfb)+(v(vap)+v(van))/2-v(vcm)
 Rff vfbn vfbf 1k
 Cff vfbf 0 1m
 Rfb vcmfb vfbf 100Meg

@@ -1,7 +1,7 @@
 * VALSET small-signal frame: the blocks joined at their ports, switches held at DC levels
 * The c_* parameters (0 or 1) set the phase. The summing nodes, the outputs and vcmfb have no
 * DC path through capacitors, so each gets a very large resistor to its level for the bias only.
-* vcmfb's level is where the SC CMFB holds it in steady state (vap CM - vcmfb = VCM - vbref),
+* vcmfb's level is where the CMFB's PHI1 diode leaves it, the stage-2 balance with vap at VCM,
 * through a 0.16 Hz filter and 100 Mohm, so that path holds under 1% of the loop gain from 1 MHz,
 * where the analysis starts. rshunt gives the floating plates of the open switches a DC path,
 * without which the operating point falls back to a pseudo-transient one that never charges the
@@ -39,7 +39,7 @@ Vdp dp 0 0
 Vdn dn 0 0
 
 * the blocks, broken at vx (differential loop) and at vcmfb (common-mode loop)
-Xbias iref vbz vbp vbcp vcm1ref vbref vdda 0 valset_bias
+Xbias iref vbz vbp vbcp vcm1ref vdda 0 valset_bias
 Xsw vinp vinn xps xns voutp voutn clsbp clsbn vcm vcmi vrefp vrefn phi1 phi1e phi2 dp dn
 + comp holdc ls s1p s1n vap van dphi1 dphi1b dgcp dgcn dghp dghn dgep dgen dglv dglp dgln
 + vdda vddd 0 valset_swnet
@@ -83,7 +83,7 @@ Bgz xsw.gz 0 V={c_phi2}*(v(vcm)+{vboost})
 Bgip xsw.gip 0 V={c_phi1}*(v(vinp)+{vboost})
 Bgin xsw.gin 0 V={c_phi1}*(v(vinn)+{vboost})
 Bgt xsw.gt 0 V={c_phi1e}*(v(vcmi)+{vboost})
-Xcmfb vap van vcm vbref fbs phi1 phi2 vdda vddd 0 valset_cmfb
+Xcmfb vap van voutp voutn fbs phi1 vdda vddd 0 valset_cmfb
 Xzcd xps xns en en1 zcdo vbz vdda 0 valset_zcd
 Xzl zcdl zcdo vddd 0 sg13g2_inv_1
 
@@ -112,7 +112,7 @@ Rxp xps vcmi {rbias}
 Rxn xns vcmi {rbias}
 Rop voutp vcm {rbias}
 Ron voutn vcm {rbias}
-Bfb vfbn 0 V=(v(vap)+v(van))/2-v(vcm)+v(vbref)
+Bfb vfbn 0 V=v(fbs)+(v(vap)+v(van))/2-v(vcm)
 Rff vfbn vfbf 1k
 Cff vfbf 0 1m
 Rfb fbs vfbf 100Meg

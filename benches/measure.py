@@ -18,11 +18,15 @@ EARLY_LS_ALLOWANCE = 20e-3
 SAMPLE_NS = 22.0
 MARGIN_NS = 0.1
 LAST_READ_NS = 22.5
-# nominal capacitors of the output island, per side: Cf, the CLS cap and the next stage
+# nominal capacitors of the output island, per side: Cf, the CLS cap, the next stage and the
+# CMFB's output sense cap (its far plate, vcmfb, is common to both sides and drops out)
 CF = 0.5e-12
 CCLS = 1.0e-12
 CNEXT = 0.5e-12
+CSO = 0.15e-12
 LS_SETTLED_NS = 1.0
+# the output's common mode is read just before the next stage freezes its charge (22.0 ns)
+CM_READ_NS = 21.9
 
 
 class MeasureError(Exception):
@@ -227,11 +231,13 @@ def run_residue(wave, args):
 
 
 def island_charge(wave, t):
-    """Differential charge on the plates of the output island: Cf, the CLS cap and the next stage."""
+    """Differential charge on the plates of the output island: Cf, the CLS cap, the next stage and
+    the CMFB's output sense cap."""
     charge = 0.0
     for side, sign in (("p", 1), ("n", -1)):
         out = at(wave, f"vout{side}", t)
         charge += sign * (CF * (out - at(wave, f"vx{side}", t)) + CCLS * (out - at(wave, f"clsb{side}", t))
+                          + CSO * out
                           + CNEXT * (at(wave, f"ns{side}", t) - at(wave, f"nb{side}", t)))
     return charge
 
@@ -260,8 +266,9 @@ def e_open_time(wave, ls_edge):
 def ls_charge_pct(wave, ls_edge):
     """Change of the output island's charge across the LS edge, in percent of the CLS cap's charge.
 
-    The vout island is Cf, the CLS cap and the next stage's capacitor with its switch. Once E opens,
-    nothing but the CLS cap's far plate (moving from VCM to vap as LS closes) is connected to it,
+    The vout island is Cf, the CLS cap, the next stage's capacitor with its switch and the CMFB's
+    output sense cap (whose far plate moves in common mode only). Once E opens, nothing but the
+    CLS cap's far plate (moving from VCM to vap as LS closes) is connected to it,
     so its charge must not change. It is taken where E opens (e_open_time) and 1 ns after the LS
     edge; an E switch that still conducts while LS closes drains the CLS cap through vap and
     shows here.
@@ -295,6 +302,12 @@ def decay_ns(wave, comp_edge, stop, final):
     return -1e9 / slope
 
 
+def output_cm(wave, start):
+    """Common mode of the stage output against the bench's VCM pin, CM_READ_NS after PHI2 rises."""
+    t = start + CM_READ_NS * 1e-9
+    return (at(wave, "voutp", t) + at(wave, "voutn", t)) / 2 - at(wave, "vcm", t)
+
+
 def run_settle(wave, args):
     starts, high = conversions(wave, args.skip)
     worst_settle = 0.0
@@ -302,6 +315,8 @@ def run_settle(wave, args):
     worst_vap = 0.0
     worst_charge = 0.0
     worst_tau = 0.0
+    worst_cm = 0.0
+    worst_past = 0.0
     for start in starts:
         settle, final = settle_time(wave, start)
         stop = start + SAMPLE_NS * 1e-9
@@ -318,17 +333,25 @@ def run_settle(wave, args):
             if comp_edge is None:
                 raise MeasureError(f"no COMP after LS in the conversion at {start * 1e9:.1f} ns")
             charge = ls_charge_pct(wave, ls_edge)
+            # run-past: how far beyond its final value E left the output, the error D corrects
+            past = (at(wave, "vout", e_open_time(wave, ls_edge)) - final) * math.copysign(1, final)
             tau = decay_ns(wave, comp_edge, start + (SAMPLE_NS - MARGIN_NS) * 1e-9, final)
-            line += f" charge across LS {charge:+.2f}% tau_d {tau:.2f} ns"
+            cm = output_cm(wave, start)
+            line += (f" run-past at E-open {past * 1e3:+.2f} mV charge across LS {charge:+.2f}%"
+                     f" tau_d {tau:.2f} ns vout CM {cm * 1e3:+.2f} mV")
+            worst_past = max(worst_past, past, key=abs)
             worst_charge = max(worst_charge, charge, key=abs)
             worst_tau = max(worst_tau, tau)
+            worst_cm = max(worst_cm, cm, key=abs)
         print(line)
     report(f"{args.prefix}settle_ns", worst_settle)
     if not args.prefix:
         report("overshoot_mv", worst_overshoot * 1e3)
         report("vap_mv", worst_vap * 1e3)
+        report("run_past_mv", worst_past * 1e3)
         report("ls_charge_pct", worst_charge)
         report("tau_d_ns", worst_tau)
+        report("vout_cm_mv", worst_cm * 1e3)
     return worst_settle
 
 

@@ -19,10 +19,10 @@ Vh holdc 0 0
 Xtop vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n
 + dcnt2 dcnt1 dcnt0 holdc vdda vddd 0 valset_top
 
-* per-side nodes of the output island for the charge across LS; vx, COMP and EN_ZCD also
-* feed the datasheet's plot
+* per-side nodes of the output island for the charge across LS and the output's common mode
+* against the VCM pin; vx, COMP and EN_ZCD also feed the datasheet's plot
 .save v(xtop.ls) v(xtop.comp) v(xtop.en_zcd) v(phi2) v(phi2n) v(phi2s)
-+ v(voutp) v(voutn) v(xtop.vap) v(xtop.van) v(xtop.vxp) v(xtop.vxn) v(xtop.clsbp) v(xtop.clsbn)
++ v(voutp) v(voutn) v(vcm) v(xtop.vap) v(xtop.van) v(xtop.vxp) v(xtop.vxn) v(xtop.clsbp) v(xtop.clsbn)
 + v(nsp) v(nsn) v(nbp) v(nbn)
 
 .control
@@ -47,8 +47,9 @@ let nsp = v(nsp)
 let nsn = v(nsn)
 let nbp = v(nbp)
 let nbn = v(nbn)
+let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt ls comp en_zcd phi2 phi2n phi2s vout vap vx res voutp voutn vxp vxn clsbp clsbn nsp nsn nbp nbn
+wrdata settle.txt ls comp en_zcd phi2 phi2n phi2s vout vap vx res voutp voutn vxp vxn clsbp clsbn nsp nsn nbp nbn vcm
 .endc
 .end

@@ -1,7 +1,7 @@
 * valset_bias: reference diode and mirrors
 * Every line has its own diode branch copied from IREF, so gating or kicking one block never moves
 * another block's bias. vbn is the IREF diode itself and feeds only the core's static mirrors.
-.subckt valset_bias iref vbz vbp vbcp vcm1ref vbref vdda vss
+.subckt valset_bias iref vbz vbp vbcp vcm1ref vdda vss
 
 * reference diode
 XMref  iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1        ; 10 uA, gm/Id ~14, long L for mirror accuracy
@@ -32,7 +32,4 @@ XRc6   sc vcm1ref vss rppd w=0.5u l=42u b=0                 ; 22 kohm, 0.22 V at
 XMp5   sc vbcp vbcp vdda sg13_lv_pmos w=2u l=0.2u ng=1      ; cascode replica, 100 uA in 20u at 1/10
 XMn5   vbcp iref vss vss sg13_lv_nmos w=4u l=1u ng=1        ; 10 uA
 
-* CMFB reference: replica of the stage-2 PMOS source
-XMn7   vbref iref vss vss sg13_lv_nmos w=2u l=1u ng=1       ; 5 uA
-XMr7   vbref vbref vdda vdda sg13_lv_pmos w=0.7u l=0.3u ng=1     ; 230 uA in 36u/0.3u at 1/46, narrow-width corrected
 .ends valset_bias

@@ -1,35 +1,34 @@
-* valset_cmfb: switched-capacitor common-mode feedback
-* Sense caps are kept small so the CLS divider on vap stays high (about 0.1 pF of load a side).
-.subckt valset_cmfb vap van vcm vbref vcmfb phi1 phi2 vdda vddd vss
+* valset_cmfb: common-mode feedback that senses the stage output and zeroes itself in PHI1
+* What must be held is vout's common mode in the damped phase D, where vout is a floating island
+* driven through the CLS cap. A loop that sensed vap would hold vap and leave vout off by whatever
+* common mode the CLS cap carried from E, so the sense caps Cso sit on vout itself, in every phase,
+* with no switch on the island side (the island keeps its charge across LS).
+* PHI1: vout is reset to VCM by the core, and vcmfb is joined to the amplifier outputs (which the
+* core shorts together), so the stage-2 PMOS sources are diode-connected and carry exactly what the
+* stage-2 NMOS sink: vcmfb settles at the level that balances stage 2, and Cso stores VCM - vcmfb.
+* PHI2: vcmfb floats on Cso. The loop then holds vout's CM within (dVcmfb*)/k of VCM, where
+* dVcmfb* is the change of the balancing level between PHI1 and D (the PMOS sources' gds times
+* the change of vap, a few mV) and k = Cso/(Cso + stage-2 gates) about 0.3. No reference line:
+* the stage-2 devices are their own replica at every corner.
+.subckt valset_cmfb vap van voutp voutn vcmfb phi1 vdda vddd vss
 
-* sense caps
-XCsp   vcmfb vap cap_cmim w=8.2u l=8.2u                     ; 100 fF, half the stage-2 gate load
-XCsn   vcmfb van cap_cmim w=8.2u l=8.2u                     ; matched
+* output sense caps, counted in the output island
+XCop   vcmfb voutp cap_cmim w=10u l=10u                     ; 150 fF, 7% of the island a side; k = 0.3 against 0.6 pF of stage-2 gates
+XCon   vcmfb voutn cap_cmim w=10u l=10u                     ; matched
 Cw_fb  vcmfb vss 10f                                        ; est. wire to the stage-2 gates
 
-* refresh caps: charged to VCM - vbref in PHI1, across sense caps in PHI2
-XCrp   rap rbp cap_cmim w=8.2u l=8.2u                       ; 100 fF, error halves each cycle
-XCrn   ran rbn cap_cmim w=8.2u l=8.2u                       ; matched
-XSa1p  rap vcm p1d p1b vdda vss valset_cmfb_tg
-XSb1p  rbp vbref p1d p1b vdda vss valset_cmfb_tg
-XSa2p  rap vap p2d p2b vdda vss valset_cmfb_tg
-XSb2p  rbp vcmfb p2d p2b vdda vss valset_cmfb_tg
-XSa1n  ran vcm p1d p1b vdda vss valset_cmfb_tg
-XSb1n  rbn vbref p1d p1b vdda vss valset_cmfb_tg
-XSa2n  ran van p2d p2b vdda vss valset_cmfb_tg
-XSb2n  rbn vcmfb p2d p2b vdda vss valset_cmfb_tg
-Cw_r   rbp vss 3f                                           ; est. bottom plate
-Cw_rn  rbn vss 3f                                           ; est. bottom plate
+* PHI1 diode connection of the stage-2 PMOS sources: vcmfb sits 0.5 to 0.7 V, mid-rail
+XSdp   vcmfb vap p1d p1b vdda vss valset_cmfb_tg            ; with the diode's 1/gm, 0.9 pF settles in 3 ns at ss_cold
+XSdn   vcmfb van p1d p1b vdda vss valset_cmfb_tg            ; matched, so both outputs see the same switch
 
-* switch drivers
+* phase drivers
 Xi1    p1b phi1 vddd vss sg13g2_inv_1
 Xi1b   p1d p1b vddd vss sg13g2_inv_1
-Xi2    p2b phi2 vddd vss sg13g2_inv_1
-Xi2b   p2d p2b vddd vss sg13g2_inv_1
 .ends valset_cmfb
 
-* small transmission gate
+* transmission gate: about 3 kohm at ss_cold and 0.6 V; small, so its charge at PHI1's fall moves
+* vcmfb by under 2 mV
 .subckt valset_cmfb_tg a b en enb vdda vss
-XMn    a en b vss sg13_lv_nmos w=2u l=0.13u ng=1            ; 100 fF settles within the phase at ss_cold, mid-rail
+XMn    a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMp    a enb b vdda sg13_lv_pmos w=4u l=0.13u ng=1
 .ends valset_cmfb_tg

@@ -75,6 +75,9 @@ Xcd    phi1 comp holdc ls s1p s1n vap van vcm cphi1 cphi1b gcp gcn ghp ghn gep g
 * E and the plate-to-VCM switch each wait for the LS switch's own enable to fall, and the LS
 * switch waits for both of theirs, so no two switches that share a CLS plate are on together.
 * The core's mid-rail switches get bootstrapped gates, a constant Vgs of about 0.8 VDD.
+* E opens one gate after LS: the vout that E carries past its target until then is what the
+* damped phase must correct (about 0.16 V/ns at full scale), so the LS legs are wide and the
+* slow legs (phi1, lsd) only time the turn-on, 25 ns later.
 .subckt valset_swnet_coredrv phi1 comp holdc ls s1p s1n vap van vcm phi1d phi1b gcp gcn ghp ghn
 + gep gen glv glp gln vddd vss
 Xp1    phi1b phi1 vddd vss sg13g2_inv_4
@@ -84,12 +87,24 @@ Xc1d   compd compb vddd vss sg13g2_inv_4                   ; sinks the Cc gates'
 Xh1    holdcb holdc vddd vss sg13g2_inv_1
 Xh1d   holdcd holdcb vddd vss sg13g2_inv_1
 Xl0    lsq ls vddd vss sg13g2_inv_1
-Xe0    en ls phi1 lsd vddd vss sg13g2_nor3_1
-Xe1    eb en vddd vss sg13g2_inv_1
-Xe1d   ed eb vddd vss sg13g2_inv_4                         ; E gates off fast, before LS closes
-Xv0    vn ls lsd vddd vss sg13g2_nor2_1
-Xv1    lvb vn vddd vss sg13g2_inv_1
-Xv1d   lvd lvb vddd vss sg13g2_inv_4
+
+* E enable ed = not(ls or phi1 or lsd), one stage from LS
+XMen0  ed ls vss vss sg13_lv_nmos w=4u l=0.13u ng=2         ; sinks both E gates and their boost tops, 0.3 pC in 0.1 ns
+XMen1  ed phi1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMen2  ed lsd vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMep2  ep2 lsd vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1  ; series pull-up: E closes at PHI1's fall, 25 ns early
+XMep1  ep1 phi1 ep2 vddd sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMep0  ed ls ep1 vddd sg13_lv_pmos w=1.12u l=0.13u ng=1      ; LS device at the output, least LS load
+Xe1    eb ed vddd vss sg13g2_inv_1                         ; boost bottoms to ground once the gates are down
+
+* plate-to-VCM enable lvd = not(ls or lsd), one stage from LS
+XMvn0  lvd ls vss vss sg13_lv_nmos w=3u l=0.13u ng=2        ; one boost, two 20 um gates
+XMvn1  lvd lsd vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMvp1  vp1 lsd vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMvp0  lvd ls vp1 vddd sg13_lv_pmos w=1.12u l=0.13u ng=1
+Xv1    lvb lvd vddd vss sg13g2_inv_1
+
+* LS switch: closes only once LS is high and both E's and the plate-to-VCM enables are low
 Xs0    sn lsq ed lvd vddd vss sg13g2_nor3_1
 Xs1    lsb sn vddd vss sg13g2_inv_1
 Xs1d   lsd lsb vddd vss sg13g2_inv_4

@@ -60,7 +60,7 @@ def capacitors(netlist, frame, scale):
     caps.update({
         "cc_pf": cap_between(core, cc_series, "vap", scale),
         "cs1_pf": cap_between(core, "s1p", "vss", scale),
-        "csense_pf": cap_between(cmfb, "vcmfb", "vap", scale),
+        "csense_pf": cap_between(cmfb, "vcmfb", "voutp", scale),
         "cnext_pf": next_stage_cap(frame, scale),
     })
     return caps
@@ -164,7 +164,7 @@ def detect_deck():
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vddd}",
         "Iref vdda iref 10u",
-        "Xbias iref vbz vbp vbcp vcm1ref vbref vdda 0 valset_bias",
+        "Xbias iref vbz vbp vbcp vcm1ref vdda 0 valset_bias",
         "* references and levels through their pin resistance",
         "Vcm cm0 0 0.6",
         "Rcm cm0 vcm 25",

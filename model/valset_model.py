@@ -39,7 +39,7 @@ PARAMETERS = {
     "ccls_pf": "level-shift capacitor, a side (pF)",
     "cc_pf": "Miller capacitor, a side (pF)",
     "cs1_pf": "stage-1 output capacitor, a side (pF)",
-    "csense_pf": "CMFB sense capacitor on the amplifier output, a side (pF)",
+    "csense_pf": "CMFB sense capacitor on the stage output, a side (pF)",
     "cnext_pf": "next stage's sampling capacitor, a side (pF)",
     "beta": "feedback factor vx/vout in the damped phase",
     "a0": "amplifier DC gain, vx to vap (V/V)",
@@ -201,12 +201,13 @@ def level_shift_jump(v_e_open, p):
 
     Thesis, section 3.4, eqs. 3.2 to 3.9: charge is kept on the output
     node (next stage and feedback network, C_L') and on the amplifier output with the CLS plate
-    (C_po: CMFB sense caps and the Miller cap in series with the stage-1 plate, since D follows
-    LS within a delay cell). vap falls to v C_po / (C_po + C_CLS C_L' / (C_CLS + C_L')) and the
-    output rises by C_CLS / (C_CLS + C_L') of it: v / lambda in the thesis' terms.
+    (C_po: the Miller cap in series with the stage-1 plate, since D follows LS within a delay
+    cell; the CMFB sense caps sit on the output node, in C_L'). vap falls to
+    v C_po / (C_po + C_CLS C_L' / (C_CLS + C_L')) and the output rises by C_CLS / (C_CLS + C_L')
+    of it: v / lambda in the thesis' terms.
     """
-    c_load = p["cnext_pf"] + p["cf_pf"] * (1 - p["beta"])
-    c_po = p["csense_pf"] + p["cc_pf"] * p["cs1_pf"] / (p["cc_pf"] + p["cs1_pf"])
+    c_load = p["cnext_pf"] + p["csense_pf"] + p["cf_pf"] * (1 - p["beta"])
+    c_po = p["cc_pf"] * p["cs1_pf"] / (p["cc_pf"] + p["cs1_pf"])
     c_series = p["ccls_pf"] * c_load / (p["ccls_pf"] + c_load)
     vap = v_e_open * c_po / (c_po + c_series)
     return vap * p["ccls_pf"] / (p["ccls_pf"] + c_load)

@@ -34,7 +34,8 @@ def conversion_wave(cases, tau=1e-9, ls_loss=0.0, jump=0.0):
     time, phi2, clock = frame(len(cases))
     names = ("vin", "dp", "dn", "ls", "comp", "res", "vout", "vap", "phi2n", "phi2s", "vx")
     wave = {name: np.zeros_like(time) for name in names}
-    wave.update(time=time, phi2=phi2, clk320=clock, vref=np.full_like(time, 0.4), isupply=np.full_like(time, 1e-3))
+    wave.update(time=time, phi2=phi2, clk320=clock, vref=np.full_like(time, 0.4), isupply=np.full_like(time, 1e-3),
+                vcm=np.full_like(time, 0.6))
     clsb = np.zeros_like(time)
     local = (time - 50e-9) % 50e-9
     wave["phi2n"] = np.where((time >= 50e-9) & (local < 22.0e-9), HIGH, 0.0)
@@ -60,7 +61,7 @@ def conversion_wave(cases, tau=1e-9, ls_loss=0.0, jump=0.0):
             at_open = target * (1 - math.exp(-(opened - start) / tau))
             wave["vout"][(time >= opened) & (time < opened + 0.05e-9)] = at_open
             closed = (time >= opened + 0.05e-9) & run
-            total = measure.CF + measure.CCLS + measure.CNEXT
+            total = measure.CF + measure.CCLS + measure.CNEXT + measure.CSO
             kept = total * at_open - ls_loss * measure.CCLS * at_open
             clsb[closed] = (total * wave["vout"][closed] - kept) / measure.CCLS
         wave["res"][run & (time < start + 22.0e-9)] = wave["vout"][run & (time < start + 22.0e-9)]
@@ -401,6 +402,24 @@ def test_settle_charge_reports_the_larger_change_in_both_orders(tmp_path, capsys
         assert found["ls_charge_pct"] == pytest.approx(-3.0, abs=0.1)
 
 
+def test_settle_run_past_at_e_open_known_answer_and_sign(tmp_path, capsys):
+    # E opens 3.05 ns after PHI2 rises on an output 1 - exp(-3.05) of the way to 0.4 V: it stops
+    # 18.97 mV short of its final value, a negative run-past for either sign of the output
+    for vin, code in ((0.4, 1), (-0.4, -1)):
+        code_, found = run(tmp_path, capsys, conversion_wave([(vin, code, 0.0, 3.0)]), "settle")
+        assert code_ == 0
+        assert found["run_past_mv"] == pytest.approx(-400 * math.exp(-3.05), abs=0.05)
+
+
+def test_settle_run_past_reports_the_larger_in_both_orders(tmp_path, capsys):
+    # E opening at 2.05 ns leaves 51.5 mV to go, at 3.05 ns 18.97 mV
+    for delays in ((3.0, 2.0), (2.0, 3.0)):
+        wave = conversion_wave([(0.4, 1, 0.0, delays[0]), (-0.4, -1, 0.0, delays[1])])
+        code, found = run(tmp_path, capsys, wave, "settle")
+        assert code == 0
+        assert found["run_past_mv"] == pytest.approx(-400 * math.exp(-2.05), abs=0.05)
+
+
 def test_settle_decay_time_constant(tmp_path, capsys):
     for tau in (1e-9, 2e-9):
         code, found = run(tmp_path, capsys, conversion_wave([(0.4, 1, 0.0, 3.0)], tau=tau), "settle")
@@ -426,6 +445,57 @@ def test_settle_fails_without_comp_or_island_nodes(tmp_path, capsys):
     path = write(tmp_path, wave, names=[n for n in wave if n != "clsbn"])
     assert measure.main(["settle", str(path)]) == 1
     capsys.readouterr()
+
+
+def shift_output_cm(wave, start, slope):
+    """Move both outputs by slope (V/s) times the time from PHI2 rising, over that conversion."""
+    time = wave["time"]
+    span = (time >= start) & (time < start + 23.5e-9)
+    for name in ("voutp", "voutn"):
+        wave[name][span] += slope * (time[span] - start)
+
+
+def test_settle_output_cm_known_answer_and_sign(tmp_path, capsys):
+    # 1 mV/ns from PHI2 rising: 21.9 mV at the read; a read at 22.0 ns would give 22.0
+    for slope, expected in ((1e6, 21.9), (-1e6, -21.9)):
+        wave = conversion_wave([(0.4, 1, 0.0, 3.0)])
+        shift_output_cm(wave, 50e-9, slope)
+        code, found = run(tmp_path, capsys, wave, "settle")
+        assert code == 0
+        assert found["vout_cm_mv"] == pytest.approx(expected, abs=0.02)
+    # against the VCM pin, not a fixed 0.6 V
+    wave = conversion_wave([(0.4, 1, 0.0, 3.0)])
+    wave["vcm"][:] = 0.61
+    code, found = run(tmp_path, capsys, wave, "settle")
+    assert found["vout_cm_mv"] == pytest.approx(-10.0, abs=0.02)
+
+
+def test_settle_output_cm_worst_by_magnitude_in_both_orders(tmp_path, capsys):
+    for slopes in ((1e6, -2e6), (-2e6, 1e6), (-1e6, 2e6)):
+        wave = conversion_wave([(0.4, 1, 0.0, 3.0), (-0.4, -1, 0.0, 3.0)])
+        shift_output_cm(wave, 50e-9, slopes[0])
+        shift_output_cm(wave, 100e-9, slopes[1])
+        code, found = run(tmp_path, capsys, wave, "settle")
+        assert code == 0
+        worst = max(slopes, key=abs)
+        assert found["vout_cm_mv"] == pytest.approx(worst * 21.9e-9 * 1e3, abs=0.02)
+
+
+def test_settle_output_cm_fails_without_vcm_or_with_a_garbled_output(tmp_path, capsys):
+    wave = conversion_wave([(0.4, 1, 0.0, 3.0)])
+    path = write(tmp_path, wave, names=[n for n in wave if n != "vcm"])
+    assert measure.main(["settle", str(path)]) == 1
+    path = write(tmp_path, wave, names=[n for n in wave if n != "voutn"])
+    assert measure.main(["settle", str(path)]) == 1
+    path = write(tmp_path, wave)
+    lines = open(path).read().splitlines()
+    fields = lines[7000].split()
+    fields[-1] = "nan"
+    lines[7000] = " ".join(fields)
+    open(path, "w").write("\n".join(lines) + "\n")
+    assert measure.main(["settle", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "vout_cm_mv" not in out
 
 
 def test_held_slowdown_from_two_runs(tmp_path, capsys):
