@@ -6,9 +6,9 @@ KIT_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 SEQ_RUN := build/run_seq
 SEQ_PORTS := phi1 phi1e phi2 clk320 rst_n zcd dir dcnt2 dcnt1 dcnt0 holdc ls comp en_zcd en1 vddd vss
 
-.PHONY: all seq logic seq-cases clean gds layout-rules layout-plot crossings headroom
+.PHONY: all seq logic seq-cases clean gds netcaps layout-rules layout-plot crossings headroom
 
-all: seq gds
+all: seq gds netcaps
 
 # sequencer: RTL to kit cells to SPICE
 seq: build/valset_seq.spice
@@ -44,6 +44,12 @@ gds: $(GDS)
 
 $(GDS): layout/valset_core.py
 	$(PYTHON_EXE) layout/valset_core.py $@
+
+# each differential pair of nets' wiring capacitance in the core's extraction (with the
+# schematic's net names): both nets' totals, their difference and the coupling between them
+netcaps: $(GDS)
+	signoff extract signoff/valset_core.toml
+	python3 layout/netcaps.py build/extracted/valset_core.spice
 
 # two kit rules measured apart from the kit's deck (LU.b, wide-line space)
 layout-rules: $(GDS)
