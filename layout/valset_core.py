@@ -189,7 +189,8 @@ class Channel:
 
     def __init__(self, name, base, roles):
         self.name, self.roles = name, roles
-        self.y = {role: base + 0.5 + TRACK * i for i, role in enumerate(roles)}
+        # "-" leaves a track empty, keeping the nets either side of it apart
+        self.y = {role: base + 0.5 + TRACK * i for i, role in enumerate(roles) if role != "-"}
         self.top = base + 0.5 + TRACK * len(roles)
 
     def track(self, net, side):
@@ -216,27 +217,30 @@ def stub(channel, net, x, y):
     via(x, ytrack, "m2", "m3")
 
 
-def crossover(channel, role, xp=-0.6, xn=1.4):
+def crossover(channel, role, flip=1, jog=0.6, under=1.4):
     """Join a half's own net to the same net's track in the other half (the role's x track).
 
-    The p net runs from the left's own track to the right's x track on a Metal4 jog at x = -0.6;
-    the n net from the left's x track to the right's own track on Metal2 under it.
+    One net jogs on Metal4 at x = -jog from one track to the other; the other net passes under it on
+    Metal2 from x = -under to under. flip = -1 draws the mirror image, where the nets change places, so
+    that successive crossovers give each net the same wiring.
     """
     y_own, y_oth = channel.y[role], channel.y[role + "x"]
     pnet, nnet = ROLES[LEFT][role], ROLES[RIGHT][role]
+    m4net, m2net = (pnet, nnet) if flip > 0 else (nnet, pnet)
+    xp, xn = -jog * flip, under * flip
     via(xp, y_own, "m3", "m4")
     via(xp, y_oth, "m3", "m4")
     wire("m4", xp, y_own, xp, y_oth, 0.3)
-    reach[(channel.name, pnet, y_own)].append(xp)
-    reach[(channel.name, pnet, y_oth)].append(xp)
+    reach[(channel.name, m4net, y_own)].append(xp)
+    reach[(channel.name, m4net, y_oth)].append(xp)
     ym = y_own + (0.3 if y_oth > y_own else -0.3)
     via(-xn, y_oth, "m2", "m3")
     via(xn, y_own, "m2", "m3")
     wire("m2", -xn, y_oth, -xn, ym)
     wire("m2", -xn, ym, xn, ym)
     wire("m2", xn, ym, xn, y_own)
-    reach[(channel.name, nnet, y_oth)].append(-xn)
-    reach[(channel.name, nnet, y_own)].append(xn)
+    reach[(channel.name, m2net, y_oth)].append(-xn)
+    reach[(channel.name, m2net, y_own)].append(xn)
 
 
 def spine(x, net, channels, extra=()):
@@ -261,11 +265,12 @@ class Mos:
 
     Its gate is joined by a poly bar above the fingers (or below them, gate="bottom"); the gate
     contact sits at the bar's inner end and its Metal1 runs to a stub point inner of the device.
-    Stripes alternate between nets a (even) and b (odd). rail: extend the a stripes down on Metal1
-    to the tap strip under the row.
+    Stripes alternate between nets a (even) and b (odd). rail_to: extend the a stripes down on Metal1
+    to the tap strip under the row; strap: the role whose stripes join a strap under the row.
     """
 
-    def __init__(self, name, u, y, side, part=1, nets=None, gate="top", rail_to=None, local_gate=None):
+    def __init__(self, name, u, y, side, part=1, nets=None, gate="top", rail_to=None, local_gate=None,
+                 strap=None):
         kind, w, l, ng, dnets = DEV[name]
         nets = dict(dnets, **(nets or {}))
         w, ng = w / part, max(1, ng // part)
@@ -316,6 +321,7 @@ class Mos:
             box("m1", xs - 0.08, self.top - 0.2, xs + 0.08, self.gy)
             self.gx = None
         self.gate_side = gate
+        self.strap = strap
         self.rail_to = rail_to
         if rail_to is not None:
             for i, xs in enumerate(self.stripes):
@@ -326,11 +332,15 @@ class Mos:
         """Stub every stripe (at its top) and the gate to the channel above."""
         for i, xs in enumerate(self.stripes):
             role = "a" if i % 2 == 0 else "b"
-            if role in skip or (role == "a" and self.rail_to is not None):
+            if role in skip or role == self.strap or (role == "a" and self.rail_to is not None):
                 continue
             stub(channel, self.nets[role], xs, self.top - 0.3)
         if self.gx is not None and "g" not in skip and self.gate_side == "top":
             stub(channel, self.nets["g"], self.gx, self.gy)
+
+    def bottom(self, role):
+        """Metal1 points at the foot of a role's stripes, for a strap under the row."""
+        return [(xs, self.y + 0.3) for i, xs in enumerate(self.stripes) if (i % 2 == 0) == (role == "a")]
 
     def gate_down(self, channel_below):
         """The gate's stub going down to a channel below the row (the input pair)."""
@@ -356,6 +366,15 @@ class Res:
         self.foot = (x0 + w / 2, y - 0.28)
         self.head = (x0 + w / 2, y + l + 0.28)
         self.top = y + l + 0.43
+
+
+def strap(points, y):
+    """A local net joined under its devices: Metal2 down from each foot to a Metal2 strap at y."""
+    for x, yp in points:
+        via(x, yp, "m1", "m2")
+        wire("m2", x, yp, x, y)
+    xs = [x for x, _ in points]
+    wire("m2", min(xs), y, max(xs), y)
 
 
 def tap(kind, x1, x2, y):
@@ -392,162 +411,177 @@ def pack(items, u, y_top, side):
 
 # ================================================================ floorplan
 Y_A = 3.0                       # row A: input pair and tails
-FINGER_A = 5.0
+FINGER_A = finger("XM1a", 4)
 U_VSS = 33.6                    # the vss columns joining the tap strips, outside every row
-HALF = U_VSS + 0.6              # half width of the tap strips
+HALF = U_VSS + 0.6              # half width of the tap strips and the well
 
 # ---- row A: [tail | dummy | own oth oth own | dummy | own oth oth own | dummy | tail]
 # Own units are the half's own-drain device (left: XM1b, drain s1p, gate vxn). Units 0 and 3 own,
-# 1 and 2 the other device: each device's centroid is on the axis, and the halves mirror.
-UNIT = dict(part=4, gate="bottom")
-row_a = {0: [Mos("XM1a", 0, Y_A, 0, part=4, nets=dict(a="tail", g="tail", b="tail"), local_gate=1)]}
+# 1 and 2 the other device: each device's centroid is on the axis, and the halves mirror. The
+# dummies (all terminals on the tail) match the pair's fingers.
+DUMMY = dict(part=4, nets=dict(a="tail", g="tail", b="tail"), local_gate=1)
+row_a = {0: [Mos("XM1a", 0, Y_A, 0, **DUMMY)]}
 Y_TAP_A = Y_A - 1.6
 for side in (LEFT, RIGHT):
     units = []
     u = row_a[0][0].u1 + 1.2
-    for k, role in enumerate(["pair_own", "pair_oth", "pair_oth", "pair_own"]):
-        device = Mos(who(role, side), u, Y_A, side, **UNIT)
+    for role in ["pair_own", "pair_oth", "pair_oth", "pair_own"]:
+        device = Mos(who(role, side), u, Y_A, side, part=4, gate="bottom")
         units.append(device)
         u = device.u1 + GAP
-    dummy = Mos("XM1a", u, Y_A, side, part=4, nets=dict(a="tail", g="tail", b="tail"), local_gate=1)
+    dummy = Mos("XM1a", u, Y_A, side, **DUMMY)
     u = dummy.u1 + GAP + 0.3
     tail_start = u
     tail = Mos("XMt", u, Y_A, side, part=2, rail_to=Y_TAP_A + 0.9)
     row_a[side] = units + [dummy, tail]
-    tail_end = tail.u1
-ptap_a = (tail_start - 0.4, HALF)
 for side in (LEFT, RIGHT):
-    x1, x2 = sorted((side * ptap_a[0], side * ptap_a[1]))
+    x1, x2 = sorted((side * (tail_start - 0.4), side * HALF))
     tap("ptap1", x1, x2, Y_TAP_A)
 
-# channel 0: summing nodes under the pair
-c0_base = Y_A - 0.5 - 0.4 - 0.5 - TRACK * 2 - 0.2
-c0 = Channel("c0", c0_base, ["vxx", "vx"])
+# channel 0: the summing nodes alone, under the pair
+c0 = Channel("c0", Y_A - 0.9 - 0.5 - TRACK * 3 - 0.2, ["vxx", "-", "vx"])
 for side in (LEFT, RIGHT):
     for device in row_a[side][:4]:
         device.gate_down(c0)
-crossover(c0, "vx", xp=-0.2, xn=1.0)
+crossover(c0, "vx", jog=0.2, under=1.0)
 
-# channel 1
-c1 = Channel("c1", Y_A + FINGER_A + 0.6, ["tail", "s1", "vbn", "s1x"])
+# channel 1: pair drains (own s1 low, the other half's higher), tail, vbn
+c1 = Channel("c1", Y_A + FINGER_A + 0.6, ["tail", "s1", "-", "s1x", "vbn"])
 for side in (0, LEFT, RIGHT):
     for device in row_a[side]:
         device.pins(c1)
-crossover(c1, "s1")
+crossover(c1, "s1", flip=1)
 
-# ---- row B
+# ---- row B: reset switch halves, cross-coupled device, CM sense with its tails, second stage
 Y_TAP_B = c1.top + 0.6
 Y_B = Y_TAP_B + 1.5
-ptap_b = (-HALF, HALF)
-tap("ptap1", ptap_b[0], ptap_b[1], Y_TAP_B)
+tap("ptap1", -HALF, HALF, Y_TAP_B)
 RAIL_B = Y_TAP_B + 0.9
 FINGER_B = finger("XM4n")
-row_b = {0: [Mos("XMbd", 0, Y_B + FINGER_B - finger("XMbd"), 0)]}
+TOP_B = Y_B + FINGER_B
+row_b = {}
 for side in (LEFT, RIGHT):
     sr1 = dict(part=2, nets=dict(a=ROLES[side]["s1"], b=ROLES[side]["s1x"]))
     sr2 = dict(part=2, nets=dict(a=ROLES[side]["va"], b=ROLES[side]["vax"]))
     row_b[side], end_b = pack([
-        ("XSr1n", sr1), ("Mx", dict(rail_to=RAIL_B)), ("XSr2n", sr2), ("M4", {}), ("M2", dict(rail_to=RAIL_B)),
-        ("Ms", {}), ("Mr", {}), ("Mct", dict(rail_to=RAIL_B)),
-    ], 2.2, Y_B + FINGER_B, side)
-c2 = Channel("c2", Y_B + FINGER_B + 0.6,
-             ["rbc", "vbcn", "phi1", "vbn", "cmx", "cmg", "s1x", "vcm1ref", "s1", "ct", "va", "d2", "vax"])
-for side in (0, LEFT, RIGHT):
+        ("XSr1n", sr1), ("XSr2n", sr2), ("Mx", dict(rail_to=RAIL_B)), ("Ms", dict(strap="a")),
+        ("Mr", dict(strap="a")), ("Mct", dict(rail_to=RAIL_B, strap="b")), ("M2", dict(rail_to=RAIL_B, strap="b")),
+        ("M4", dict(strap="a")),
+    ], 2.6, TOP_B, side)
+# the cascode bias on the right end (one device, its resistor beyond the taps)
+row_b[RIGHT].append(Mos("XMbd", end_b, TOP_B - finger("XMbd"), RIGHT))
+c2 = Channel("c2", TOP_B + 0.6,
+             ["phi1", "s1x", "-", "s1", "-", "va", "-", "vax", "vcm1ref", "cmx", "cmg", "vbn", "vbcn", "rbc"])
+for side in (LEFT, RIGHT):
+    devices = {d.name: d for d in row_b[side]}
     for device in row_b[side]:
         device.pins(c2)
-crossover(c2, "s1")
-crossover(c2, "va")
+    ms, mr, mct, m2, m4 = (devices[who(r, side)] for r in ("Ms", "Mr", "Mct", "M2", "M4"))
+    strap(ms.bottom("a") + mr.bottom("a") + mct.bottom("b"), min(ms.y, mct.y) - 0.45)
+    strap(m2.bottom("b") + m4.bottom("a"), Y_B - 0.45)
+crossover(c2, "s1", flip=-1)
+crossover(c2, "va", flip=1)
 
-# ---- row C (PMOS, one well): CM diodes and the cascode-bias source on the axis
+# ---- row C (PMOS, one well): reset halves, stage-1 cascode and loads, second-stage source
 Y_TAP_C = c2.top + 0.9
 Y_C = Y_TAP_C + 1.6
 RAIL_C = Y_TAP_C + 0.9
 FINGER_C = finger("XM3n")
-row_c = {0: [Mos("XMbc", 0, Y_C + FINGER_C - finger("XMbc"), 0, rail_to=RAIL_C),
-             Mos("XMdx", 2.0, Y_C + FINGER_C - finger("XMdx"), LEFT, rail_to=RAIL_C),
-             Mos("XMdy", 2.0, Y_C + FINGER_C - finger("XMdy"), RIGHT, rail_to=RAIL_C)]}
+TOP_C = Y_C + FINGER_C
+row_c = {}
 for side in (LEFT, RIGHT):
     sr1 = dict(part=2, nets=dict(a=ROLES[side]["s1"], b=ROLES[side]["s1x"]))
     sr2 = dict(part=2, nets=dict(a=ROLES[side]["va"], b=ROLES[side]["vax"]))
     row_c[side], end_c = pack([
-        ("XSr1p", sr1), ("XSr2p", sr2), ("M3", dict(rail_to=RAIL_C)), ("Mpc", {}),
-        ("Ml", dict(rail_to=RAIL_C)), ("Mk", dict(rail_to=RAIL_C)), ("Sro_p", {}),
-    ], 4.1, Y_C + FINGER_C, side)
-c3 = Channel("c3", Y_C + FINGER_C + 0.6,
-             ["vbcn", "cmx", "cmg", "vbp", "vcmfb", "vbcp", "ld", "s1x", "phi1b", "s1", "vcm", "va", "vout", "vax"])
-for side in (0, LEFT, RIGHT):
+        ("XSr1p", sr1), ("XSr2p", sr2), ("Mpc", dict(strap="a")), ("Ml", dict(rail_to=RAIL_C, strap="b")),
+        ("Mk", dict(rail_to=RAIL_C, strap="b")), ("M3", dict(rail_to=RAIL_C)), ("Sro_p", {}),
+    ], 2.6, TOP_C, side)
+# the CM diodes on the left end, the cascode-bias source on the right
+row_c[LEFT] += [Mos("XMdx", end_c, TOP_C - finger("XMdx"), LEFT, rail_to=RAIL_C)]
+row_c[LEFT] += [Mos("XMdy", row_c[LEFT][-1].u1 + GAP, TOP_C - finger("XMdy"), LEFT, rail_to=RAIL_C)]
+row_c[RIGHT] += [Mos("XMbc", end_c, TOP_C - finger("XMbc"), RIGHT, rail_to=RAIL_C)]
+c3 = Channel("c3", TOP_C + 0.6,
+             ["phi1b", "s1x", "-", "s1", "-", "va", "-", "vax", "vbcp", "vbp", "vcmfb", "cmx", "cmg", "vcm", "vout",
+              "vbcn"])
+for side in (LEFT, RIGHT):
+    devices = {d.name: d for d in row_c[side]}
     for device in row_c[side]:
         device.pins(c3)
-crossover(c3, "s1")
-crossover(c3, "va")
-HALF_C = HALF
-tap("ntap1", -HALF_C, HALF_C, Y_TAP_C)
-box("nwell", -HALF_C - 0.6, Y_TAP_C - 0.6, HALF_C + 0.6, Y_C + FINGER_C + 0.6)
+    mpc, ml, mk = (devices[who(r, side)] for r in ("Mpc", "Ml", "Mk"))
+    strap(mpc.bottom("a") + ml.bottom("b") + mk.bottom("b"), min(mpc.y, ml.y, mk.y) - 0.45)
+crossover(c3, "va", flip=-1)
+tap("ntap1", -HALF, HALF, Y_TAP_C)
+box("nwell", -HALF - 0.6, Y_TAP_C - 0.6, HALF + 0.6, TOP_C + 0.6)
 
-# ---- row D: Cs on the inner end, then the compensation, CLS and output reset switches
+# ---- row D: compensation switches and nulling resistors, CLS switches, Cs, output reset
 Y_TAP_D = c3.top + 0.6
 Y_D = Y_TAP_D + 1.5
-tap("ptap1", -HALF_C, HALF_C, Y_TAP_D)
-CS_U = 2.1                                  # Cs's MIM from here outward; its Metal5 reaches 0.6 further
+tap("ptap1", -HALF, HALF, Y_TAP_D)
 CS_SIZE = DEV["XCsp"][1]
-U_S1 = 4.2                                  # s1's spine, which also takes Cs's top plate
 Y_CS = Y_D + 0.6
-for side in (LEFT, RIGHT):
-    x0 = side * CS_U if side > 0 else -CS_U - CS_SIZE
-    place("cmim", {"w": CS_SIZE * 1e-6, "l": CS_SIZE * 1e-6}, x0, Y_CS)
-    # bottom plate to the tap below: Metal5 tab down to a via stack on the tap's Metal1
-    xv = side * 6.3
-    box("m5", xv - 0.4, Y_TAP_D + 0.3, xv + 0.4, Y_CS)
-    via(xv, Y_TAP_D + 0.5, "m1", "m5")
+TOP_D = Y_CS + CS_SIZE + 3.2            # device tops level with Cs's island
 row_d = {}
-Y_TOP_D = Y_CS + CS_SIZE + 3.2           # device tops level with Cs's island
+cs_u = {}
 for side in (LEFT, RIGHT):
-    u = CS_U + CS_SIZE + 0.6 + 1.2
-    items = []
-    for role in ("Sc", "Rz", "Sh", "Rh", "Sro_n", "Se", "Sl", "Sb"):
+    u, items = 2.6, []
+    for role in ("Sc", "Rz", "Sh", "Rh", "Se", "Sl", "Cs", "Sb", "Sro_n"):
         name = who(role, side)
+        if role == "Cs":
+            cs_u[side] = u + 0.6
+            u = u + 0.6 + CS_SIZE + 0.6 + GAP
+            continue
         if DEV[name][0] == "rppd":
-            device = Res(name, u + 0.2, Y_TOP_D - DEV[name][2] - 0.43, side)
+            device = Res(name, u + 0.2, TOP_D - DEV[name][2] - 0.43, side)
             u = device.u1 + GAP
         else:
-            device = Mos(name, u, Y_TOP_D - finger(name), side)
+            strapped = "a" if role in ("Sc", "Sh") else None
+            device = Mos(name, u, TOP_D - finger(name), side, strap=strapped)
             u = device.u1 + GAP
         items.append(device)
     row_d[side] = items
-    end_d = u
-c4 = Channel("c4", Y_TOP_D + 0.6,
-             ["phi1", "vcm", "glv", "clsb", "gl", "ge", "vout", "gh", "ch", "chz", "gc", "cc", "cz", "s1", "va"])
+c4 = Channel("c4", TOP_D + 0.6,
+             ["gc", "gh", "s1", "-", "cz", "chz", "va", "ge", "gl", "clsb", "glv", "vout", "vcm", "phi1"])
 for side in (LEFT, RIGHT):
+    devices = {d.name: d for d in row_d[side]}
     for device in row_d[side]:
         if isinstance(device, Res):
-            for (x, y), role, dx in ((device.foot, "a", -0.3), (device.head, "b", 0.3)):
-                stub(c4, device.nets[role], x + dx * (1 if x > 0 else -1) * (1 if side > 0 else 1), y)
+            x, y = device.head
+            stub(c4, device.nets["b"], x + 0.3 * side, y)
         else:
             device.pins(c4)
-    # Cs top plate: TopMetal1 tongue up to a Metal5 island on s1's spine
-    xt = side * U_S1
-    yt = Y_CS + CS_SIZE
+    sc, rz, sh, rh = (devices[who(r, side)] for r in ("Sc", "Rz", "Sh", "Rh"))
+    foot = lambda r: [(r.foot[0] - 0.3 * side, r.foot[1])]
+    strap(sc.bottom("a") + foot(rz), min(sc.y, rz.foot[1] - 0.3) - 0.45)
+    strap(sh.bottom("a") + foot(rh), min(sh.y, rh.foot[1] - 0.3) - 0.45)
+    # Cs: bottom plate down to the tap, top plate up to an island joined to channel 4's s1
+    x0 = side * cs_u[side] if side > 0 else -cs_u[side] - CS_SIZE
+    place("cmim", {"w": CS_SIZE * 1e-6, "l": CS_SIZE * 1e-6}, x0, Y_CS)
+    xv = side * (cs_u[side] + CS_SIZE / 2)
+    box("m5", xv - 0.4, Y_TAP_D + 0.3, xv + 0.4, Y_CS)
+    via(xv, Y_TAP_D + 0.5, "m1", "m5")
+    xt, yt = side * (cs_u[side] + 1.0), Y_CS + CS_SIZE
     box("tm1", xt - 0.9, yt - 1.0, xt + 0.9, yt + 2.5)
     box("m5", xt - 0.5, yt + 1.45, xt + 0.5, yt + 3.2)
     box("topvia1", xt - 0.21, yt + 1.58, xt + 0.21, yt + 2.0)
     via(xt, yt + 2.8, "m4", "m5")
+    spine(xt, ROLES[side]["s1"], [c4], extra=[yt + 2.8])
 
 # ---- caps: Cc, and the HOLDC Cc above it; their bottom plates (the half's vap or van) merge
 Y_CC = c4.top + 3.5
 CC_U = 2.1
 CC_SIZE, CH_SIZE = DEV["XCcp"][1], DEV["XChp"][1]
 Y_CH = Y_CC + CC_SIZE + 1.2
-U_CZ = 9.6                  # Cc's top plate comes down here
 U_CHZ = CC_U + CC_SIZE + 1.6   # the HOLDC plate comes down outside Cc
+cz_u = {}
 for side in (LEFT, RIGHT):
-    for size, y, name in ((CC_SIZE, Y_CC, "Cc"), (CH_SIZE, Y_CH, "Ch")):
+    for size, y in ((CC_SIZE, Y_CC), (CH_SIZE, Y_CH)):
         x0 = side * CC_U if side > 0 else -CC_U - size
         place("cmim", {"w": size * 1e-6, "l": size * 1e-6}, x0, y)
     # the two bottom plates joined along their inner edge
-    xi = side * (CC_U - 0.6)
-    box("m5", xi, Y_CC + CC_SIZE, side * (CC_U + 3.0), Y_CH)
-    # Cc top plate down to an island over channel 4
-    xt = side * U_CZ
+    box("m5", side * (CC_U - 0.6), Y_CC + CC_SIZE, side * (CC_U + 3.0), Y_CH)
+    # Cc top plate down to an island over channel 4, above its nulling resistor
+    rz = [d for d in row_d[side] if d.name == who("Rz", side)][0]
+    xt = rz.head[0] + 0.3 * side
     box("tm1", xt - 0.9, Y_CC - 2.5, xt + 0.9, Y_CC + 1.0)
     box("m5", xt - 0.5, Y_CC - 3.2, xt + 0.5, Y_CC - 1.45)
     box("topvia1", xt - 0.21, Y_CC - 2.0, xt + 0.21, Y_CC - 1.58)
@@ -562,65 +596,83 @@ for side in (LEFT, RIGHT):
     via(xo, yc, "m4", "m5")
     spine(xo, ROLES[side]["chz"], [c4], extra=[yc])
 
-# ---- XMbd's resistor on the axis: foot on the tap under row D, head up between the caps
-rbc = Res("XRbc", 0, Y_D + 0.5, 0)
-box("m1", rbc.foot[0] - 0.2, Y_TAP_D + 0.5, rbc.foot[0] + 0.2, rbc.foot[1])
+# ---- XMbd's resistor, upright beyond the right end: foot (rbc) level with row B, head on vss
+rbc = Res("XRbc", HALF + 1.4, Y_B, RIGHT)
+stub(c2, "rbc", rbc.foot[0], rbc.foot[1])
 via(rbc.head[0], rbc.head[1], "m1", "m4")
-spine(0.0, "rbc", [c2], extra=[rbc.head[1]])
+wire("m4", U_VSS, rbc.head[1], rbc.head[0], rbc.head[1], 0.3)
 
 # ---------------------------------------------------------------- spines
-SPINES = [                 # u from the axis, role, channels; drawn in both halves
-    (1.6, "vbcn", [c2, c3]),
-    (U_S1, "s1", [c1, c2, c3, c4]),
-    (11.0, "phi1", [c2, c4]),
-    (12.2, "cmx", [c2, c3]),
-    (13.4, "cmg", [c2, c3]),
-    (14.6, "vcm", [c3, c4]),
-    (15.8, "vout", [c3, c4]),
-    (19.0, "vbn", [c1, c2]),
+# Metal4 columns joining a net's tracks in several channels, in both halves (u from the axis)
+SPINES = [
+    (2.2, "phi1", [c2, c4]),
+    (3.6, "s1x", [c2, c3]),            # the other half's s1, for this half's reset switch
+    (7.5, "s1", [c1, c2, c3, c4]),
+    (13.5, "vbn", [c1, c2]),
+    (28.4, "vout", [c3, c4]),
+    (29.6, "vcm", [c3, c4]),
 ]
-U_VA = 8.4
+U_VA = 15.6
 for side in (LEFT, RIGHT):
     for u, role, channels in SPINES:
         spine(side * u, ROLES[side].get(role, role), channels)
+    # the amplifier output up to its Cc and HOLDC plates
     spine(side * U_VA, ROLES[side]["va"], [c2, c3, c4], extra=[Y_CC - 0.3])
     via(side * U_VA, Y_CC - 0.3, "m4", "m5")
-    # s1's spine also reaches Cs's island
-    wire("m4", side * U_S1, c4.y["s1"], side * U_S1, Y_CS + CS_SIZE + 2.8, 0.3)
+# CM diodes on the left end, the cascode-bias pair on the right end
+spine(-28.9, "cmx", [c2, c3])
+spine(-30.1, "cmg", [c2, c3])
+spine(30.5, "vbcn", [c2, c3])
 
-# vss: a Metal4 column each side joins the tap strips under rows A, B and D
+# vss: a Metal4 column each side joins the tap strips under rows A, B and D; the right one also
+# takes the head of XMbd's resistor
 for side in (LEFT, RIGHT):
     x = side * U_VSS
     for y in (Y_TAP_A + 0.5, Y_TAP_B + 0.5, Y_TAP_D + 0.5):
         via(x, y, "m1", "m4")
-    wire("m4", x, Y_TAP_A + 0.5, x, Y_TAP_D + 0.5, 0.3)
-
-draw_tracks()
+    wire("m4", x, Y_TAP_A + 0.5, x, Y_TAP_D + 0.5 if side < 0 else rbc.head[1], 0.3)
 
 # ---------------------------------------------------------------- ports
-def port_on_track(channel, net, end):
-    """Label a net on its Metal3 track, at the end nearest the edge on that side."""
+# Each port on its metal at the block's edge nearest its devices: the summing nodes at the bottom
+# (under the pair), each half's outputs and switch gates at its outer edge, the amplifier outputs on
+# their Cc plates at the top. Shared lines reach both outer edges; their label is on the left.
+EDGE = HALF + 0.4
+
+
+def track_end(channel, net, side):
+    """The y and outer end of a net's track segment in a channel, on one side."""
     best = None
     for (name, n, y), xs in reach.items():
         if name == channel.name and n == net:
-            x = min(xs) if end < 0 else max(xs)
-            if best is None or (x < best[0] if end < 0 else x > best[0]):
+            x = min(xs) if side < 0 else max(xs)
+            if best is None or side * x > side * best[0]:
                 best = (x, y)
-    label(net, "m3", *best)
+    if best is None:
+        raise KeyError(f"{net} has no track in {channel.name}")
+    return best
+
+
+def to_edge(channel, net, side):
+    x, y = track_end(channel, net, side)
+    reach[(channel.name, net, y)].append(side * EDGE)
+    return side * EDGE, y
 
 
 for side in (LEFT, RIGHT):
     r = ROLES[side]
-    port_on_track(c0, r["vxx"], side)
-    port_on_track(c2, r["s1"], side)
-    port_on_track(c4, r["va"], side)
+    label(r["vxx"], "m3", *track_end(c0, r["vxx"], side))
+    label(r["s1"], "m3", *track_end(c4, r["s1"], side))
     for role in ("vout", "clsb", "gc", "gh", "ge", "gl"):
-        port_on_track(c4, r[role], side)
-for net, channel in (("vcmfb", c3), ("vbn", c1), ("vbp", c3), ("vbcp", c3), ("vcm1ref", c2), ("vcm", c4),
-                     ("phi1", c2), ("phi1b", c3), ("glv", c4)):
-    port_on_track(channel, net, LEFT)
-label("vss", "m1", 0.0, Y_TAP_B + 0.5)
-label("vdda", "m1", 0.0, Y_TAP_C + 0.5)
+        label(r[role], "m3", *to_edge(c4, r[role], side))
+    label(r["va"], "m5", side * (CC_U + CH_SIZE / 2), Y_CH + CH_SIZE + 0.4)
+for net, channel in (("vbn", c1), ("vcm1ref", c2), ("phi1", c2), ("vcmfb", c3), ("vbp", c3), ("vbcp", c3),
+                     ("phi1b", c3), ("vcm", c4), ("glv", c4)):
+    to_edge(channel, net, RIGHT)
+    label(net, "m3", *to_edge(channel, net, LEFT))
+label("vss", "m1", -HALF + 0.5, Y_TAP_B + 0.5)
+label("vdda", "m1", -HALF + 0.5, Y_TAP_C + 0.5)
+
+draw_tracks()
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/valset_core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
