@@ -17,9 +17,16 @@ a common centroid on the axis, with a dummy on the axis and at each end. Rows, b
   caps        Cc with the HOLDC Cc above it (their bottom plates, vap or van, merged)
 
 Each pin rises on Metal2 to its net's Metal3 track in the channel above its row; Metal4 columns
-(spines) join a net's tracks in several channels. Where a half needs the other half's net (the
-cross-coupled gates, the reset switches), that net has its own track and spine in that half, and
-one crossover at the axis joins the halves, so both halves stay mirror images.
+(spines) join a net's tracks in several channels. Where a half needs the other half's net (the pair's
+drains, the cross-coupled gates), that net has its own track in that half, and one crossover at the
+axis joins the halves, so both halves stay mirror images. The PHI1 reset switches between the halves
+take no such track: each part's far stripe goes under its row, across the axis, to the other part
+(reset_under), so the two outputs of a stage never run side by side up to a channel. The E and CLS
+switches' stripes on the amplifier output join under row D and go straight onto the output's spine,
+so the output has no track in channel 4 beside vout and the CLS plate.
+
+Wiring measured by make netcaps (W6): each stage-1 and amplifier output at most 50 fF, the halves
+within 2%.
 """
 
 import os
@@ -243,6 +250,32 @@ def crossover(channel, role, flip=1, jog=0.6, under=1.4):
     reach[(channel.name, m2net, y_own)].append(xn)
 
 
+def reset_under(row, name, low):
+    """Join each half's part of a PHI1 reset switch (between s1p and s1n, or vap and van) to the other
+    half's part, under the row.
+
+    Each part's near stripe (its own output) rises to its own track; its far stripe (the other
+    half's output) goes down and across the axis to the other part's near stripe, so neither output
+    has a track or a stub in the other half. The two joins cross: one runs on Metal2 (low), the other
+    on Metal3 0.9 um higher; low alternates between the rows so that both outputs get the same wiring.
+    """
+    left, right = ([d for d in row[side] if d.name == name][0] for side in (LEFT, RIGHT))
+    foot = left.y + 0.3
+    y_high = left.y - 0.45
+    y_low = y_high - 0.9
+    # (far stripe, near stripe of the other part): left far (the n output) first
+    joins = [(left.stripes[1], right.stripes[0]), (right.stripes[1], left.stripes[0])]
+    if low == "m3":
+        joins.reverse()
+    for (x1, x2), y, metal in zip(joins, (y_low, y_high), ("m2", "m3")):
+        for x in (x1, x2):
+            via(x, foot, "m1", "m2")
+            wire("m2", x, foot, x, y)
+            if metal == "m3":
+                via(x, y, "m2", "m3")
+        wire(metal, x1, y, x2, y, 0.2 if metal == "m2" else 0.3)
+
+
 def spine(x, net, channels, extra=()):
     """A Metal4 column joining a net's tracks in several channels (and any extra y it must reach)."""
     side = LEFT if x < 0 else RIGHT
@@ -461,8 +494,8 @@ FINGER_B = finger("XM4n")
 TOP_B = Y_B + FINGER_B
 row_b = {}
 for side in (LEFT, RIGHT):
-    sr1 = dict(part=2, nets=dict(a=ROLES[side]["s1"], b=ROLES[side]["s1x"]))
-    sr2 = dict(part=2, nets=dict(a=ROLES[side]["va"], b=ROLES[side]["vax"]))
+    sr1 = dict(part=2, nets=dict(a=ROLES[side]["s1"], b=ROLES[side]["s1x"]), strap="b")
+    sr2 = dict(part=2, nets=dict(a=ROLES[side]["va"], b=ROLES[side]["vax"]), strap="b")
     row_b[side], end_b = pack([
         ("XSr1n", sr1), ("XSr2n", sr2), ("Mx", dict(rail_to=RAIL_B)), ("Ms", dict(strap="a")),
         ("Mr", dict(strap="a")), ("Mct", dict(rail_to=RAIL_B, strap="b")), ("M2", dict(rail_to=RAIL_B, strap="b")),
@@ -471,7 +504,7 @@ for side in (LEFT, RIGHT):
 # the cascode bias on the right end (one device, its resistor beyond the taps)
 row_b[RIGHT].append(Mos("XMbd", end_b, TOP_B - finger("XMbd"), RIGHT))
 c2 = Channel("c2", TOP_B + 0.6,
-             ["phi1", "s1x", "-", "s1", "-", "va", "-", "vax", "vcm1ref", "cmx", "cmg", "vbn", "vbcn", "rbc"])
+             ["phi1", "s1x", "-", "s1", "-", "va", "-", "vcm1ref", "cmx", "cmg", "vbn", "vbcn", "rbc"])
 for side in (LEFT, RIGHT):
     devices = {d.name: d for d in row_b[side]}
     for device in row_b[side]:
@@ -480,7 +513,8 @@ for side in (LEFT, RIGHT):
     strap(ms.bottom("a") + mr.bottom("a") + mct.bottom("b"), min(ms.y, mct.y) - 0.45)
     strap(m2.bottom("b") + m4.bottom("a"), Y_B - 0.45)
 crossover(c2, "s1", flip=-1)
-crossover(c2, "va", flip=1)
+reset_under(row_b, "XSr1n", low="m3")
+reset_under(row_b, "XSr2n", low="m2")
 
 # ---- row C (PMOS, one well): reset halves, stage-1 cascode and loads, second-stage source
 Y_TAP_C = c2.top + 0.9
@@ -490,8 +524,8 @@ FINGER_C = finger("XM3n")
 TOP_C = Y_C + FINGER_C
 row_c = {}
 for side in (LEFT, RIGHT):
-    sr1 = dict(part=2, nets=dict(a=ROLES[side]["s1"], b=ROLES[side]["s1x"]))
-    sr2 = dict(part=2, nets=dict(a=ROLES[side]["va"], b=ROLES[side]["vax"]))
+    sr1 = dict(part=2, nets=dict(a=ROLES[side]["s1"], b=ROLES[side]["s1x"]), strap="b")
+    sr2 = dict(part=2, nets=dict(a=ROLES[side]["va"], b=ROLES[side]["vax"]), strap="b")
     row_c[side], end_c = pack([
         ("XSr1p", sr1), ("XSr2p", sr2), ("Mpc", dict(strap="a")), ("Ml", dict(rail_to=RAIL_C, strap="b")),
         ("Mk", dict(rail_to=RAIL_C, strap="b")), ("M3", dict(rail_to=RAIL_C)), ("Sro_p", {}),
@@ -501,7 +535,7 @@ row_c[LEFT] += [Mos("XMdx", end_c, TOP_C - finger("XMdx"), LEFT, rail_to=RAIL_C)
 row_c[LEFT] += [Mos("XMdy", row_c[LEFT][-1].u1 + GAP, TOP_C - finger("XMdy"), LEFT, rail_to=RAIL_C)]
 row_c[RIGHT] += [Mos("XMbc", end_c, TOP_C - finger("XMbc"), RIGHT, rail_to=RAIL_C)]
 c3 = Channel("c3", TOP_C + 0.6,
-             ["phi1b", "s1x", "-", "s1", "-", "va", "-", "vax", "vbcp", "vbp", "vcmfb", "cmx", "cmg", "vcm", "vout",
+             ["phi1b", "s1", "-", "va", "-", "vbcp", "vbp", "vcmfb", "cmx", "cmg", "vcm", "vout",
               "vbcn"])
 for side in (LEFT, RIGHT):
     devices = {d.name: d for d in row_c[side]}
@@ -509,7 +543,8 @@ for side in (LEFT, RIGHT):
         device.pins(c3)
     mpc, ml, mk = (devices[who(r, side)] for r in ("Mpc", "Ml", "Mk"))
     strap(mpc.bottom("a") + ml.bottom("b") + mk.bottom("b"), min(mpc.y, ml.y, mk.y) - 0.45)
-crossover(c3, "va", flip=-1)
+reset_under(row_c, "XSr1p", low="m2")
+reset_under(row_c, "XSr2p", low="m3")
 tap("ntap1", -HALF, HALF, Y_TAP_C)
 box("nwell", -HALF - 0.6, Y_TAP_C - 0.6, HALF + 0.6, TOP_C + 0.6)
 
@@ -518,6 +553,7 @@ Y_TAP_D = c3.top + 0.6
 Y_D = Y_TAP_D + 1.5
 tap("ptap1", -HALF, HALF, Y_TAP_D)
 CS_SIZE = DEV["XCsp"][1]
+U_VA = 15.6                             # the amplifier output's spine, from channel 2 up to Cc
 Y_CS = Y_D + 0.6
 TOP_D = Y_CS + CS_SIZE + 3.2            # device tops level with Cs's island
 row_d = {}
@@ -534,13 +570,15 @@ for side in (LEFT, RIGHT):
             device = Res(name, u + 0.2, TOP_D - DEV[name][2] - 0.43, side)
             u = device.u1 + GAP
         else:
-            strapped = "a" if role in ("Sc", "Sh") else None
+            # the compensation switches' stripes on the Cc side, and the E and CLS switches' stripes
+            # on the amplifier output, join a strap under the row instead of the channel
+            strapped = "a" if role in ("Sc", "Sh") else "b" if role in ("Se", "Sl") else None
             device = Mos(name, u, TOP_D - finger(name), side, strap=strapped)
             u = device.u1 + GAP
         items.append(device)
     row_d[side] = items
 c4 = Channel("c4", TOP_D + 0.6,
-             ["gc", "gh", "s1", "-", "cz", "chz", "va", "ge", "gl", "clsb", "glv", "vout", "vcm", "phi1"])
+             ["gc", "gh", "s1", "-", "cz", "chz", "-", "ge", "gl", "clsb", "glv", "vout", "vcm", "phi1"])
 for side in (LEFT, RIGHT):
     devices = {d.name: d for d in row_d[side]}
     for device in row_d[side]:
@@ -553,6 +591,13 @@ for side in (LEFT, RIGHT):
     foot = lambda r: [(r.foot[0] - 0.3 * side, r.foot[1])]
     strap(sc.bottom("a") + foot(rz), min(sc.y, rz.foot[1] - 0.3) - 0.45)
     strap(sh.bottom("a") + foot(rh), min(sh.y, rh.foot[1] - 0.3) - 0.45)
+    # the amplifier output of the E and CLS switches: a strap under them out to the output's spine,
+    # so the output has no track in channel 4 and no stub beside vout's and clsb's
+    se, sl = (devices[who(r, side)] for r in ("Se", "Sl"))
+    y_va = min(se.y, sl.y) - 0.45
+    strap(se.bottom("b") + sl.bottom("b"), y_va)
+    wire("m2", sl.stripes[1], y_va, side * U_VA, y_va)
+    via(side * U_VA, y_va, "m2", "m4")
     # Cs: bottom plate down to the tap, top plate up to an island joined to channel 4's s1
     x0 = side * cs_u[side] if side > 0 else -cs_u[side] - CS_SIZE
     place("cmim", {"w": CS_SIZE * 1e-6, "l": CS_SIZE * 1e-6}, x0, Y_CS)
@@ -571,7 +616,7 @@ Y_CC = c4.top + 3.5
 CC_U = 2.1
 CC_SIZE, CH_SIZE = DEV["XCcp"][1], DEV["XChp"][1]
 Y_CH = Y_CC + CC_SIZE + 1.2
-U_CHZ = CC_U + CC_SIZE + 1.6   # the HOLDC plate comes down outside Cc
+U_CHZ = CC_U + CC_SIZE + 8.0   # the HOLDC plate comes down outside Cc, clear of its bottom plate (vap)
 cz_u = {}
 for side in (LEFT, RIGHT):
     for size, y in ((CC_SIZE, Y_CC), (CH_SIZE, Y_CH)):
@@ -606,18 +651,16 @@ wire("m4", U_VSS, rbc.head[1], rbc.head[0], rbc.head[1], 0.3)
 # Metal4 columns joining a net's tracks in several channels, in both halves (u from the axis)
 SPINES = [
     (2.2, "phi1", [c2, c4]),
-    (3.6, "s1x", [c2, c3]),            # the other half's s1, for this half's reset switch
     (7.5, "s1", [c1, c2, c3, c4]),
     (13.5, "vbn", [c1, c2]),
     (28.4, "vout", [c3, c4]),
     (29.6, "vcm", [c3, c4]),
 ]
-U_VA = 15.6
 for side in (LEFT, RIGHT):
     for u, role, channels in SPINES:
         spine(side * u, ROLES[side].get(role, role), channels)
     # the amplifier output up to its Cc and HOLDC plates
-    spine(side * U_VA, ROLES[side]["va"], [c2, c3, c4], extra=[Y_CC - 0.3])
+    spine(side * U_VA, ROLES[side]["va"], [c2, c3], extra=[Y_CC - 0.3])
     via(side * U_VA, Y_CC - 0.3, "m4", "m5")
 # CM diodes on the left end, the cascode-bias pair on the right end
 spine(-28.9, "cmx", [c2, c3])

@@ -110,7 +110,7 @@ Blocks, each from its own bench on the schematic, 2026-12-24:
 | valset_seq | detector edge to LS | 0.158 ns; 0.253 ns at ss_hot | `... seq --corner C`, transistor level |
 | valset_seq | average current from VDDD | 48 uA | same |
 | valset_seq | synthesised size | 46 kit cells, 476 transistors | `make` |
-| valset_core | drawn area, wiring capacitance | 151 x 94 um, 770 fF | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
+| valset_core | drawn area, wiring capacitance | 71 x 128 um, 512 fF | `signoff run signoff/valset_core.toml --only drc,lvs,pex,spec` |
 
 ## Plots
 

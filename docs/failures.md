@@ -220,6 +220,18 @@ and van, which slowed the estimation phase.
 Fix: stage-1 caps moved next to the spine, and the stage-1 outputs, summing nodes and vap/van
 routed beside quiet lines; 92 to 96 fF on the stage-1 outputs.
 
+## Mirrored core's amplifier outputs over the wiring aim
+Symptom: the core redrawn mirrored about one axis extracted 53.4 fF on vap and on van (aim 50 fF,
+W6), 7.1 fF of it between them, and 40.6 fF on s1p and s1n with 5.5 fF between them.
+Cause: each PHI1 reset switch's two stripes rose side by side on Metal2, one to each half's output,
+which had a track and a crossover in the other half for that switch alone; the E and CLS switches'
+vap stripes rose between vout's and the CLS plate's to a channel-4 track; the HOLDC plate's column
+came down 0.85 um from Cc's bottom plate.
+Fix: each reset switch part's far stripe joins the other half's part under its row, so no output has
+a track in the other half; the E and CLS switches' vap stripes join under row D onto vap's column;
+the HOLDC column 8 um outside Cc. 43.9 and 44.0 fF on vap and van (4.2 between them), 38.4 fF on
+s1p and s1n (4.2), halves within 0.4%.
+
 ## LVS refused the drawn core's schematic
 Symptom: LVS stopped on ideal elements in the core's schematic.
 Cause: the estimated wire capacitors stayed in the drawn block's schematic.
