@@ -12,8 +12,8 @@ Iref vdda iref PWL(0 0 10n 10u)
 * inputs: written by run/inputs.py from make's INPUTS, a warm-up conversion first; it defines the
 * source vd and the run's length tstop
 .include $ROOT/build/run/inputs.inc
-Bp vip0 0 V=0.6+v(vd)/2
-Bn vin0 0 V=0.6-v(vd)/2
+Bp vip0 0 V=(0.6+v(vd)/2)*v(ramp)
+Bn vin0 0 V=(0.6-v(vd)/2)*v(ramp)
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n

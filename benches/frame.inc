@@ -15,19 +15,23 @@
 * mode, 0.1 uV on 0.5 pF over a run) gives those nodes a DC path.
 .option rshunt=1e12
 
+* references, common modes and the input ramp with the supplies (0 to 10 ns): with every source at
+* 0 V at the start the operating point is the trivial one at every corner, where levels on pins of
+* an unpowered stage forward-bias its wells and the DC solution fails at ss_cold
+Vramp ramp 0 PWL(0 0 10n 1)
 * references and common modes, each through its pin resistance
-Vrp rp0 0 0.8
+Brp rp0 0 V=0.8*v(ramp)
 Rrp rp0 vrefp 25
-Vrn rn0 0 0.4
+Brn rn0 0 V=0.4*v(ramp)
 Rrn rn0 vrefn 25
 
 * sub-ADC ladder references, own pins
 Rrpa rp0 vrefpa 25
 Rrna rn0 vrefna 25
 
-Vcm cm0 0 0.6
+Bcm cm0 0 V=0.6*v(ramp)
 Rcm cm0 vcm 25
-Vcmi cmi0 0 0.65
+Bcmi cmi0 0 V=0.65*v(ramp)
 Rcmi cmi0 vcmi 25
 
 * input through 100 ohm a side

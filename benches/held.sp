@@ -12,8 +12,8 @@ Iref vdda iref PWL(0 0 10n 10u)
 
 * inputs: -FS, then the +FS step that is measured
 Vd vd 0 PWL(0n -0.4 48n -0.4 48.2n 0.4)
-Bp vip0 0 V=0.6+v(vd)/2
-Bn vin0 0 V=0.6-v(vd)/2
+Bp vip0 0 V=(0.6+v(vd)/2)*v(ramp)
+Bn vin0 0 V=(0.6-v(vd)/2)*v(ramp)
 
 * compensation mode: 0 switched, 1 held
 .param hold = 0

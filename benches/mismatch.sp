@@ -18,8 +18,8 @@ Iref vdda iref PWL(0 0 10n 10u)
 * In the whole stage at tt, inputs of +/-0.105 V still give D = 0: the thresholds lie outward,
 * which only widens the segment.
 Vd vd 0 PWL(0n 0.084 48n 0.084 48.2n -0.084 98n -0.084 98.2n 0.084)
-Bp vip0 0 V=0.6+v(vd)/2
-Bn vin0 0 V=0.6-v(vd)/2
+Bp vip0 0 V=(0.6+v(vd)/2)*v(ramp)
+Bn vin0 0 V=(0.6-v(vd)/2)*v(ramp)
 Vh holdc 0 0
 
 * Newton and truncation tolerance: the sign-off's 1e-4 is kept where a figure needs it. Here 1e-3

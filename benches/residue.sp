@@ -16,8 +16,8 @@ Vd vd 0 PWL(0n 0.3 48n 0.3 48.2n -0.4 98n -0.4 98.2n -0.21 148n -0.21 148.2n -0.
 + 198.2n -0.105 248n -0.105 248.2n -0.095 298n -0.095 298.2n 0 348n 0 348.2n 0.01 398n 0.01
 + 398.2n 0.095 448n 0.095 448.2n 0.105 498n 0.105 498.2n 0.19 548n 0.19 548.2n 0.21 598n 0.21
 + 598.2n 0.4)
-Bp vip0 0 V=0.6+v(vd)/2
-Bn vin0 0 V=0.6-v(vd)/2
+Bp vip0 0 V=(0.6+v(vd)/2)*v(ramp)
+Bn vin0 0 V=(0.6-v(vd)/2)*v(ramp)
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n

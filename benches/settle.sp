@@ -12,8 +12,8 @@ Iref vdda iref PWL(0 0 10n 10u)
 
 * inputs: one warm-up conversion at -FS, then +FS and -FS
 Vd vd 0 PWL(0n -0.4 48n -0.4 48.2n 0.4 98n 0.4 98.2n -0.4)
-Bp vip0 0 V=0.6+v(vd)/2
-Bn vin0 0 V=0.6-v(vd)/2
+Bp vip0 0 V=(0.6+v(vd)/2)*v(ramp)
+Bn vin0 0 V=(0.6-v(vd)/2)*v(ramp)
 Vh holdc 0 0
 
 Xtop vinp vinn voutp voutn dp dn vrefp vrefn vrefpa vrefna vcm vcmi iref phi1 phi1e phi2 clk320 rst_n

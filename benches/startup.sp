@@ -12,8 +12,8 @@ Iref vdda iref PWL(0 0 20n 10u)
 * inputs alternate between +0.3 and -0.3 V over five conversions: enough for one wrong one
 * (the first, at tt) and one to spare before the three right ones that show it stays right
 Vd vd 0 PWL(0n 0.3 48n 0.3 48.2n -0.3 98n -0.3 98.2n 0.3 148n 0.3 148.2n -0.3 198n -0.3 198.2n 0.3)
-Bp vip0 0 V=0.6+v(vd)/2
-Bn vin0 0 V=0.6-v(vd)/2
+Bp vip0 0 V=(0.6+v(vd)/2)*v(ramp)
+Bn vin0 0 V=(0.6-v(vd)/2)*v(ramp)
 Vh holdc 0 0
 
 * Newton and truncation tolerance: the sign-off's 1e-4 is kept where a figure needs it. Here 1e-3

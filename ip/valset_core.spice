@@ -20,7 +20,7 @@ XCsp   s1p vss cap_cmim w=11.5u l=11.5u                     ; 0.2 pF: makes s1 t
 XCsn   s1n vss cap_cmim w=11.5u l=11.5u                     ; matched
 
 * stage-1 cross-coupled pair: a negative conductance against the pair's output conductance
-XMxa   s1n s1p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1      ; mirror of the vcm1ref replica
+XMxa   s1n s1p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1      ; 5.6 uA, -52 uS against the pair's 119 uS: stage-1 gain 26 at tt
 XMxb   s1p s1n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1      ; matched
 
 * stage-1 local CM loop: two sense pairs against the stage-2 replica level
@@ -35,17 +35,17 @@ XMdx   cmx cmx vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1      ; dummy diode, keeps
 XMdy   cmg cmg vdda vdda sg13_lv_pmos w=1.34u l=0.5u ng=1   ; 5 uA at balance, mirrors 7.5x: 0 to 75 uA range
 
 * stage 2: NMOS common source, PMOS sources set by the CMFB
-XM2p   d2p s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 230 uA at the replica's Vgs (narrower, so weaker), gm2 1.9 mS
+XM2p   d2p s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 197 uA at tt from the stage-1 level (vcm1ref replica), gm2 1.7 mS; Vds 0.33 V, 0.12 over Vdsat
 XM2n   d2n s1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; matched
-XM4p   vap vbcn d2p vss sg13_lv_nmos w=28u l=0.3u ng=4      ; cascode
+XM4p   vap vbcn d2p vss sg13_lv_nmos w=28u l=0.3u ng=4      ; cascode, gm4 ro4 14: NMOS side 7 uS against XM3's 20 uS, so A0 rests on XM3; 0.3 um keeps its pole high
 XM4n   van vbcn d2n vss sg13_lv_nmos w=28u l=0.3u ng=4      ; matched
-XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; 230 uA
+XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; 197 uA from the CMFB, 0.6 um for 20 uS (stage-2 gain 64); 0.31 pF gate, k = 0.32 with the CMFB's 150 fF
 XM3n   van vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; matched
 
 * stage-2 cascode bias
-XMbc   vbcn vbp vdda vdda sg13_lv_pmos w=5.34u l=0.5u ng=1  ; 10 uA from the load bias
-XMbd   vbcn vbcn rbc vss sg13_lv_nmos w=1.14u l=0.3u ng=1   ; cascode replica
-XRbc   rbc vss vss rppd w=0.5u l=60u b=0                    ; 31 kohm
+XMbc   vbcn vbp vdda vdda sg13_lv_pmos w=5.34u l=0.5u ng=1  ; 10 uA from the load bias, tracks the stage-1 load over corners
+XMbd   vbcn vbcn rbc vss sg13_lv_nmos w=1.14u l=0.3u ng=1   ; XM4's current density (8.5 against 7 uA/um), so vbcn = Vgs4 + V(rbc)
+XRbc   rbc vss vss rppd w=0.5u l=60u b=0                    ; 31 kohm, 0.30 V at 9.7 uA: XM2's Vds, 0.12 V over its Vdsat at tt
 
 * Miller Cc: switched at the stage-1 plate, explicit nulling resistor, bottom plate on vap
 * The switch gates are bootstrapped by their drivers to about 0.8 VDD over the switched node.
