@@ -24,7 +24,7 @@ runs at transistor level in every whole-stage transient.
             v         |                             v    |
           +-------------+   vap/van  +-------------+   +-------------+
           | valset_core |----------->| valset_cmfb |   | valset_seq  |
-          | 2-stage amp |<-----------| SC CMFB     |   | (kit cells) |
+          | 2-stage amp |<-----------| CMFB on vout|   | (kit cells) |
           | Cc switches |   vcmfb    +-------------+   |             |
           | CLS switches|<---------------- ls, comp ---|             |
           +-------------+                              |             |
@@ -40,8 +40,8 @@ runs at transistor level in every whole-stage transient.
 
 | Block | File | Contents |
 |---|---|---|
-| valset_core | ip/valset_core.spice | NMOS pair with PMOS-cascoded loads and a local CM loop, NMOS common-source second stages, Miller Cc switched at the stage-1 plate with an rppd nulling resistor, the HOLDC Cc section, PHI1 reset and CLS switches; drawn by layout/valset_core.py |
-| valset_cmfb | ip/valset_cmfb.spice | switched-capacitor CMFB on vap/van driving the second stages' sources |
+| valset_core | ip/valset_core.spice | NMOS pair with PMOS-cascoded loads, a cross-coupled pair and a local CM loop, cascoded NMOS common-source second stages, Miller Cc switched at the stage-1 plate with an rppd nulling resistor, the HOLDC Cc section, PHI1 reset and CLS switches; drawn by layout/valset_core.py |
+| valset_cmfb | ip/valset_cmfb.spice | two 150 fF caps from vout onto the second stages' PMOS gates, zeroed in PHI1 by diode-connecting those PMOS sources |
 | valset_zcd | ip/valset_zcd.spice | three rppd-loaded preamplifiers into a comparator with hysteresis, tail-gated |
 | valset_subadc | ip/valset_subadc.spice | StrongARM latches at +/-Vref/4 (code) and at 0, +/-Vref/2 (direction), strobed a kit delay cell after PHI1E, on their own reference pins |
 | valset_swnet | ip/valset_swnet.spice | bottom-plate sampling, flip-around and DAC switches (bootstrapped NMOS on mid-rail nodes), Cs = Cf = 0.5 pF, CLS caps 1 pF, and the core's switch drivers with their bootstraps |
@@ -49,9 +49,10 @@ runs at transistor level in every whole-stage transient.
 | valset_seq | rtl/valset_seq.sv | phase sequencer, built into build/valset_seq.spice by `make` |
 | valset_top | ip/valset_top.spice | joins the blocks; included by the benches |
 
-The core is drawn by a klayout.db script on the kit's PCells (common-centroid input pair with
-dummies, channel-routed straps written out in the script), DRC clean and LVS matched, and every
-whole-stage bench simulates its extraction.
+The core is drawn by a klayout.db script on the kit's PCells, mirrored about the input pair's
+common-centroid axis with each half's devices on its own side and straps written out in the
+script; DRC clean and LVS matched, and every whole-stage bench simulates its extraction. `make
+netcaps` prints each differential pair of nets' extracted capacitance and the halves' difference.
 
 ![valset_core layout](docs/plots/valset_core_layout.png)
 
@@ -105,7 +106,7 @@ means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer into build/valset_seq.spice and draws build/gds/valset_core.gds |
+| `make` | synthesises the sequencer into build/valset_seq.spice, draws build/gds/valset_core.gds and prints its differential nets' capacitances |
 | `make test` | runs the measurement and layout-rule tests, the sequencer's logic bench, and the two kit rules measured on the drawn core (LU.b and wide-line space, layout/rules.py) |
 | `make run INPUTS="0.31 -0.05"` | the main job: the whole stage converts the inputs given (differential volts, within +/-0.4 V; the default is these two, about 3 minutes at tt) after a warm-up conversion, and prints each code and the residue as the next stage takes it, with the run's minutes; `CORNER=ss_hot` picks another corner |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow and prints its violations and slacks (below) |
@@ -114,6 +115,7 @@ means that everything that failed is on the pending list.
 | `make plots` | runs the benches the datasheet's plots name (outside CI) and redraws every plot in docs/plots |
 | `make residue-dense` | 23 inputs through the convert bench at tt, drawn as docs/plots/residue_dense.png (about 25 core-minutes) |
 | `make model-caps` | prints the model's gain error, INL and SFDR from model/params_tt.json with the switch network's own capacitors |
+| `make netcaps` | extracts the drawn core and prints each differential pair of nets' wiring capacitance, difference and coupling (also part of `make`) |
 | `make layout-plot` | redraws docs/plots/valset_core_layout.png from the drawn core |
 | `make headroom` | prints Vds - Vdsat of the core's stacked devices at each corner, on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes runs/crossings.md |

@@ -289,8 +289,12 @@ Cause: the output node floats from the instant E opens, so it keeps the charge o
 has run 25 mV past its target (0.47 ns of detector and LS delay on the E ramp); the damped phase
 corrects that charge only through the CLS cap's share of the node and A0 beta of about 110. The
 run-past grows with the step, so the error is a gain error.
-Fix: open. A 2 pF CLS cap halves it but misses the settle row at ss_hot (20.8 ns); more stage-2
-gain makes the E ramp faster and the error larger. Both rows stay pending with their attempts.
+Tried: a 2 pF CLS cap halves it but misses the settle row at ss_hot (20.8 ns); more stage-2
+gain makes the E ramp faster and the error larger.
+Fix: gain from output resistance instead of gm: a cascoded stage-2 NMOS, 0.6 um stage-2 PMOS
+sources, a cross-coupled pair against the input pair's output conductance, and an E enable one gate
+from LS. A0 beta is 381 to 1077 over the corners (loop bench, 2026-12-25); the nominal gain error is
++0.05 % and 30 samples span -0.09 to +0.14 % at 3 sigma (runs/gain_error.md).
 
 ## Whole-stage benches cost more than the CI budget
 Symptom: two clean-clone CI runs with the same circuits took 195 and 218 core-minutes of benches
@@ -307,8 +311,8 @@ full-scale step the detector's edge moves 0.4 ns at 1e-3 (runs/ci_cost.md).
 ## Start-up from zero state moves the second conversion
 Symptom: at ss_cold the settle, residue and start-up decks take their operating point from
 ngspice's transient fallback (the review's V10).
-Cause: with every supply at 0 V the operating point is a trivial one, but at ss_cold Newton, gmin
-and source stepping all fail on it.
+Cause: read then as a failure on a trivial operating point; the frame's references, common modes
+and inputs in fact sat at their levels while the supplies were at 0 V (see the next note).
 Tried: the start-up deck with `uic` (no operating point, every node from 0 V) reaches no fallback at
 any corner and counts 1 conversion everywhere, but the second conversion's error at tt grows from
 -0.39 to -1.15 mV: floating plates start uncharged instead of at their leakage levels, and the
@@ -353,3 +357,44 @@ bench's 30-minute time-out.
 Cause: a run's deck names only the process; 40 conversions take more than 30 minutes at tt.
 Fix: the corner is read from the run folder and checked against the deck; `make residue-dense`
 converts 23 inputs (about 27 minutes).
+
+## References on an unpowered stage
+Symptom: at ss_cold the settle, residue and start-up decks still took their operating point from
+ngspice's transient fallback after the 1 Tohm shunt.
+Cause: the supplies ramp from 0 V, but the frame's references (0.4 to 0.8 V), common modes and
+inputs were at their levels at t = 0, so pins of an unpowered stage forward-biased its wells and
+the operating point was not a trivial one.
+Fix: references, common modes and inputs ramp with the supplies (benches/frame.inc); the settle
+deck at ss_cold then needs no stepping at all (`signoff sim signoff/valset.toml settle --corner
+ss_cold --schematic`, 2026-12-25).
+
+## Output common mode not held by a replica-referenced CMFB
+Symptom: with a CMFB sensing vap against a reference line from a stage-2 replica, vout's common
+mode sat 128 mV above VCM in D at tt.
+Cause: the replica was sized for the 36/0.3 um stage-2 PMOS sources; the new core's 72/0.6 um
+devices need another gate level, and the sense on vap leaves the CLS cap's CM charge uncorrected.
+Tried next: a PHI1-refreshed loop on the island, which settled too slowly to matter within D.
+Fix: sense caps on vout itself and a PHI1 zero that diode-connects the stage-2 PMOS sources, so
+the stage-2 devices are their own replica. It reaches 55 to 104 mV at the corners, not the 20 mV
+aimed at (next note).
+
+## Output common mode moves with the stage-1 level between PHI1 and D
+Symptom: vout's CM at 21.9 ns is +55 mV at tt, -79 at ss_hot, -95 at ss_cold and +104 at ff_cold
+(settle bench, extracted core, 2026-12-25).
+Cause: the PHI1 zero holds only if stage 2 needs the same PMOS gate level in D; the stage-1 common
+mode is 11 mV lower in D at tt, stage 2's 1.7 mS turns that into 19 uA, and the sense divider
+(k = 0.32) multiplies the gate change needed by three at vout. The Cc switch's charge at COMP's
+fall pulls the stage-1 CM down 108 mV at the start of E, and the CM error that E builds is frozen
+on the island at LS.
+Tried: 300 fF sense caps (+40 mV at tt, settle 0.7 ns slower); a stage-1 CM loop three times
+stronger (-13 mV at tt, but E ran 90 mV past its target, which is the gain error's cause).
+Fix: open (runs/vout_cm.md): a stage-1 level that is the same in PHI1 and D, or gain ahead of the
+sense divider with the PMOS gates buffered.
+
+## A faster stage-1 CM loop sped up E
+Symptom: with the local CM loop three times stronger, the full-scale step ran 90 mV past its target
+at E-open instead of 25 mV (settle bench, tt, scratch copy, 2026-12-25).
+Cause: not traced. A likely reading, not checked in the waveforms: E is no longer slowed by the
+stage-1 CM dip that the Cc switch's charge makes, so stage 2 slews at its full current.
+Fix: not adopted; the core keeps its 5 uA local loop.
+

@@ -1,7 +1,8 @@
 # Design review
 
 The plan was reviewed by reading before any circuit existed (R1 to R13), and the first cut was
-reviewed from its netlists and from the waveforms of a whole sign-off run (V1 to V10). Each row
+reviewed from its netlists and from the waveforms of a whole sign-off run (V1 to V10), and the
+corners landing from a whole sign-off run and the drawn core's extraction (W1 to W7). Each row
 gives the failing case in short, its severity, the fix in the design, the test or run that covers
 it in this tree, and its state. A state names the corners a run has covered; "open" means the
 covering run misses or has not been made, and the row stands in `signoff/pending` where it is a
@@ -15,7 +16,7 @@ specification row.
 | R4 | Cc reconnected to vout | serious | Cc between the stage-1 output and vap, switched at the stage-1 plate | loop bench (D configuration); settle bench prints vap_mv | covered |
 | R5 | detector bias gated from a 10 uA mirror | serious | bias lines live, tails gated | detector bench: delay from enable, 0.427 ns at ss_cold | covered |
 | R6 | detector input charge dumped on the summing node at LS | serious | first preamplifier on until PHI2 falls | residue bench at every corner, both residue signs | covered; residue_error is pending at ss_cold (1.04 mV), see runs/residue_error.md |
-| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 72 dB | settle bench prints overshoot_mv and vap_mv; residue and gain rows; loop bench prints a0_db | open: A0 is 45.6 to 49.5 dB, not 72 dB; overshoot 17 to 72 mV (CI run of 6dfb41f); residue and gain rows pending. The stored run-past is the gain error's cause: the output charge frozen at E-open (25 mV past the target at 0.168 V, tt) is corrected only through Ccls/(Ccls + 0.8 pF) and A0 beta; a 2 pF CLS cap halves the error but misses settle at ss_hot (20.8 ns), more stage-2 gain makes it larger (runs/gain_error.md, runs G2 and H, 2026-12-24) |
+| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 from output resistance (W1) | settle bench prints overshoot_mv, vap_mv and run_past_mv; residue and gain rows; loop bench prints a0_db and a0beta | covered: run-past 10 to 52 mV at E-open against A0 beta of 381 to 1077; residue_error 0.05 to 0.24 mV and gain_error met (2026-12-25, see W1); A0 misses the plan's 72 dB at tt (68.3) |
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 248 uV at every corner |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | covered at tt: pm_hold_deg 57 to 64 deg over corners; held slowdown 58.8% |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
@@ -25,10 +26,17 @@ specification row.
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
 | V2 | Miller switches acted as a nulling resistor moving tenfold | critical | Cc switched at the stage-1 plate only, rppd nulling resistor, switch a ninth of it | loop bench: one crossing, gain beyond it (dm_crossings, dm_gain_beyond) at every corner; settle bench prints tau_d_ns against the loop crossing | covered: one crossing at every corner, gain beyond it 0.41 to 0.46; tau_d 1.78 ns at tt against 1/(2 pi 60 MHz) = 2.65 ns (-33%), 2.49 ns at ss_hot against 3.50 ns (-29%): inside 30% at ss_hot only |
 | V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | loop bench prints headroom_mv (smallest Vds - Vdsat of the stacked devices) | covered: 55.5 mV at ss_hot (the least), 59 to 81 mV elsewhere, `make headroom` |
-| V4 | E to LS not break-before-make | serious | LS decoded from the E switch's own enables; E gates turned off fast | settle bench prints ls_charge_pct | open: 0.3 to 0.5% at ss_hot and ss_cold, 4.0 to 4.5% at tt and ff_cold (in size, CI run of f332024), where the benches' bootstrapped next stage sits on the output island |
+| V4 | E to LS not break-before-make | serious | E and the plate-to-VCM enables each one gate from LS, so both open (0.1 ns after LS at tt) before the plate's switch to vap closes (0.2 to 0.4 ns) | settle bench prints ls_charge_pct | open: -1.5 to -2.8 % at the four corners (settle, extracted core, 2026-12-25); the figure counts the island's wiring and device capacitance as charge lost (W2), which the next cut measures apart |
 | V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | covered: settle and residue at ss_cold |
 | V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | open: the same runs as R11 (187.4 and 198.9 core-minutes counted, about 190 and 202 spent; 36 and 37 minutes on 8 cores) |
 | V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |
-| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node in the whole-stage frame | logs of every bench at every corner | open at ss_cold: the loop, noise, core_loop, model and block benches reach a direct operating point at every corner, but the settle, residue and startup decks at ss_cold fall back to the transient one (CI of f332024, signoff notes it); a start from zero state (`uic`) removes the fallback but moves the second conversion by 0.8 mV at tt (docs/failures.md), so it was not adopted |
+| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node and references, common modes and inputs ramped with the supplies in the whole-stage frame | logs of every bench at every corner | covered: no transient fallback and no stepping in the settle, residue and startup logs at tt, ss_hot, ss_cold and ff_cold (2026-12-25, runs set4, res4, st4 of runs/schematic.md and runs/residue_error.md); the CI run's logs are read for it too |
+| W1 | loop gain A0 beta of 78 corrects E's run-past | critical | gain from output resistance: cascoded stage-2 NMOS, 0.6 um stage-2 PMOS, cross-coupled stage-1 pair; E enable one gate from LS | loop bench prints a0_db, beta, a0beta at every corner; settle bench prints run_past_mv; mismatch and residue rows | covered for the rows: A0 68.3 dB tt, 61.9 ss_hot, 67.2 ss_cold, 79.6 ff_cold (aims 72 at tt and 66 at every corner missed at tt and ss_hot), A0 beta 381 to 1077 (aim 300); gain_error span -0.09 to +0.14 % over 30 samples, residue_error 0.05 to 0.24 mV (extracted core, 2026-12-25, runs/gain_error.md, runs/residue_error.md) |
+| W2 | V4's island charge counted on nominal caps only | serious | charge from the switches' currents or the extracted capacitance | settle bench, known-capacitance deck | open: not built yet; ls_charge_pct -1.5 to -2.8 % (set4, 2026-12-25) |
+| W3 | model optimistic in static error, wrong in E's shape | serious | beta, island and E ramp from block runs | model bench at every corner | open: model_agreement stays in signoff/pending |
+| W4 | output common mode not held in D | serious | sense caps on vout, PHI1 zero by diode-connecting the stage-2 PMOS sources | settle bench prints vout_cm_mv at every corner | open: +55 tt, -79 ss_hot, -95 ss_cold, +104 ff_cold mV against the 20 mV aim; cause and attempts in runs/vout_cm.md and docs/failures.md |
+| W5 | B-sources drive the stage's gates in the loop benches | lesser | the stage's own drivers, bootstrap caps precharged | loop and core_loop benches | open: not built yet |
+| W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered for the wiring: 38.4 fF stage-1 outputs, 44 fF amplifier outputs, halves within 0.44 %; DRC 0, LVS match, core_pm_dm 65.5 to 71.9 deg; settle at ss_hot 16.48 ns extracted against 12.91 schematic (aim 16 missed by 0.5 ns, runs/schematic.md) |
+| W7 | detector misses a slow crossing under mismatch | serious | offset storage or more first-stage gain in the detector | zcd bench under 30 samples; mismatch deck counts timeout LS | open: not built yet |

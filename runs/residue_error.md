@@ -59,3 +59,12 @@ which the damped phase corrects only through the CLS cap's share of the output n
 runs/gain_error.md has the runs that show it. The row stays pending at 1.04 mV (ss_cold; 0.99 mV at tt
 in the clean-clone CI run of 6dfb41f).
 
+
+## Loop gain from output resistance (2026-12-25)
+
+| # | Date | Change | Command and corner | Result |
+|---|---|---|---|---|
+| 10 | 2026-12-25 | new core, CMFB on the island, E enable one gate from LS (e5dabda), core's schematic | `signoff sim signoff/valset.toml residue --corner tt --schematic --out build/res_tt` | 0.069 mV tt, supply 978 uA |
+| 11 | 2026-12-25 | 10 with the references ramped with the supplies (efb1baa), extracted mirrored core | `signoff sim signoff/valset.toml residue --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/res4` | tt 0.056, ss_hot 0.158, ss_cold 0.237, ff_cold 0.045 mV; no faulty conversion; supply 724 to 1232 uA: met |
+
+runs/gain_error.md gives the reading. The row leaves signoff/pending.

@@ -22,3 +22,22 @@ pins; the stage's circuits are the same), each with `--schematic`:
 
 The extracted core's wiring capacitance (770 fF in all) slows the damped phase: settle at ss_hot
 is 19.06 ns extracted against 13.35 ns here, and the margin falls from 81.6 to 76.5 degrees at tt.
+
+## Mirrored core, extracted against its schematic (2026-12-25)
+
+Tree of efb1baa (core of 84c6f66 drawn mirrored in 6a49408, CMFB on the island):
+
+    signoff sim signoff/valset.toml settle --corner ss_hot --schematic --out build/set_ssh_s
+    signoff sim signoff/valset.toml settle --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/set4
+
+| Figure | schematic ss_hot | extracted ss_hot | extracted tt | extracted ss_cold | extracted ff_cold |
+|---|---|---|---|---|---|
+| settle_ns | 12.91 | 16.48 | 9.89 | 11.72 | 12.72 |
+| run_past_mv | 49.0 | 50.1 | 21.8 | 52.3 | 9.9 |
+| tau_d_ns | 1.83 | 2.07 | 1.45 | 1.39 | 1.50 |
+| vout_cm_mv | -88.9 | -79.2 | +54.8 | -94.8 | +103.7 |
+
+The drawn core costs 3.6 ns at ss_hot (19.06 against 13.35 ns before the redraw). `make netcaps`
+(2026-12-25) gives 38.4 fF on each stage-1 output and 43.9 / 44.0 fF on the amplifier outputs,
+halves within 0.44 % on every pair; the D-phase decay is 13 % slower extracted. Where the rest of
+the 3.6 ns goes was not traced: the wiring figures alone do not account for it.
