@@ -107,11 +107,18 @@ Izn 0 xnc DC 0 AC {idm} 180
 Vzc fbc fbs DC 0 AC {vcmac}
 Izc 0 fbc DC 0 AC {icmac}
 
-* bias-only DC paths
+* bias-only DC paths. The 1 MH inductors pin the summing nodes to VCMI at DC, so no leakage
+* through rbias moves them (10 Gohm in the loop bench's low-frequency sweep let them fall to 0.25 V
+* at ss 1.32 V -20 C, and the stage railed), and are open in every sweep (6 Gohm at 1 kHz); the
+* resistors set the bias paths' loads and noise. The output keeps its resistors only: in E it is
+* joined to vap, whose common mode the CMFB servo below sets, and a DC short to VCM there would
+* fight the servo and starve the stage-2 PMOS sources.
 Rxp xps vcmi {rbias}
 Rxn xns vcmi {rbias}
 Rop voutp vcm {rbias}
 Ron voutn vcm {rbias}
+Lxp xps vcmi 1e6
+Lxn xns vcmi 1e6
 Bfb vfbn 0 V=v(fbs)+(v(vap)+v(van))/2-v(vcm)
 Rff vfbn vfbf 1k
 Cff vfbf 0 1m

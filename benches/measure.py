@@ -23,7 +23,7 @@ LAST_READ_NS = 22.5
 CF = 0.5e-12
 CCLS = 1.0e-12
 CNEXT = 0.5e-12
-CSO = 0.15e-12
+CSO = 0.30e-12
 LS_SETTLED_NS = 1.0
 # the output's common mode is read just before the next stage freezes its charge (22.0 ns)
 CM_READ_NS = 21.9
@@ -468,6 +468,9 @@ def loop_gain_static(directory):
     T = A0 kcls beta round the loop: A0 from the summing node to vap, kcls the CLS divider from vap
     to vout, and beta from vout back to the summing node with the input pair's own capacitance
     (Cgs and the Miller-multiplied Cgd), which only the double injection's T contains.
+    A0 beta is T / kcls at each frequency: at hot, fast corners the floating output island leaks
+    through its off switches, which puts a high-pass corner of kcls (and of T) inside the sweep
+    but leaves their ratio flat.
     """
     voltage = load(os.path.join(directory, "loopv_lf"), "frequency")
     current = load(os.path.join(directory, "loopi_lf"), "frequency")
@@ -475,10 +478,14 @@ def loop_gain_static(directory):
     frequency, gain = loop_gain(voltage, current)
     if not np.allclose(frequency, parts["time"]):
         raise MeasureError("the loop and its parts were swept at different frequencies")
-    loop = flat_value(frequency, gain, "the loop gain")
+    kcls = column(parts, "clsre") + 1j * column(parts, "clsim")
+    if not np.all((np.abs(kcls) > 0) & (np.abs(kcls) <= 1)):
+        raise MeasureError("the CLS divider is outside 0 to 1 in the sweep: a capacitive divider "
+                           "cannot be, so the operating point is not the amplifier's")
+    a0beta = flat_value(frequency, gain / kcls, "the loop gain over the CLS divider")
     a0 = flat_value(frequency, column(parts, "a0re") + 1j * column(parts, "a0im"), "the amplifier's gain")
-    kcls = flat_value(frequency, column(parts, "clsre") + 1j * column(parts, "clsim"), "the CLS divider")
-    a0beta = loop / kcls
+    if not a0 > 1:
+        raise MeasureError(f"the amplifier's gain is {a0:.3g}: the operating point is not the amplifier's")
     return a0, a0beta / a0, a0beta
 
 

@@ -8,13 +8,13 @@
 * stage-2 NMOS sink: vcmfb settles at the level that balances stage 2, and Cso stores VCM - vcmfb.
 * PHI2: vcmfb floats on Cso. The loop then holds vout's CM within (dVcmfb*)/k of VCM, where
 * dVcmfb* is the change of the balancing level between PHI1 and D (the PMOS sources' gds times
-* the change of vap, a few mV) and k = Cso/(Cso + stage-2 gates) about 0.3. No reference line:
+* the change of vap, a few mV) and k = Cso/(Cso + stage-2 gates), 0.49. No reference line:
 * the stage-2 devices are their own replica at every corner.
 .subckt valset_cmfb vap van voutp voutn vcmfb phi1 vdda vddd vss
 
 * output sense caps, counted in the output island
-XCop   vcmfb voutp cap_cmim w=10u l=10u                     ; 150 fF, 7% of the island a side; k = 0.3 against 0.6 pF of stage-2 gates
-XCon   vcmfb voutn cap_cmim w=10u l=10u                     ; matched
+XCop   vcmfb voutp cap_cmim w=14.14u l=14.14u               ; 300 fF, k = 0.49 against 0.62 pF of stage-2 gates: pm_cm 52 deg at ss 1.32 V -20 C (40 with 150 fF)
+XCon   vcmfb voutn cap_cmim w=14.14u l=14.14u               ; matched; each adds 0.3 pF to its half of the island
 Cw_fb  vcmfb vss 10f                                        ; est. wire to the stage-2 gates
 
 * PHI1 diode connection of the stage-2 PMOS sources: vcmfb sits 0.5 to 0.7 V, mid-rail

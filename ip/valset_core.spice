@@ -39,7 +39,7 @@ XM2p   d2p s1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; 197 uA at tt from 
 XM2n   d2n s1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2       ; matched
 XM4p   vap vbcn d2p vss sg13_lv_nmos w=28u l=0.3u ng=4      ; cascode, gm4 ro4 14: NMOS side 7 uS against XM3's 20 uS, so A0 rests on XM3; 0.3 um keeps its pole high
 XM4n   van vbcn d2n vss sg13_lv_nmos w=28u l=0.3u ng=4      ; matched
-XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; 197 uA from the CMFB, 0.6 um for 20 uS (stage-2 gain 64); 0.31 pF gate, k = 0.32 with the CMFB's 150 fF
+XM3p   vap vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; 197 uA from the CMFB, 0.6 um for 20 uS (stage-2 gain 64); 0.31 pF gate, k = 0.49 with the CMFB's 300 fF
 XM3n   van vcmfb vdda vdda sg13_lv_pmos w=72u l=0.6u ng=6   ; matched
 
 * stage-2 cascode bias

@@ -211,13 +211,17 @@ def write_injections(tmp_path, index, frequency, tv, ti):
 
 
 def write_static(tmp_path, loop, a0, kcls):
-    """The low-frequency sweep: loop(frequency) as Tv with an ideal current injection, A0 and kcls."""
+    """The low-frequency sweep: loop(frequency) as Tv with an ideal current injection, A0 and kcls.
+
+    a0 and kcls are numbers, or functions of the frequency for a sweep where they move.
+    """
     frequency = np.logspace(3, 4, 11)
     write_injections_lf(tmp_path, frequency, loop(frequency), np.full(11, 1e12 + 0j))
+    a0 = a0(frequency) if callable(a0) else np.full(11, a0 + 0j)
+    kcls = kcls(frequency) if callable(kcls) else np.full(11, kcls + 0j)
     with open(tmp_path / "loopa_lf", "w") as handle:
         handle.write("frequency a0re a0im clsre clsim\n")
-        np.savetxt(handle, np.column_stack([frequency, np.full(11, -a0), np.zeros(11),
-                                            np.full(11, kcls), np.zeros(11)]))
+        np.savetxt(handle, np.column_stack([frequency, -a0.real, -a0.imag, kcls.real, kcls.imag]))
 
 
 def write_injections_lf(tmp_path, frequency, tv, ti):
@@ -252,6 +256,42 @@ def test_loop_static_gain_combines_both_injections(tmp_path, capsys):
     write_injections_lf(tmp_path, frequency, np.full(11, 600.0 + 0j), np.full(11, 600.0 + 0j))
     assert measure.main(["loop", str(tmp_path)]) == 0
     assert figures(capsys)["a0beta"] == pytest.approx(599, rel=1e-3)
+
+
+def leaky_island(frequency):
+    # the CLS divider 0.5 with a high-pass corner at 2 kHz: the island's leakage at a hot, fast corner
+    s = 1j * frequency / 2e3
+    return 0.5 * s / (1 + s)
+
+
+def test_loop_static_gain_through_a_leaky_island(tmp_path, capsys):
+    # T = A0 beta kcls with A0 = 2000, beta = 0.3 and kcls moving 2.5x over the sweep: A0 beta 600
+    loop_files(tmp_path)
+    write_static(tmp_path, lambda f: 600.0 * leaky_island(f), 2000.0, leaky_island)
+    assert measure.main(["loop", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["a0beta"] == pytest.approx(600, rel=1e-3)
+    assert found["beta"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_loop_static_gain_fails_when_a0_or_the_ratio_moves(tmp_path, capsys):
+    # the amplifier's own pole at 3 kHz, in A0 and in T alike: A0 is not flat
+    loop_files(tmp_path)
+    pole = lambda f: 1 / (1 + 1j * f / 3e3)
+    write_static(tmp_path, lambda f: 300.0 * pole(f), lambda f: 2000.0 * pole(f), 0.5)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    # the island's leakage in T but not in the CLS divider: T / kcls moves
+    write_static(tmp_path, lambda f: 600.0 * leaky_island(f), 2000.0, 0.5)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    # a divider that is zero, or over one (a railed operating point: 1.75 read at a crossing)
+    write_static(tmp_path, lambda f: np.full(len(f), 300.0 + 0j), 2000.0, 0.0)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    write_static(tmp_path, lambda f: np.full(len(f), 0.0022 + 0j), 0.0105, 1.75)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    # an amplifier gain under one with a plausible divider
+    write_static(tmp_path, lambda f: np.full(len(f), 0.15 + 0j), 0.5, 0.5)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    capsys.readouterr()
 
 
 def test_loop_static_gain_fails_on_a_pole_in_the_sweep_or_a_missing_file(tmp_path, capsys):

@@ -293,8 +293,8 @@ Tried: a 2 pF CLS cap halves it but misses the settle row at ss_hot (20.8 ns); m
 gain makes the E ramp faster and the error larger.
 Fix: gain from output resistance instead of gm: a cascoded stage-2 NMOS, 0.6 um stage-2 PMOS
 sources, a cross-coupled pair against the input pair's output conductance, and an E enable one gate
-from LS. A0 beta is 381 to 1077 over the corners (loop bench, 2026-12-25); the nominal gain error is
-+0.05 % and 30 samples span -0.09 to +0.14 % at 3 sigma (runs/gain_error.md).
+from LS. A0 beta is 318 to 642 over the corners (loop bench, 2026-12-25); the nominal gain error is
++0.05 % and 30 samples span -0.075 to +0.135 % at 3 sigma (runs/gain_error.md).
 
 ## Whole-stage benches cost more than the CI budget
 Symptom: two clean-clone CI runs with the same circuits took 195 and 218 core-minutes of benches
@@ -380,14 +380,15 @@ aimed at (next note).
 
 ## Output common mode moves with the stage-1 level between PHI1 and D
 Symptom: vout's CM at 21.9 ns is +55 mV at tt, -79 at ss_hot, -95 at ss_cold and +104 at ff_cold
-(settle bench, extracted core, 2026-12-25).
+with 150 fF sense caps, and +37, -62, -86 and +55 mV with 300 fF (settle bench, extracted core,
+2026-12-25).
 Cause: the PHI1 zero holds only if stage 2 needs the same PMOS gate level in D; the stage-1 common
 mode is 11 mV lower in D at tt, stage 2's 1.7 mS turns that into 19 uA, and the sense divider
 (k = 0.32) multiplies the gate change needed by three at vout. The Cc switch's charge at COMP's
 fall pulls the stage-1 CM down 108 mV at the start of E, and the CM error that E builds is frozen
 on the island at LS.
-Tried: 300 fF sense caps (+40 mV at tt, settle 0.7 ns slower); a stage-1 CM loop three times
-stronger (-13 mV at tt, but E ran 90 mV past its target, which is the gain error's cause).
+Tried: 300 fF sense caps (kept, for the CM loop's margin: next note); a stage-1 CM loop three
+times stronger (-13 mV at tt, but E ran 90 mV past its target, which is the gain error's cause).
 Fix: open (runs/vout_cm.md): a stage-1 level that is the same in PHI1 and D, or gain ahead of the
 sense divider with the PMOS gates buffered.
 
@@ -397,4 +398,29 @@ at E-open instead of 25 mV (settle bench, tt, scratch copy, 2026-12-25).
 Cause: not traced. A likely reading, not checked in the waveforms: E is no longer slowed by the
 stage-1 CM dip that the Cc switch's charge makes, so stage 2 slews at its full current.
 Fix: not adopted; the core keeps its 5 uA local loop.
+
+## CM loop of E with 40 degrees at a crossing
+Symptom: `make crossings` (2026-12-25) read pm_cm 40.3 deg at ss 1.32 V -20 C (cm_e), under the
+row's 45, and 46.7 deg at ss_cold inside CI's corners.
+Cause: with 150 fF sense caps the CMFB's divider k is 0.32, and a positive CM path runs beside it:
+vout's CM moves the summing nodes' CM through Cf, the tail's output conductance turns that into
+stage-1 current, and stage 2 returns it to vout with the stage-1 node's lag.
+Fix: 300 fF sense caps (k 0.49), which make the CMFB's own path the stronger: pm_cm 55.5 to 76.5
+deg at CI's corners and 52.6 to 91.5 at the crossings (loop bench, 2026-12-25).
+
+## Loop bench's low-frequency sweep read a railed stage
+Symptom: at the crossings ss 1.32 V -20 C and ff 1.08 V 85 C the loop bench stopped: "the loop
+gain moves by 210 %" and 56 % over 1 to 10 kHz; with 300 fF sense caps the same deck read A0 as
+-39.6 dB as if flat.
+Cause: two. The sweep's bias-only resistors are 10 Gohm, and leakage through them took the summing
+nodes to 0.25 V, so the operating point was a railed stage (vap at 0 V, the CLS divider read as 1.75
+and 307). At ff 85 C the floating output island leaks through its off switches, which puts a
+high-pass corner of the CLS divider at about 2 kHz, inside the sweep.
+Fix: 1 MH inductors pin the summing nodes to VCMI at DC and are open in every sweep; A0 beta is
+taken as T over the CLS divider at each frequency, where the island's corner cancels; the
+measurement fails when the divider is outside 0 to 1 or A0 under one (tests in
+tests/test_measure.py). Inductors on the output as well were tried first: in E the output is
+joined to vap, the short to VCM fought the CMFB servo, starved the stage-2 PMOS sources and read
+pm_cm 39 deg at ff_cold; the output keeps its resistors. A0 at tt reads 64.2 dB with the summing nodes at VCMI, against 68.3 dB
+read before at the leakage-shifted point.
 

@@ -16,7 +16,7 @@ specification row.
 | R4 | Cc reconnected to vout | serious | Cc between the stage-1 output and vap, switched at the stage-1 plate | loop bench (D configuration); settle bench prints vap_mv | covered |
 | R5 | detector bias gated from a 10 uA mirror | serious | bias lines live, tails gated | detector bench: delay from enable, 0.427 ns at ss_cold | covered |
 | R6 | detector input charge dumped on the summing node at LS | serious | first preamplifier on until PHI2 falls | residue bench at every corner, both residue signs | covered; residue_error is pending at ss_cold (1.04 mV), see runs/residue_error.md |
-| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 from output resistance (W1) | settle bench prints overshoot_mv, vap_mv and run_past_mv; residue and gain rows; loop bench prints a0_db and a0beta | covered: run-past 10 to 52 mV at E-open against A0 beta of 381 to 1077; residue_error 0.05 to 0.24 mV and gain_error met (2026-12-25, see W1); A0 misses the plan's 72 dB at tt (68.3) |
+| R7 | overshoot stored on the CLS cap, vap/(A0 beta) over the row | critical | overshoot budget, 1 pF CLS caps, A0 from output resistance (W1) | settle bench prints overshoot_mv, vap_mv and run_past_mv; residue and gain rows; loop bench prints a0_db and a0beta | covered: run-past 16 to 51 mV at E-open against A0 beta of 318 to 642; residue_error 0.04 to 0.23 mV and gain_error met (2026-12-25, see W1); A0 misses the plan's 72 dB at tt (64.2) |
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 248 uV at every corner |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | covered at tt: pm_hold_deg 57 to 64 deg over corners; held slowdown 58.8% |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
@@ -33,10 +33,10 @@ specification row.
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |
 | V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node and references, common modes and inputs ramped with the supplies in the whole-stage frame | logs of every bench at every corner | covered: no transient fallback and no stepping in the settle, residue and startup logs at tt, ss_hot, ss_cold and ff_cold (2026-12-25, runs set4, res4, st4 of runs/schematic.md and runs/residue_error.md); the CI run's logs are read for it too |
-| W1 | loop gain A0 beta of 78 corrects E's run-past | critical | gain from output resistance: cascoded stage-2 NMOS, 0.6 um stage-2 PMOS, cross-coupled stage-1 pair; E enable one gate from LS | loop bench prints a0_db, beta, a0beta at every corner; settle bench prints run_past_mv; mismatch and residue rows | covered for the rows: A0 68.3 dB tt, 61.9 ss_hot, 67.2 ss_cold, 79.6 ff_cold (aims 72 at tt and 66 at every corner missed at tt and ss_hot), A0 beta 381 to 1077 (aim 300); gain_error span -0.09 to +0.14 % over 30 samples, residue_error 0.05 to 0.24 mV (extracted core, 2026-12-25, runs/gain_error.md, runs/residue_error.md) |
+| W1 | loop gain A0 beta of 78 corrects E's run-past | critical | gain from output resistance: cascoded stage-2 NMOS, 0.6 um stage-2 PMOS, cross-coupled stage-1 pair; E enable one gate from LS | loop bench prints a0_db, beta, a0beta at every corner; settle bench prints run_past_mv; mismatch and residue rows | covered for the rows: gain_error span -0.075 to +0.135 % over 30 samples, residue_error 0.04 to 0.23 mV (extracted core, 2026-12-25, runs/gain_error.md M4, runs/residue_error.md 12); A0 64.2 dB tt, 59.6 ss_hot, 64.5 ss_cold, 68.4 ff_cold with the summing nodes at VCMI (loop bench, extracted core, 2026-12-25): the aims of 72 dB at tt and 66 dB at every corner are missed, A0 beta 318 to 642 meets its 300; run-past at E-open 16 to 51 mV |
 | W2 | V4's island charge counted on nominal caps only | serious | charge from the switches' currents or the extracted capacitance | settle bench, known-capacitance deck | open: not built yet; ls_charge_pct -1.5 to -2.8 % (set4, 2026-12-25) |
 | W3 | model optimistic in static error, wrong in E's shape | serious | beta, island and E ramp from block runs | model bench at every corner | open: model_agreement stays in signoff/pending |
-| W4 | output common mode not held in D | serious | sense caps on vout, PHI1 zero by diode-connecting the stage-2 PMOS sources | settle bench prints vout_cm_mv at every corner | open: +55 tt, -79 ss_hot, -95 ss_cold, +104 ff_cold mV against the 20 mV aim; cause and attempts in runs/vout_cm.md and docs/failures.md |
+| W4 | output common mode not held in D | serious | 300 fF sense caps on vout, PHI1 zero by diode-connecting the stage-2 PMOS sources | settle bench prints vout_cm_mv at every corner | open: +37 tt, -62 ss_hot, -86 ss_cold, +55 ff_cold mV against the 20 mV aim (settle, extracted core, 2026-12-25); the stage-1 level differs between PHI1 and D, runs/vout_cm.md and docs/failures.md |
 | W5 | B-sources drive the stage's gates in the loop benches | lesser | the stage's own drivers, bootstrap caps precharged | loop and core_loop benches | open: not built yet |
-| W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered for the wiring: 38.4 fF stage-1 outputs, 44 fF amplifier outputs, halves within 0.44 %; DRC 0, LVS match, core_pm_dm 65.5 to 71.9 deg; settle at ss_hot 16.48 ns extracted against 12.91 schematic (aim 16 missed by 0.5 ns, runs/schematic.md) |
+| W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered: 38.4 fF stage-1 outputs, 44 fF amplifier outputs, halves within 0.44 %; DRC 0, LVS match, core_pm_dm 65.5 to 71.9 deg; settle at ss_hot 13.89 ns extracted with 300 fF CMFB caps (16.48 extracted against 12.91 schematic with 150 fF, runs/schematic.md) |
 | W7 | detector misses a slow crossing under mismatch | serious | offset storage or more first-stage gain in the detector | zcd bench under 30 samples; mismatch deck counts timeout LS | open: not built yet |

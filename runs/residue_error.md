@@ -66,5 +66,6 @@ in the clean-clone CI run of 6dfb41f).
 |---|---|---|---|---|
 | 10 | 2026-12-25 | new core, CMFB on the island, E enable one gate from LS (e5dabda), core's schematic | `signoff sim signoff/valset.toml residue --corner tt --schematic --out build/res_tt` | 0.069 mV tt, supply 978 uA |
 | 11 | 2026-12-25 | 10 with the references ramped with the supplies (efb1baa), extracted mirrored core | `signoff sim signoff/valset.toml residue --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/res4` | tt 0.056, ss_hot 0.158, ss_cold 0.237, ff_cold 0.045 mV; no faulty conversion; supply 724 to 1232 uA: met |
+| 12 | 2026-12-25 | 11 with 300 fF CMFB sense caps | `signoff sim signoff/valset.toml residue --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/res4c` | tt 0.064, ss_hot 0.120, ss_cold 0.232, ff_cold 0.037 mV; no faulty conversion; supply 725 to 1221 uA: met |
 
 runs/gain_error.md gives the reading. The row leaves signoff/pending.

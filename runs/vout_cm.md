@@ -11,6 +11,7 @@ docs/review.md (W4), not in signoff/pending.
 | 2 | 2026-12-25 | as 1 with 300 fF sense caps (k 0.32 to 0.49), scratch copy | same command in the copy, tt | +40.3 mV; settle 11.01 ns, tau_d 1.36 ns against 1.18 |
 | 3 | 2026-12-25 | as 1 with the stage-1 local CM loop three times stronger (15 uA tails, 60 uA of the load steered), scratch copy | same command in the copy, tt | -13.0 mV, but the E phase runs 90 mV past its target (25 mV in 1) and settle takes 11.75 ns: rejected, since the run-past is the gain error's cause (runs/gain_error.md) |
 | 4 | 2026-12-25 | tree of 1 with the frame's references ramped with the supplies, extracted core | `signoff sim signoff/valset.toml settle --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/set4` | tt +54.8, ss_hot -79.2, ss_cold -94.8, ff_cold +103.7 mV |
+| 5 | 2026-12-25 | 300 fF sense caps adopted (k 0.49), since the CM loop of E kept only 40 deg at ss 1.32 V -20 C with 150 fF (loop bench, `signoff sim crossings/valset_crossings.toml loop --corner ss_cold_highv`); extracted core | `signoff sim signoff/valset.toml settle --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/set4c` | tt +37.4, ss_hot -62.4, ss_cold -86.2, ff_cold +54.9 mV; settle 10.59, 13.89, 12.87, 11.80 ns |
 
 Reading (waveforms of run 1, saved every 0.1 ns in a scratch copy of the settle deck at tt; and the
 loop bench's D-phase operating point at tt): the CMFB stores in PHI1 the stage-2 PMOS gate level that
