@@ -41,3 +41,20 @@ The drawn core costs 3.6 ns at ss_hot (19.06 against 13.35 ns before the redraw)
 (2026-12-25) gives 38.4 fF on each stage-1 output and 43.9 / 44.0 fF on the amplifier outputs,
 halves within 0.44 % on every pair; the D-phase decay is 13 % slower extracted. Where the rest of
 the 3.6 ns goes was not traced: the wiring figures alone do not account for it.
+
+With 300 fF CMFB sense caps (tree of 49d32d1):
+
+    signoff sim signoff/valset.toml settle --corner ss_hot --schematic --out build/set_ssh_s2
+    signoff sim signoff/valset.toml settle --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/set4c
+
+| Figure | schematic ss_hot | extracted ss_hot | extracted tt | extracted ss_cold | extracted ff_cold |
+|---|---|---|---|---|---|
+| settle_ns | 14.09 | 13.89 | 10.59 | 12.87 | 11.80 |
+| run_past_mv | 46.4 | 46.4 | 22.4 | 51.3 | 16.5 |
+| tau_d_ns | 1.77 | 1.88 | 1.43 | 1.62 | 1.40 |
+| vout_cm_mv | -70.7 | -62.4 | +37.4 | -86.2 | +54.9 |
+
+Here the extracted core settles 0.2 ns sooner than its schematic at ss_hot, though its D-phase
+decay is 6 % slower: the settling time is where the output last leaves a 0.8 mV band, so a small
+change of the E phase's end moves it by a fraction of a decay time either way. The 3.6 ns gap with
+150 fF caps above may be of the same kind; that was not checked.
