@@ -59,43 +59,39 @@ netcaps` prints each differential pair of nets' extracted capacitance and the ha
 ## Results
 
 Every row of the specification, with the whole stage at transistor level and the core extracted
-from its layout (capacitance only), as sign-off simulates it. The schematic column is the same stage
-with the core's schematic (runs/schematic.md); the model column is model/valset_model.py with its
-parameters from the model bench's block simulations at the same corner.
+from its layout (capacitance only), as sign-off simulates it, from the clean-clone CI run named
+below. The model column is model/valset_model.py with its parameters from the model bench's block
+simulations at the same corner. The stage with the core's schematic was run at ss_hot for settle
+only on this tree (runs/schematic.md).
 
-| Row | Limit | Extracted core, tt | Extracted core, worst corner | Schematic, worst corner | Model | Run | State |
-|---|---|---|---|---|---|---|---|
-| settle | at most 20 ns | 13.51 ns | ss_hot 19.06 ns (ss_cold 17.39, ff_cold 7.79) | ss_hot 13.35 ns | 13.63 ns tt, 18.03 ss_hot, 15.12 ss_cold, 11.00 ff_cold | CI, S, M | met |
-| residue_error | at most 1.0 mV | 0.99 mV | ss_cold 1.04 mV (ss_hot 0.94, ff_cold 0.86) | tt 0.61 mV (tt only) | | CI, S | pending |
-| gain_error | within +/-0.25% at 3 sigma | 30 samples: 3-sigma span -0.04% to +0.82% | tt only | nominal +0.30% (C) | nominal +0.56% | CI, C, M | pending |
-| pm_dm | at least 60 deg | 76.5 deg | tt 76.5 deg (76.5 to 78.6) | tt 81.6 deg | | CI, S | met |
-| pm_cm | at least 45 deg | 78.9 deg | ff_cold 63.0 deg | ff_cold 92.5 deg | | CI, S | met |
-| noise (estimate) | at most 300 uV | 235 uV | ss_hot 248 uV | ss_hot 250 uV | kT/C 182 uV and amplifier 121 uV at tt | CI, S, M | met |
-| supply_current | at most 1600 uA at tt | 1008 uA | tt only | 1050 uA | | CI, S | met |
-| model_agreement | at most 15% | 0.9% | ff_cold 41.1% (ss_cold 13.1, ss_hot 5.4) | | model against the extracted stage | CI | pending |
-| sfdr (stretch) | at least 66 dB | 60.9 dB | 60.9 dB at tt and ff_cold (64.3 at ss_cold) | | worst of 8 mismatch draws; median 63.4 dB at tt | CI (M) | missed, stretch |
-| function_typ | 0 faults | 0 | tt only | 0 | | CI, S | met |
-| function | 0 faults | 0 | 0 at every corner | 0 at tt | | CI, S | met |
-| startup | at most 10 conversions | 1 | ff_cold 2 | 1 at every corner | | CI, S | met |
-| held_slowdown (stretch) | at least 30% | 58.7% | tt only | 107% | | CI, S | met |
-| core_pm_dm (drawn core alone) | at least 60 deg | 73.5 deg | ss_cold 70.1 deg (ss_hot 70.1, ff_cold 76.4) | | | CI | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | | the expected LS and D edges are the model's (model/sequencer.py) | CI | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0; 0.797 ns; 0.118 ns | slow and fast Liberty corners, 5% derate | | | CI | met |
+| Row | Limit | Extracted core, tt | Extracted core, every corner | Model | State |
+|---|---|---|---|---|---|
+| settle | at most 20 ns | 10.59 ns | worst ss_hot 13.89 ns (ss_cold 12.87, ff_cold 11.80) | 13.23 ns tt, 17.29 ss_hot, 15.78 ss_cold, 10.86 ff_cold | met |
+| residue_error | at most 1.0 mV | 0.064 mV | worst ss_cold 0.232 mV (ss_hot 0.120, ff_cold 0.037) | | met |
+| gain_error | within +/-0.25% at 3 sigma | 30 samples: mean +0.030%, sigma 0.035%, 3-sigma span -0.075% to +0.135% | tt only | nominal +0.075% | met |
+| pm_dm | at least 60 deg | 75.5 deg | worst ss_hot 74.8 deg (74.8 to 77.1) | | met |
+| pm_cm | at least 45 deg | 63.7 deg | worst ff_cold 55.5 deg (55.5 to 76.5) | | met |
+| noise (estimate) | at most 300 uV | 239 uV | worst ss_hot 252 uV (189 to 252) | kT/C 182 uV and amplifier 123 uV at tt | met |
+| supply_current | at most 1600 uA at tt | 986 uA | tt only (725 to 1221 uA over the corners) | | met |
+| model_agreement | at most 15% | 24.9% | worst ss_hot 26.7% (ss_cold 22.6, ff_cold 8.0) | model against the extracted stage | pending |
+| sfdr (stretch) | at least 66 dB | 70.4 dB | worst ss_hot 69.5 dB (69.5 to 71.4) | worst of 8 mismatch draws, from the model | met |
+| function_typ | 0 faults | 0 | tt only | | met |
+| function | 0 faults | 0 | 0 at every corner | | met |
+| startup | at most 10 conversions | 1 | 1 at every corner | | met |
+| held_slowdown (stretch) | at least 30% | 103.4% (switched 10.59 ns, held 21.55 ns) | tt only | | met |
+| core_pm_dm (drawn core alone) | at least 60 deg | 73.2 deg | worst ss_hot 69.4 deg (ss_cold 69.7, ff_cold 76.0) | | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | the expected LS and D edges are the model's (model/sequencer.py) | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0; 0.797 ns; 0.118 ns | slow and fast Liberty corners, 5% derate | | met |
 
-Runs, all on 2026-12-24. CI is the clean-clone `bash .ci/run` of commit f332024, whose `signoff run
-signoff/valset.toml` and `signoff run signoff/valset_core.toml` gave every row of this tree at every
-corner (36 minutes on 8 cores, 187.4 core-minutes of benches).
+Beside the rows, at tt, ss_hot, ss_cold and ff_cold: the loop bench's A0 is 64.2, 59.6, 64.5 and
+68.4 dB and A0 beta 473, 318, 502 and 642; the settle bench's run-past at E-open is 22, 48, 54
+and 16 mV and vout's common mode at 21.9 ns +37, -62, -86 and +55 mV against VCM (its aim of 20 mV
+is not met: runs/vout_cm.md).
 
-| Run | Command |
-|---|---|
-| CI | `bash .ci/run` on a clean clone of f332024 (`signoff run signoff/valset.toml`, every corner, 30 mismatch samples; the noise bench's figure is an estimate: .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C) |
-| M | the model bench of the CI run (`model` in signoff/valset.toml, `python3 model/bench.py` at each corner): model figures beside the transistors' |
-| S | `signoff sim signoff/valset.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 3` (held and residue at tt), runs/schematic.md |
-| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0 --schematic` (nominal), runs/gain_error.md |
-
-The pending reasons are in `signoff/pending`, which CI prints; the attempts at the pending rows are
-in runs/ (residue_error.md, gain_error.md, model_agreement.md). The crossings outside CI are in
-runs/crossings.md, CI's cost in runs/ci_cost.md.
+The run is CIRUN. The pending reason is in `signoff/pending`, which CI prints; the attempts at the
+pending row are in runs/model_agreement.md, and those that met gain_error and residue_error in
+runs/gain_error.md and runs/residue_error.md. The crossings outside CI are in runs/crossings.md,
+CI's cost in runs/ci_cost.md.
 
 ## Using it
 

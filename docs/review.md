@@ -38,5 +38,5 @@ specification row.
 | W3 | model optimistic in static error, wrong in E's shape | serious | beta, island and E ramp from block runs | model bench at every corner | open: model_agreement stays in signoff/pending |
 | W4 | output common mode not held in D | serious | 300 fF sense caps on vout, PHI1 zero by diode-connecting the stage-2 PMOS sources | settle bench prints vout_cm_mv at every corner | open: +37 tt, -62 ss_hot, -86 ss_cold, +55 ff_cold mV against the 20 mV aim (settle, extracted core, 2026-12-25); the stage-1 level differs between PHI1 and D, runs/vout_cm.md and docs/failures.md |
 | W5 | B-sources drive the stage's gates in the loop benches | lesser | the stage's own drivers, bootstrap caps precharged | loop and core_loop benches | open: not built yet |
-| W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered: 38.4 fF stage-1 outputs, 44 fF amplifier outputs, halves within 0.44 %; DRC 0, LVS match, core_pm_dm 65.5 to 71.9 deg; settle at ss_hot 13.89 ns extracted with 300 fF CMFB caps (16.48 extracted against 12.91 schematic with 150 fF, runs/schematic.md) |
+| W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered: 38.4 fF stage-1 outputs, 44 fF amplifier outputs, halves within 0.44 %; DRC 0, LVS match, core_pm_dm 69.4 to 76.0 deg at the four corners (CI); settle at ss_hot 13.89 ns extracted with 300 fF CMFB caps (16.48 extracted against 12.91 schematic with 150 fF, runs/schematic.md) |
 | W7 | detector misses a slow crossing under mismatch | serious | offset storage or more first-stage gain in the detector | zcd bench under 30 samples; mismatch deck counts timeout LS | open: not built yet |

@@ -60,3 +60,22 @@ What the waveforms show:
 Not finished: the clipped stage-1 swing and the CMFB's E-phase excursion are not in the model; each
 needs a block simulation (a DC sweep of the E configuration's differential input with the flip's
 common-mode step, and the CMFB's step in E) that was not built in this session.
+
+## On the new core (2026-12-25)
+
+Not an attempt: the model bench on the core of the loop-gain work (cascoded second stage, CMFB on
+the island with 300 fF sense caps), `signoff sim signoff/valset.toml model --corner
+tt,ss_hot,ss_cold,ff_cold -j 4 --out build/model4`, after the step deck's inputs were ramped with
+its supplies (it fell back to ngspice's transient operating point at ss_cold in the clean-clone CI
+run of b17d8f1):
+
+| Corner | Model settle | Transistors (step deck) | Gap |
+|---|---|---|---|
+| tt | 13.23 ns | 10.59 ns | 24.9 % |
+| ss_hot | 17.29 ns | 13.65 ns | 26.7 % |
+| ss_cold | 15.78 ns | 12.87 ns | 22.6 % |
+| ff_cold | 10.86 ns | 11.80 ns | 8.0 % |
+
+The model is now the slow one at three corners; its E phase overshoots 57 mV at tt where the
+transistors' full-scale step runs 22 mV past its target. The model's E and D from block runs (the
+review's W3) are the next cut's; the row stays pending.
