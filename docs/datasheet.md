@@ -122,12 +122,13 @@ Drawn by `make plots` (benches/plot.py) from the runs named in each plot's foote
 
 ![A full-scale conversion at tt](plots/full_scale_tt.png)
 
-A +FS step after -FS at tt, extracted core: the detector fires LS about 3.4 ns after PHI2, COMP
-follows a kit delay cell later, and the output is inside its 0.8 mV band at 13.5 ns.
+A +FS step after -FS at tt, extracted core: the detector fires LS about 4.6 ns after PHI2, COMP
+follows a kit delay cell later (0.3 ns), and the settle bench's worse step is inside its 0.8 mV
+band at 10.6 ns.
 
 ![A full-scale conversion at ss_hot](plots/full_scale_ss_hot.png)
 
-The same at ss_hot (1.08 V, 85 C), the slowest corner: LS at about 4.7 ns, settled at 19.1 ns.
+The same at ss_hot (1.08 V, 85 C), the slowest corner: LS at about 5.0 ns, settled at 13.9 ns.
 
 ![Residue against input at tt](plots/residue.png)
 
@@ -136,7 +137,8 @@ The residue as the next stage takes it at the residue bench's 12 inputs (both en
 
 ![Residue over the input range, 23 inputs](plots/residue_dense.png)
 
-23 inputs 35 mV apart through the convert bench (`make residue-dense`, outside CI).
+23 inputs 35 mV apart through the convert bench (`make residue-dense`, outside CI), drawn on
+2026-12-24 with the earlier core and not redrawn on this one (its footer names that run).
 
 ![Damped-phase loop gain at each corner](plots/loop_gain.png)
 
@@ -163,7 +165,7 @@ switched compensation (HOLDC = 0), then, after a reset, with HOLDC = 1: its Mill
 every phase, an added Cc section closes for a margin of at least 60 degrees in estimation (the loop
 bench prints it as pm_hold_deg), the detector is off and LS comes at the third CLK320 edge. Both
 draw the same amplifier current. slowdown_pct is the held run's settling time over the switched
-one's, less one. At tt the held run reaches its band at 21.4 ns, against 13.5 ns switched.
+one's, less one. At tt the held run reaches its band at 21.5 ns, against 10.6 ns switched.
 
 ## Runs
 
