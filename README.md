@@ -88,7 +88,7 @@ Beside the rows, at tt, ss_hot, ss_cold and ff_cold: the loop bench's A0 is 64.2
 and 16 mV and vout's common mode at 21.9 ns +37, -62, -86 and +55 mV against VCM (its aim of 20 mV
 is not met: runs/vout_cm.md).
 
-The run is CIRUN. The pending reason is in `signoff/pending`, which CI prints; the attempts at the
+The run is the clean-clone `bash .ci/run` of commit 240659d on 2026-12-25 (34 minutes on 8 cores, 170.3 core-minutes of the stage's benches and 0.2 of the core's by .ci/bench_minutes.py's count; no transient operating point in any bench log). The pending reason is in `signoff/pending`, which CI prints; the attempts at the
 pending row are in runs/model_agreement.md, and those that met gain_error and residue_error in
 runs/gain_error.md and runs/residue_error.md. The crossings outside CI are in runs/crossings.md,
 CI's cost in runs/ci_cost.md.

@@ -169,15 +169,10 @@ one's, less one. At tt the held run reaches its band at 21.5 ns, against 10.6 ns
 
 ## Runs
 
-All on 2026-12-24. CI is the clean-clone `bash .ci/run` of commit f332024: `signoff run` on
-signoff/valset.toml (SIGNOFF OPEN: residue_error, gain_error and model_agreement pending) and on
-signoff/valset_core.toml (SIGNOFF PASS: DRC 0, LVS match, core_pm_dm met), 36 minutes on 8 cores,
-187.4 core-minutes of benches; the three planted faults of the stage and the layout fault of the core
-were caught. Plots name their own runs in their footers.
-
-| Run | Command |
-|---|---|
-| CI | `bash .ci/run` on a clean clone of f332024 (`signoff run signoff/valset.toml`, every corner, 30 mismatch samples; the noise bench's figure is an estimate: .noise of the damped phase read across the next stage's sampling capacitor, plus kT/C) |
-| M | the model bench of the CI run (`model` in signoff/valset.toml, `python3 model/bench.py` at each corner): model figures beside the transistors' |
-| S | `signoff sim signoff/valset.toml BENCH --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 3` (held and residue at tt), runs/schematic.md |
-| C | `signoff sim signoff/valset.toml mismatch --corner tt --samples 0 --schematic` (nominal), runs/gain_error.md |
+CI is the clean-clone `bash .ci/run` of commit 240659d (2026-12-25, 34 minutes on 8 cores, 170.5 counted core-minutes): `signoff run` on
+signoff/valset.toml (SIGNOFF OPEN: model_agreement pending) and on signoff/valset_core.toml
+(SIGNOFF PASS: DRC 0, LVS match, core_pm_dm met); the three planted faults of the stage and the
+layout fault of the core were caught. The model column is that run's model bench (`model` in
+signoff/valset.toml, `python3 model/bench.py` at each corner). The noise figure is an estimate:
+.noise of the damped phase read across the next stage's sampling capacitor, plus kT/C. Plots name
+their own runs in their footers (`make plots`, 2026-12-25, the same tree).

@@ -65,3 +65,17 @@ core-minutes more than the count, about 190.
 A second clean-clone CI, of 9122a01 (docs changed only), gave the same figures in 37 minutes and
 198.7 + 0.2 core-minutes by the count (longest run 17.8 min), about 202 with the parallel decks: the
 budget holds with no margin, so V6 stays open in docs/review.md.
+
+## New core (2026-12-25)
+
+Two clean-clone `bash .ci/run` on the new core, CMFB and benches, counted by .ci/bench_minutes.py:
+
+| Run | Minutes on 8 cores | Stage's benches | Core's | Longest run | Largest items |
+|---|---|---|---|---|---|
+| b17d8f1 | 34 | 176.7 | 0.2 | 16.7 min (residue, ff_cold) | residue 61.0, mismatch 48.3, the two circuit faults' residue runs 13.4 each |
+| 240659d (model step deck ramped, docs) | 34 | 170.3 | 0.2 | 14.7 min | residue 54.0, mismatch 45.0, faults 14.4 and 14.1 |
+
+The parallel decks of the model bench and the flow's two threads add about 3 core-minutes to what
+was spent, about 174 in the second run, under the budget of 200; the
+planted faults' residue reruns (28.5 counted) are the next lever.
+

@@ -15,7 +15,7 @@ Bench command (one corner per run while designing):
 | 2 | 2026-12-24 | E-phase slew from the E loop stepped alone in the dphase.inc configuration (0.28 to 0.45 V/ns) instead of i3 / C_load (earlier designer) | head before 491ad29, same command, four corners | gaps 2.0 %; 8.9 %; 21.6 %; 38.6 % (settle figures not kept) | dropped: the isolated loop slews two to three times faster than the whole stage |
 | 0' | 2026-12-24 | base again after merging main (c1b5fa8: only the capacitor reader moved to model/netlist_caps.py) | `... model --corner tt -j 1 --out build/b_tt`; `... --corner ff_cold -j 1 --out build/b0` (b0 at 4ef6df3) | 13.63 / 13.51 / 0.9 %; -; -; 11.00 / 7.80 / 41.0 % | base (reproduces 0) |
 | 0'' | 2026-12-24 | bench after the reader change and the parameter file's source key (9ed1ad0); wrote model/params_tt.json | `... model --corner tt -j 1 --out build/b_tt2` | 13.63 / 13.51 / 0.9 %; -; -; - (ngspice 152 core-seconds; ff_cold 202 in build/b0) | base |
-| 3 | 2026-12-24 | E phase: the output slope may grow no faster than the second stage turns the stage-1 slew into current, du/dt <= gm2 I_tail / (C_s1 C_L) (Thesis 2.3.1, the two-stage Miller amplifier's stages; Lecture notes, slewing of the two-stage amplifier), gm2 and I_tail from the loop deck's D operating point (M2 and the tail devices' gm and ids, echoed in a copy of each corner's loop deck, 15 s a corner), C_s1 and C_L from the netlist's caps | loop decks copied from build/m7 with two echoes (`cd build/lx_C && ngspice -b run.sp`), then the model on build/m7's parameters with the limit (`python3 /tmp/att3.py`, not committed) | 13.63 / 13.51 / 0.9 %; 18.03 / 19.06 / 5.4 %; 15.12 / 17.39 / 13.1 %; 11.00 / 7.80 / 41.0 % (limit 0.98, 0.55, 0.63, 1.67 V/ns^2) | dropped: the limit never binds; the transistors' slope grows at about 0.14 V/ns^2 at ff_cold, ten times below it |
+| 3 | 2026-12-24 | E phase: the output slope may grow no faster than the second stage turns the stage-1 slew into current, du/dt <= gm2 I_tail / (C_s1 C_L) (Thesis 2.3.1, the two-stage Miller amplifier's stages; Lecture notes, slewing of the two-stage amplifier), gm2 and I_tail from the loop deck's D operating point (M2 and the tail devices' gm and ids, echoed in a copy of each corner's loop deck, 15 s a corner), C_s1 and C_L from the netlist's caps | loop decks copied from build/m7 with two echoes (`cd build/lx_C && ngspice -b run.sp`), then the model on build/m7's parameters with the limit (a scratch script, not committed) | 13.63 / 13.51 / 0.9 %; 18.03 / 19.06 / 5.4 %; 15.12 / 17.39 / 13.1 %; 11.00 / 7.80 / 41.0 % (limit 0.98, 0.55, 0.63, 1.67 V/ns^2) | dropped: the limit never binds; the transistors' slope grows at about 0.14 V/ns^2 at ff_cold, ten times below it |
 
 ## Whole stage at ff_cold, node by node (2026-12-24)
 
