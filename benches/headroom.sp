@@ -13,8 +13,9 @@ let h_cascode = 1000*(@n.xcore.xmpca.nsg13_lv_pmos[vds] - @n.xcore.xmpca.nsg13_l
 let h_load = 1000*(@n.xcore.xmla.nsg13_lv_pmos[vds] - @n.xcore.xmla.nsg13_lv_pmos[vdss])
 let h_steered = 1000*(@n.xcore.xmka.nsg13_lv_pmos[vds] - @n.xcore.xmka.nsg13_lv_pmos[vdss])
 let h_stage2n = 1000*(@n.xcore.xm2p.nsg13_lv_nmos[vds] - @n.xcore.xm2p.nsg13_lv_nmos[vdss])
+let h_stage2c = 1000*(@n.xcore.xm4p.nsg13_lv_nmos[vds] - @n.xcore.xm4p.nsg13_lv_nmos[vdss])
 let h_stage2p = 1000*(@n.xcore.xm3p.nsg13_lv_pmos[vds] - @n.xcore.xm3p.nsg13_lv_pmos[vdss])
-echo "# headroom mV: tail $&h_tail, pair $&h_pair $&h_pairb, cascode $&h_cascode, load $&h_load, steered load $&h_steered, stage 2 $&h_stage2n $&h_stage2p"
+echo "# headroom mV: tail $&h_tail, pair $&h_pair $&h_pairb, cascode $&h_cascode, load $&h_load, steered load $&h_steered, stage 2 $&h_stage2n, its cascode $&h_stage2c, stage-2 source $&h_stage2p"
 let hmin = h_tail
 if h_pair < hmin
   let hmin = h_pair
@@ -33,6 +34,9 @@ if h_steered < hmin
 end
 if h_stage2n < hmin
   let hmin = h_stage2n
+end
+if h_stage2c < hmin
+  let hmin = h_stage2c
 end
 if h_stage2p < hmin
   let hmin = h_stage2p

@@ -6,10 +6,12 @@
 * PHI1: vout is reset to VCM by the core, and vcmfb is joined to the amplifier outputs (which the
 * core shorts together), so the stage-2 PMOS sources are diode-connected and carry exactly what the
 * stage-2 NMOS sink: vcmfb settles at the level that balances stage 2, and Cso stores VCM - vcmfb.
-* PHI2: vcmfb floats on Cso. The loop then holds vout's CM within (dVcmfb*)/k of VCM, where
-* dVcmfb* is the change of the balancing level between PHI1 and D (the PMOS sources' gds times
-* the change of vap, a few mV) and k = Cso/(Cso + stage-2 gates), 0.49. No reference line:
-* the stage-2 devices are their own replica at every corner.
+* PHI2: vcmfb floats on Cso. The loop then holds vout's CM within dVcmfb*/k of VCM, where
+* dVcmfb* is the change of the balancing level between PHI1 and D and k = Cso/(Cso + stage-2
+* gates), 0.49. No reference line: the stage-2 devices are their own replica at every corner.
+* dVcmfb* is not small: the stage-1 level is lower in D than in PHI1 (11 mV at tt), and stage 2's
+* gm turns that into a gate change that leaves vout's CM -86 to +55 mV off VCM over the corners
+* (settle bench, runs/vout_cm.md), against an aim of 20 mV.
 .subckt valset_cmfb vap van voutp voutn vcmfb phi1 vdda vddd vss
 
 * output sense caps, counted in the output island
@@ -18,7 +20,7 @@ XCon   vcmfb voutn cap_cmim w=14.14u l=14.14u               ; matched; each adds
 Cw_fb  vcmfb vss 10f                                        ; est. wire to the stage-2 gates
 
 * PHI1 diode connection of the stage-2 PMOS sources: vcmfb sits 0.5 to 0.7 V, mid-rail
-XSdp   vcmfb vap p1d p1b vdda vss valset_cmfb_tg            ; with the diode's 1/gm, 0.9 pF settles in 3 ns at ss_cold
+XSdp   vcmfb vap p1d p1b vdda vss valset_cmfb_tg            ; estimate: with the diode's 1/gm, vcmfb's 1.2 pF settles within PHI1 at ss_cold
 XSdn   vcmfb van p1d p1b vdda vss valset_cmfb_tg            ; matched, so both outputs see the same switch
 
 * phase drivers
@@ -26,8 +28,8 @@ Xi1    p1b phi1 vddd vss sg13g2_inv_1
 Xi1b   p1d p1b vddd vss sg13g2_inv_1
 .ends valset_cmfb
 
-* transmission gate: about 3 kohm at ss_cold and 0.6 V; small, so its charge at PHI1's fall moves
-* vcmfb by under 2 mV
+* transmission gate: about 3 kohm at ss_cold and 0.6 V (estimate); small, so its channel charge at
+* PHI1's fall (about 1 fC, estimate) is a mV or so on vcmfb
 .subckt valset_cmfb_tg a b en enb vdda vss
 XMn    a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMp    a enb b vdda sg13_lv_pmos w=4u l=0.13u ng=1

@@ -553,3 +553,24 @@ def test_held_fails_without_the_held_run(tmp_path, capsys):
     assert measure.main(["held", str(switched)]) == 1
     assert measure.main(["held", str(switched), "--held", str(tmp_path / "none.txt")]) == 1
     capsys.readouterr()
+
+
+def test_island_caps_follow_the_netlist():
+    # the settle bench's island charge counts nominal caps typed in benches/measure.py; they must
+    # be the ones drawn in the IP and the bench frame, so a resized cap fails here (2 % tolerance:
+    # the cmim's 18.26 um square is 0.503 pF against 0.5 typed)
+    root = os.path.join(os.path.dirname(__file__), "..")
+    sys.path.insert(0, root)
+    from model.netlist_caps import cap_between, next_stage_cap, subckt_body, switch_network_caps
+    text = "".join(open(os.path.join(root, "ip", name)).read()
+                   for name in ("valset_swnet.spice", "valset_cmfb.spice"))
+    frame = open(os.path.join(root, "benches", "frame.inc")).read()
+    caps = switch_network_caps(text, 1.0)
+    drawn = {
+        "CF": caps["cf_pf"],
+        "CCLS": caps["ccls_pf"],
+        "CSO": cap_between(subckt_body(text, "valset_cmfb"), "vcmfb", "voutp", 1.0),
+        "CNEXT": next_stage_cap(frame, 1.0),
+    }
+    for name, pf in drawn.items():
+        assert getattr(measure, name) * 1e12 == pytest.approx(pf, rel=0.02), name

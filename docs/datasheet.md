@@ -85,7 +85,7 @@ parameters from block simulations at the same corner. All from the CI run (Runs,
 | noise (estimate) | at most 300 uV | 239 uV | worst ss_hot 252 uV (189 to 252) | kT/C 182 uV and amplifier 123 uV at tt | met |
 | supply_current | at most 1600 uA at tt | 986 uA | tt only (725 to 1221 uA over the corners) | | met |
 | model_agreement | at most 15% | 24.9% | worst ss_hot 26.7% (ss_cold 22.6, ff_cold 8.0) | model against the extracted stage | pending |
-| sfdr (stretch) | at least 66 dB | 70.4 dB | worst ss_hot 69.5 dB (69.5 to 71.4) | worst of 8 mismatch draws, from the model | met |
+| sfdr (stretch) | at least 66 dB | 70.4 dB, from the model | worst ss_hot 69.5 dB (69.5 to 71.4), from the model | worst of 8 mismatch draws, parameters from the extracted stage's block runs | met |
 | function_typ | 0 faults | 0 | tt only | | met |
 | function | 0 faults | 0 | 0 at every corner | | met |
 | startup | at most 10 conversions | 1 | 1 at every corner | | met |
@@ -97,7 +97,8 @@ parameters from block simulations at the same corner. All from the CI run (Runs,
 Beside the rows, at tt, ss_hot, ss_cold and ff_cold: the loop bench's A0 is 64.2, 59.6, 64.5 and
 68.4 dB and A0 beta 473, 318, 502 and 642; the settle bench's run-past at E-open is 22, 48, 54
 and 16 mV and vout's common mode at 21.9 ns +37, -62, -86 and +55 mV against VCM (its aim of 20 mV
-is not met: runs/vout_cm.md).
+is not met: runs/vout_cm.md). Under mismatch, 3 of the mismatch deck's 60 conversions take LS from
+the timeout (docs/review.md, W7).
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so it is .noise of the
 damped phase read across the next stage's sampling capacitor, plus kT/C. The pending rows, with

@@ -367,6 +367,9 @@ the operating point was not a trivial one.
 Fix: references, common modes and inputs ramp with the supplies (benches/frame.inc); the settle
 deck at ss_cold then needs no stepping at all (`signoff sim signoff/valset.toml settle --corner
 ss_cold --schematic`, 2026-12-25).
+The model bench writes its own whole-stage step deck (model/bench.py) and kept the old input
+sources: it still fell back at ss_cold in the clean-clone CI run of b17d8f1. Its inputs ramp too
+since 7f20e57, and the CI run of 240659d has no fallback in any log.
 
 ## Output common mode not held by a replica-referenced CMFB
 Symptom: with a CMFB sensing vap against a reference line from a stage-2 replica, vout's common
@@ -423,4 +426,30 @@ tests/test_measure.py). Inductors on the output as well were tried first: in E t
 joined to vap, the short to VCM fought the CMFB servo, starved the stage-2 PMOS sources and read
 pm_cm 39 deg at ff_cold; the output keeps its resistors. A0 at tt reads 64.2 dB with the summing nodes at VCMI, against 68.3 dB
 read before at the leakage-shifted point.
+
+## Headroom print missed the new stage-2 cascode
+Symptom: after the stage-2 NMOS was cascoded, `make headroom` still listed only the devices of the
+first cut, and its least figure at ss_hot fell to 47.9 mV (55.5 before), under the 50 mV aim.
+Cause: the bench names each stacked device by hand; XM4 was not added with it. The least figure
+is the steered stage-1 load XMka, whose 10/0.5 um carries 30 uA at a higher Vdsat than the fixed
+load beside it.
+Fix: XM4 is in the print (74.7 mV or more). XMka is left as drawn: the aim stays open in
+docs/review.md (V3).
+
+## Settle bench's island caps typed apart from the netlist
+Symptom: after the CMFB's sense caps went from 150 to 300 fF, ls_charge_pct read -2.4 to -4.2 %
+until benches/measure.py's CSO was changed by hand.
+Cause: the island charge counts nominal caps typed in the measurement.
+Fix: a test (tests/test_measure.py) compares each typed cap with the one drawn in the IP and the
+bench frame, within 2 %.
+
+## More mismatch samples take LS from the timeout
+Symptom: in the clean-clone CI run of 240659d, 3 of the mismatch deck's 60 conversions at tt
+(samples 9, 26 and 30, all at |vin| = 0.084 V) got LS from the timeout at 11.4 ns; nominal never
+does. The earlier core had 1 of 60.
+Cause: the detector's offset and the overdrive it needs exceed the undershoot that E leaves at the
+crossing in those samples (the review's W7). The smaller run-past that the loop-gain work sought
+also means less undershoot to fire on; this reading was not checked in those samples' waveforms.
+Fix: open, the detector's offset storage or a first preamplifier with more gain; the conversions
+are still right at tt, but a timeout spends 8 ns that ss_hot has only 6 of.
 

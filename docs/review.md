@@ -24,8 +24,8 @@ specification row.
 | R12 | loop bench operating point undefined | lesser | bias-only DC paths, stated in the bench | loop and noise benches: no transient fallback at any corner | covered |
 | R13 | output jump at LS | lesser | small CMFB sense caps; the jump is inside the D budget | settle bench, datasheet plot | covered |
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
-| V2 | Miller switches acted as a nulling resistor moving tenfold | critical | Cc switched at the stage-1 plate only, rppd nulling resistor, switch a ninth of it | loop bench: one crossing, gain beyond it (dm_crossings, dm_gain_beyond) at every corner; settle bench prints tau_d_ns against the loop crossing | covered: one crossing at every corner, gain beyond it 0.41 to 0.46; tau_d 1.78 ns at tt against 1/(2 pi 60 MHz) = 2.65 ns (-33%), 2.49 ns at ss_hot against 3.50 ns (-29%): inside 30% at ss_hot only |
-| V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | loop bench prints headroom_mv (smallest Vds - Vdsat of the stacked devices) | covered: 55.5 mV at ss_hot (the least), 59 to 81 mV elsewhere, `make headroom` |
+| V2 | Miller switches acted as a nulling resistor moving tenfold | critical | Cc switched at the stage-1 plate only, rppd nulling resistor, switch a ninth of it | loop bench: one crossing, gain beyond it (dm_crossings, dm_gain_beyond) at every corner; settle bench prints tau_d_ns against the loop crossing | open for the 30 % test: one crossing at every corner, gain beyond it 0.43 to 0.46 (covered); but tau_d is 1.43 ns at tt against 1/(2 pi 60.1 MHz) = 2.65 ns (-46 %) and 1.88 ns at ss_hot against 3.50 ns (-46 %) (CI of 240659d). The loop benches drive the gates from B-sources (W5), a first suspect not yet checked |
+| V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | `make headroom` prints the smallest Vds - Vdsat of the stacked devices, the stage-2 cascode included | open at ss_hot: 47.9 mV on the steered stage-1 load (XMka), 2 mV under the 50 mV aim; 69.7 tt, 72.9 ss_cold, 53.4 ff_cold (the pair); the stage-2 cascode 74.7 mV or more (`make headroom`, schematic, 2026-12-25). A wider XMka, which the layout must follow, would meet it |
 | V4 | E to LS not break-before-make | serious | E and the plate-to-VCM enables each one gate from LS, so both open (0.1 ns after LS at tt) before the plate's switch to vap closes (0.2 to 0.4 ns) | settle bench prints ls_charge_pct | open: -1.5 to -2.8 % at the four corners (settle, extracted core, 2026-12-25); the figure counts the island's wiring and device capacitance as charge lost (W2), which the next cut measures apart |
 | V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | covered: settle and residue at ss_cold |
 | V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | covered at 170.5 counted core-minutes (about 174 spent) in 34 minutes on 8 cores (CI of 240659d); the aim of 180 or less on a clean clone is met by that run, with the planted faults' residue reruns (28.5) still on the residue deck |
@@ -39,4 +39,4 @@ specification row.
 | W4 | output common mode not held in D | serious | 300 fF sense caps on vout, PHI1 zero by diode-connecting the stage-2 PMOS sources | settle bench prints vout_cm_mv at every corner | open: +37 tt, -62 ss_hot, -86 ss_cold, +55 ff_cold mV against the 20 mV aim (settle, extracted core, 2026-12-25); the stage-1 level differs between PHI1 and D, runs/vout_cm.md and docs/failures.md |
 | W5 | B-sources drive the stage's gates in the loop benches | lesser | the stage's own drivers, bootstrap caps precharged | loop and core_loop benches | open: not built yet |
 | W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered: 38.4 fF stage-1 outputs, 44 fF amplifier outputs, halves within 0.44 %; DRC 0, LVS match, core_pm_dm 69.4 to 76.0 deg at the four corners (CI); settle at ss_hot 13.89 ns extracted with 300 fF CMFB caps (16.48 extracted against 12.91 schematic with 150 fF, runs/schematic.md) |
-| W7 | detector misses a slow crossing under mismatch | serious | offset storage or more first-stage gain in the detector | zcd bench under 30 samples; mismatch deck counts timeout LS | open: not built yet |
+| W7 | detector misses a slow crossing under mismatch | serious | offset storage or more first-stage gain in the detector | zcd bench under 30 samples; mismatch deck counts timeout LS | open: not built yet. In the CI run of 240659d, 3 of the mismatch deck's 60 conversions took LS from the timeout at 11.4 ns (samples 9, 26 and 30), against 1 of 60 with the earlier core; the aim is 0 |

@@ -60,7 +60,7 @@ Three attempts on the amplifier (the review's W1), each recorded with its comman
 
 | # | Date | Change | Command and corner | Result |
 |---|---|---|---|---|
-| M1 | 2026-12-25 | new core (84c6f66): cascoded stage-2 NMOS, 72/0.6 um stage-2 PMOS sources, 40/0.4 um input pair, cross-coupled stage-1 pair; old CMFB and drivers | `signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold` | A0 60.3 dB ss_hot, 65.2 ss_cold, 77.5 ff_cold (gain figures were not run on this step) |
+| M1 | 2026-12-25 | new core (84c6f66): cascoded stage-2 NMOS, 72/0.6 um stage-2 PMOS sources, 40/0.4 um input pair, cross-coupled stage-1 pair; old CMFB and drivers | `signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold` | A0 60.3 dB ss_hot, 65.2 ss_cold, 77.5 ff_cold, read with the low-frequency sweep's 10 Gohm bias at a leakage-shifted operating point (docs/failures.md); gain figures were not run on this step |
 | M2 | 2026-12-25 | M1 with the CMFB sensing the island and zeroed in PHI1, the E enable one gate from LS (e5dabda), core's schematic | `signoff sim signoff/valset.toml mismatch --corner tt --schematic --samples 0 --out build/mm0`; `... --samples 30 -j 4 --out build/mm30` | nominal +0.046 %, residue_err 0.089 mV; 30 samples -0.006 to +0.098 % (sigma 0.026 %), 3-sigma span -0.036 to +0.117 % |
 | M3 | 2026-12-25 | M2 with the references ramped with the supplies (efb1baa), extracted core (mirrored layout 6a49408) | `signoff sim signoff/valset.toml mismatch --corner tt --samples 30 -j 4 --out build/mm30x` | 30 samples -0.094 to +0.073 % (sigma 0.038 %), 3-sigma span -0.091 to +0.138 %: met |
 | M4 | 2026-12-25 | M3 with 300 fF CMFB sense caps (for pm_cm at the crossings) | `signoff sim signoff/valset.toml mismatch --corner tt --samples 30 -j 4 --out build/mm30c` | 30 samples -0.096 to +0.071 % (sigma 0.035 %), 3-sigma span -0.075 to +0.135 %: met |
