@@ -89,7 +89,7 @@ and 16 mV and vout's common mode at 21.9 ns +37, -62, -86 and +55 mV against VCM
 is not met: runs/vout_cm.md). Under mismatch, 3 of the mismatch deck's 60 conversions take LS from
 the timeout (docs/review.md, W7).
 
-The run is the clean-clone `bash .ci/run` of commit 240659d on 2026-12-25 (34 minutes on 8 cores, 170.3 core-minutes of the stage's benches and 0.2 of the core's by .ci/bench_minutes.py's count; no transient operating point in any bench log). The pending reason is in `signoff/pending`, which CI prints; the attempts at the
+The run is the clean-clone `bash .ci/run` of commit 8192ea4 on 2026-12-25 (35 minutes on 8 cores, 175.1 core-minutes of the stage's benches and 0.2 of the core's by .ci/bench_minutes.py's count; no transient operating point in any bench log). The pending reason is in `signoff/pending`, which CI prints; the attempts at the
 pending row are in runs/model_agreement.md, and those that met gain_error and residue_error in
 runs/gain_error.md and runs/residue_error.md. The crossings outside CI are in runs/crossings.md,
 CI's cost in runs/ci_cost.md.

@@ -170,7 +170,7 @@ one's, less one. At tt the held run reaches its band at 21.5 ns, against 10.6 ns
 
 ## Runs
 
-CI is the clean-clone `bash .ci/run` of commit 240659d (2026-12-25, 34 minutes on 8 cores, 170.5 counted core-minutes): `signoff run` on
+CI is the clean-clone `bash .ci/run` of commit 8192ea4 (2026-12-25, 35 minutes on 8 cores, 175.3 counted core-minutes): `signoff run` on
 signoff/valset.toml (SIGNOFF OPEN: model_agreement pending) and on signoff/valset_core.toml
 (SIGNOFF PASS: DRC 0, LVS match, core_pm_dm met); the three planted faults of the stage and the
 layout fault of the core were caught. The model column is that run's model bench (`model` in

@@ -20,7 +20,7 @@ specification row.
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 248 uV at every corner |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | covered at tt: pm_hold_deg 57 to 64 deg over corners; held slowdown 58.8% |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
-| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | covered: two clean-clone `bash .ci/run` of 2026-12-25 on the new core, b17d8f1 and 240659d, took 34 minutes on 8 cores each and 176.9 and 170.5 core-minutes by .ci/bench_minutes.py's count (budget 200), longest runs 16.7 and 14.7 min (runs/ci_cost.md) |
+| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | covered: three clean-clone `bash .ci/run` of 2026-12-25 on the new core, b17d8f1, 240659d and 8192ea4, took 34, 34 and 35 minutes on 8 cores and 176.9, 170.5 and 175.3 core-minutes by .ci/bench_minutes.py's count (budget 200), longest runs 16.7, 14.7 and 15.2 min (runs/ci_cost.md) |
 | R12 | loop bench operating point undefined | lesser | bias-only DC paths, stated in the bench | loop and noise benches: no transient fallback at any corner | covered |
 | R13 | output jump at LS | lesser | small CMFB sense caps; the jump is inside the D budget | settle bench, datasheet plot | covered |
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
@@ -28,11 +28,11 @@ specification row.
 | V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | `make headroom` prints the smallest Vds - Vdsat of the stacked devices, the stage-2 cascode included | open at ss_hot: 47.9 mV on the steered stage-1 load (XMka), 2 mV under the 50 mV aim; 69.7 tt, 72.9 ss_cold, 53.4 ff_cold (the pair); the stage-2 cascode 74.7 mV or more (`make headroom`, schematic, 2026-12-25). A wider XMka, which the layout must follow, would meet it |
 | V4 | E to LS not break-before-make | serious | E and the plate-to-VCM enables each one gate from LS, so both open (0.1 ns after LS at tt) before the plate's switch to vap closes (0.2 to 0.4 ns) | settle bench prints ls_charge_pct | open: -1.5 to -2.8 % at the four corners (settle, extracted core, 2026-12-25); the figure counts the island's wiring and device capacitance as charge lost (W2), which the next cut measures apart |
 | V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | covered: settle and residue at ss_cold |
-| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | covered at 170.5 counted core-minutes (about 174 spent) in 34 minutes on 8 cores (CI of 240659d); the aim of 180 or less on a clean clone is met by that run, with the planted faults' residue reruns (28.5) still on the residue deck |
+| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | covered at 170.5 and 175.3 counted core-minutes in 34 and 35 minutes on 8 cores (CI of 240659d and 8192ea4); the aim of 180 or less on a clean clone is met by that run, with the planted faults' residue reruns (28.5) still on the residue deck |
 | V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered (0.61 to 1.38 ns against 0.12 to 0.29 ns) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |
-| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node and references, common modes and inputs ramped with the supplies in the whole-stage frame | logs of every bench at every corner | covered: no "Transient op started" in any bench log of the clean-clone CI run of 240659d at any corner (the model bench's step deck at ss_cold had one in the run of b17d8f1, before its inputs were ramped too) |
+| V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node and references, common modes and inputs ramped with the supplies in the whole-stage frame | logs of every bench at every corner | covered: no "Transient op started" in any bench log of the clean-clone CI runs of 240659d and 8192ea4 at any corner (the model bench's step deck at ss_cold had one in the run of b17d8f1, before its inputs were ramped too) |
 | W1 | loop gain A0 beta of 78 corrects E's run-past | critical | gain from output resistance: cascoded stage-2 NMOS, 0.6 um stage-2 PMOS, cross-coupled stage-1 pair; E enable one gate from LS | loop bench prints a0_db, beta, a0beta at every corner; settle bench prints run_past_mv; mismatch and residue rows | covered for the rows: gain_error span -0.075 to +0.135 % over 30 samples, residue_error 0.04 to 0.23 mV (extracted core, 2026-12-25, runs/gain_error.md M4, runs/residue_error.md 12); A0 64.2 dB tt, 59.6 ss_hot, 64.5 ss_cold, 68.4 ff_cold with the summing nodes at VCMI (loop bench, extracted core, 2026-12-25): the aims of 72 dB at tt and 66 dB at every corner are missed, A0 beta 318 to 642 meets its 300; run-past at E-open 16 to 51 mV |
 | W2 | V4's island charge counted on nominal caps only | serious | charge from the switches' currents or the extracted capacitance | settle bench, known-capacitance deck | open: not built yet; ls_charge_pct -1.5 to -2.8 % (set4, 2026-12-25) |
 | W3 | model optimistic in static error, wrong in E's shape | serious | beta, island and E ramp from block runs | model bench at every corner | open: model_agreement stays in signoff/pending |

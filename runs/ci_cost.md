@@ -74,6 +74,7 @@ Two clean-clone `bash .ci/run` on the new core, CMFB and benches, counted by .ci
 |---|---|---|---|---|---|
 | b17d8f1 | 34 | 176.7 | 0.2 | 16.7 min (residue, ff_cold) | residue 61.0, mismatch 48.3, the two circuit faults' residue runs 13.4 each |
 | 240659d (model step deck ramped, docs) | 34 | 170.3 | 0.2 | 14.7 min | residue 54.0, mismatch 45.0, faults 14.4 and 14.1 |
+| 8192ea4 (review pass: comments, a test, docs) | 35 | 175.1 | 0.2 | 15.2 min | same figures as 240659d |
 
 The parallel decks of the model bench and the flow's two threads add about 3 core-minutes to what
 was spent, about 174 in the second run, under the budget of 200; the
