@@ -9,8 +9,10 @@ import subprocess
 import sys
 
 CONFIG = "crossings/valset_crossings.toml"
-CORNERS = ["ff_hot_lowv", "ss_cold_highv", "ss_bcs_hot", "ff_wcs_cold"]
+CORNERS = ["ff_hot_lowv", "ff_hot_highv", "ss_cold_highv", "ss_bcs_hot", "ff_wcs_cold"]
 BENCHES = ["zcd", "subadc", "seq", "loop", "noise", "settle"]
+# benches that run at some crossings only: the residue row at the fast, hot crossings
+SOME = {"residue_crossing": ["ff_hot_highv", "ff_hot_lowv"]}
 
 
 def run(bench, corner):
@@ -33,11 +35,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="runs/crossings.md")
-    parser.add_argument("--benches", nargs="*", default=BENCHES)
+    parser.add_argument("--benches", nargs="*", default=BENCHES + list(SOME))
     args = parser.parse_args()
 
-    # run every bench at every crossing, a fixed number at once
-    jobs = [(bench, corner) for bench in args.benches for corner in CORNERS]
+    # run every bench at each of its crossings, a fixed number at once
+    jobs = [(bench, corner) for bench in args.benches for corner in SOME.get(bench, CORNERS)]
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for result in pool.map(lambda job: run(*job), jobs):

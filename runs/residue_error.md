@@ -69,3 +69,12 @@ in the clean-clone CI run of 6dfb41f).
 | 12 | 2026-12-25 | 11 with 300 fF CMFB sense caps | `signoff sim signoff/valset.toml residue --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/res4c` | tt 0.064, ss_hot 0.120, ss_cold 0.232, ff_cold 0.037 mV; no faulty conversion; supply 725 to 1221 uA: met |
 
 runs/gain_error.md gives the reading. The row leaves signoff/pending.
+
+## Fast, hot crossings (2026-12-25)
+
+The row `residue_error_fast_hot` of crossings/valset_crossings.toml runs benches/residue_crossing.sp
+(the residue bench's inputs with -0.2 and +0.2 V added) at ff, 85 C, bcs, at 1.32 V and 1.08 V.
+
+| # | Date | Change | Command and corner | Result (extracted core) |
+|---|---|---|---|---|
+| 13 | 2026-12-25 | core of b14c2d9 | `signoff sim crossings/valset_crossings.toml residue_crossing --corner C --out build/rc0_C` | ff_hot_highv 1.70 mV, ff_hot_lowv 2.82 mV with 2 faulty conversions (LS from the timeout at -0.105 and +0.105 V): missed |
