@@ -71,8 +71,9 @@ island-test: build/valset_seq.spice $(GDS)
 	signoff sim signoff/valset.toml settle --corner tt --at cadd=0,100f -j 2 --out build/island_test
 
 # each block's shortest bench at the crossings, outside CI; results in runs/crossings.md
+CROSSINGS_JOBS ?= 4
 crossings: build/valset_seq.spice
-	python3 crossings/run.py
+	python3 crossings/run.py --jobs $(CROSSINGS_JOBS)
 
 # sequencer through the kit's stock OpenROAD flow (outputs in build/flow/):
 # prints violations, setup_slack_ns and hold_slack_ns

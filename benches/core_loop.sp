@@ -10,7 +10,7 @@ Vdd2 vddd 0 {vddd}
 Iref vdda iref 10u
 Vcm cm0 0 0.6
 Rcm cm0 vcm 25
-Vcmi cmi0 0 0.65
+Vcmi cmi0 0 0.60
 Rcmi cmi0 vcmi 25
 
 * bias and common-mode feedback of the stage

@@ -20,7 +20,7 @@ Vrn rn0 0 0.4
 Rrn rn0 vrefn 25
 Vcm cm0 0 0.6
 Rcm cm0 vcm 25
-Vcmi cmi0 0 0.65
+Vcmi cmi0 0 0.60
 Rcmi cmi0 vcmi 25
 Vip vip0 0 0.6
 Rip vip0 vinp 100
@@ -134,11 +134,18 @@ Rop voutp vcm {rbias}
 Ron voutn vcm {rbias}
 Lxp xps vcmi 1e6
 Lxn xns vcmi 1e6
-* The CMFB bias servo is the deck's only behavioural source: Bfb senses vcmfb, vap, van and vcm
-* without loading them and drives the bench node vfbn alone, which reaches the IP only through
-* the 0.16 Hz filter and 100 Mohm.
-Bfb vfbn 0 V=v(fbs)+(v(vap)+v(van))/2-v(vcm)
+* The CMFB bias servo is the deck's only behavioural source: Bfb senses vap, van and vcm without
+* loading them and drives the bench node vfbn alone, which reaches the IP only through the 0.16 Hz
+* filter and 100 Mohm. It drives VCM plus 1000 times vap's common-mode error, held within the
+* supply, so vcmfb's row in the operating point's Newton matrix keeps the 100 Mohm's own term while
+* an iterate rails the stage (a servo on vcmfb plus the error had none, and the E phase found no
+* operating point at ss_cold); vap's common mode lands within (vcmfb - VCM) / 1000 plus the leakage
+* into vcmfb times 100 Mohm over 1000 of VCM. Where the PHI1 diode holds vcmfb, the servo's 10 nA
+* at most moves it by under 0.2 mV.
+* The detector's output starts from the levels its enable holds when low (out high, zcd low).
+Bfb vfbn 0 V=min(max(v(vcm)+1000*((v(vap)+v(van))/2-v(vcm)),0),v(vdda))
 Rff vfbn vfbf 1k
 Cff vfbf 0 1m
 Rfb fbs vfbf 100Meg
 .option rshunt=1e12
+.nodeset v(xzcd.out)=0.9 v(zcdo)=0.1

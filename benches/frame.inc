@@ -31,7 +31,7 @@ Rrna rn0 vrefna 25
 
 Bcm cm0 0 V=0.6*v(ramp)
 Rcm cm0 vcm 25
-Bcmi cmi0 0 V=0.65*v(ramp)
+Bcmi cmi0 0 V=0.60*v(ramp)
 Rcmi cmi0 vcmi 25
 
 * input through 100 ohm a side

@@ -11,13 +11,16 @@ set ins = ( vinp vinn vcmi voutp voutn vcm s1p s1n s1p s1n vap van vcm vap van )
 let vdq = @vddd[dc]
 set vq = "$&vdq"
 * phases: D (differential), D, E and PHI1 (common mode), E with HOLDC (differential)
+* The detector's later stages stay off (en low) in every phase: the summing nodes see its first
+* preamplifier, on with en1, as in E; with the later stages on in E, their latch's two states left
+* the operating point without a solution at ff_cold.
 compose p_phi1 values 0 0 0 1 0
 compose p_phi1e values 0 0 0 1 0
 compose p_phi2 values 1 1 1 0 1
 compose p_ls values 1 1 0 0 0
 compose p_comp values 1 1 0 1 1
 compose p_holdc values 0 0 0 0 1
-compose p_en values 0 0 1 0 0
+compose p_en values 0 0 0 0 0
 compose p_en1 values 1 1 1 0 0
 compose p_dm values 1 0 0 0 1
 set wr_singlescale

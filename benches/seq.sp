@@ -47,7 +47,7 @@ Xb11 holdc s_lo vdrv 0 sg13g2_buf_2
 * -50 mV by 9.5 ns, then 0.1 V/ns through zero at 13 ns to +100 mV; zero while conversion 2
 * stores, +50 mV from its phi2d (starting side, no crossing).
 * Each source runs tau times the slope ahead of vx.
-.param vxc=0.65 tau=1.1n pf={tau*0.05e9}
+.param vxc=0.60 tau=1.1n pf={tau*0.05e9}
 Vx_p sxp 0 PWL(0 {vxc} 7.0n {vxc} 7.05n {vxc+0.01} 8.5n {vxc+0.01} 9.5n {vxc-0.025} 12.5n {vxc-0.025}
 + 12.52n {vxc-0.025+pf} 14.0n {vxc+0.05+pf} 14.02n {vxc+0.05} 32n {vxc+0.05} 33n {vxc} 38.25n {vxc} 38.3n {vxc+0.025})
 Vx_n sxn 0 PWL(0 {vxc} 7.0n {vxc} 7.05n {vxc-0.01} 8.5n {vxc-0.01} 9.5n {vxc+0.025} 12.5n {vxc+0.025}

@@ -88,8 +88,8 @@ Xm mxn mxp enq en1q phi2q mz m_b m_va 0 valset_zcd
 XLm mzl mz vddd 0 sg13g2_inv_1
 Cwm mz 0 5f
 
-* common-mode range: the fast rising ramp at vx common mode 0.65 V and 0.75 V, zero until phi2
-.param cml=0.65 cmh=0.75
+* common-mode range: the fast rising ramp at vx common mode 0.60 V (VCMI) and 0.75 V, zero until phi2
+.param cml=0.60 cmh=0.75
 Vl_p lsp 0 pwl(0 {cml} 3n {cml} 3.02n {cml-0.1} 6n {cml-0.1} 6.02n {cml-0.099+pf} 10n {cml+0.1+pf} 10.02n {cml+0.1})
 Vl_n lsn 0 pwl(0 {cml} 3n {cml} 3.02n {cml+0.1} 6n {cml+0.1} 6.02n {cml+0.099-pf} 10n {cml-0.1-pf} 10.02n {cml-0.1})
 Rl_p lsp lxp 1k
@@ -294,7 +294,7 @@ meas tran iq_off avg i(viq) from=30n to=36n
 let delay_ns = (tz1-tx1)*1e9
 let delay_fall_ns = (tz2-tx2)*1e9
 let delay_slow_ns = (tz3-tx3)*1e9
-let delay_cm065_ns = (tlz-tl1)*1e9
+let delay_cm060_ns = (tlz-tl1)*1e9
 let delay_cm075_ns = (tuz-tu1)*1e9
 let hyst_mv = ($vtu_s - $vtd_s)*1e3
 let offset_mv = ($vtu_s + $vtd_s)/2*1e3
@@ -313,7 +313,7 @@ let i_avg_ua = 0.14*i_on_ua+0.35*i_s1_ua+0.51*i_off_ua
 echo "delay_ns = $&delay_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_slow_ns = $&delay_slow_ns"
-echo "delay_cm065_ns = $&delay_cm065_ns"
+echo "delay_cm060_ns = $&delay_cm060_ns"
 echo "delay_cm075_ns = $&delay_cm075_ns"
 echo "hyst_mv = $&hyst_mv"
 let hyst_r04_mv = (v1u-v1d)*1e3

@@ -27,7 +27,7 @@ Cw_en1 en1 0 5f ; est. wire
 Cw_p2 phi2 0 5f ; est. wire
 
 * inputs: common mode at VCMI, difference vd split a half to each side, 100 ohm a side
-.param vcm=0.65
+.param vcm=0.60
 Vd_s vd 0 PWL(0 0 3.5n 0 3.6n -0.015 5n -0.015 29n 0.015 33.5n 0.015 33.6n 0
 + 38.5n 0 38.6n 0.015 40n 0.015 64n -0.015 68.5n -0.015 68.6n 0
 + 73.5n 0 73.6n -0.05 78n -0.05 78.05n 0.005 103.5n 0.005 103.6n 0

@@ -35,7 +35,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="runs/crossings.md")
-    parser.add_argument("--benches", nargs="*", default=BENCHES + list(SOME))
+    parser.add_argument("--benches", nargs="*", default=list(SOME) + BENCHES)
     args = parser.parse_args()
 
     # run every bench at each of its crossings, a fixed number at once
@@ -51,7 +51,7 @@ def main():
     today = datetime.date.today().isoformat()
     with open(args.out, "w") as out:
         out.write("# Crossings\n\n")
-        out.write(f"Run on {today} by `make crossings` (`signoff sim {CONFIG} BENCH --corner C` for each bench\n")
+        out.write(f"Run on {today} by `make crossings` at {args.jobs} jobs (`signoff sim {CONFIG} BENCH --corner C` for each bench\n")
         out.write("and crossing), with the core extracted from its layout and the other blocks as schematics. The\n")
         out.write("corners are defined in the crossings configuration.\n")
         out.write("A bench's rows are judged by signoff against the locked limits; 'missed' and 'run failed' are\n")

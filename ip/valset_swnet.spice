@@ -36,7 +36,7 @@ XSifp  bfp gip vinp vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSisn  bsn gin vinn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSifn  bfn gin vinn vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xbt    vcmi gt e1d e1b vddd vss valset_swnet_boot wc=9u wp3=0.5u ; one gate for both top plates
-XStp   vxp gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1           ; 400 ohm at 0.65 V; sampling tau 0.6 ns
+XStp   vxp gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1           ; under 400 ohm at VCMI 0.60 V; sampling tau 0.6 ns
 XStn   vxn gt vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * PHI2: Cf flips to the output, Cs to the DAC level chosen by D

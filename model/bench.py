@@ -351,9 +351,9 @@ def swing_deck(vddd, cm=None):
     if FRAME_INC == "dphase.inc":
         lines += precharge_lines("swing")
     if cm is not None:
-        # the frame's servo holds vap's common mode at VCM only within the leakage into vcmfb
-        # times its 100 Mohm (-15 mV at tt): three operating points, on the precharged
-        # bootstraps, trim the VCM pin's current
+        # the frame's servo holds vap's common mode at the vcm node only within its finite gain
+        # and the leakage into vcmfb (benches/dphase.inc): three operating points, on the
+        # precharged bootstraps, trim the VCM pin's current
         # (the current is kept in a variable: a vector made after the precharge's transient
         # belongs to that plot and is gone once an operating point makes a new one)
         lines += [f"set icmo = \"{dvap / PIN_OHM:.6g}\""]
@@ -553,7 +553,7 @@ def detect_deck():
         "* references and levels through their pin resistance",
         "Vcm cm0 0 0.6",
         "Rcm cm0 vcm 25",
-        "Vcmi cmi0 0 0.65",
+        "Vcmi cmi0 0 0.60",
         "Rcmi cmi0 vcmi 25",
         "Vrp rp0 0 0.8",
         "Rrp rp0 vrefp 25",
@@ -583,13 +583,13 @@ def detect_deck():
         "* summing node: zero difference until PHI2 (the detector stores its offset from PHI1E",
         "* falling to PHI2 rising), then 0.05 V/ns (differential) through zero at 7.5 ns, through",
         "* 100 ohm a side",
-        "Vxp xsp 0 PWL(0 0.65 3.55n 0.65 3.65n 0.6 5.5n 0.6 11.5n 0.75)",
-        "Vxn xsn 0 PWL(0 0.65 3.55n 0.65 3.65n 0.7 5.5n 0.7 11.5n 0.55)",
+        "Vxp xsp 0 PWL(0 0.60 3.55n 0.60 3.65n 0.55 5.5n 0.55 11.5n 0.70)",
+        "Vxn xsn 0 PWL(0 0.60 3.55n 0.60 3.65n 0.65 5.5n 0.65 11.5n 0.50)",
         "Rxp xsp vxp 100",
         "Rxn xsn vxn 100",
         "* a second detector: 0.2 V/ns through zero at 7 ns",
-        "Vyp ysp 0 PWL(0 0.65 3.55n 0.65 3.65n 0.6 6.5n 0.6 7.5n 0.7)",
-        "Vyn ysn 0 PWL(0 0.65 3.55n 0.65 3.65n 0.7 6.5n 0.7 7.5n 0.6)",
+        "Vyp ysp 0 PWL(0 0.60 3.55n 0.60 3.65n 0.55 6.5n 0.55 7.5n 0.65)",
+        "Vyn ysn 0 PWL(0 0.60 3.55n 0.60 3.65n 0.65 6.5n 0.65 7.5n 0.55)",
         "Ryp ysp vyp 100",
         "Ryn ysn vyn 100",
         "Xsw vinp vinn vxp vxn voutp voutn clsbp clsbn vcm vcmi vrefp vrefn phi1 phi1e phi2 0 0",

@@ -194,9 +194,9 @@ def test_swing_deck_moves_the_common_modes(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     levels = bench.frame_levels()
-    assert levels == {"vcmi": 0.65, "vcm": 0.6}
+    assert levels == {"vcmi": 0.60, "vcm": 0.6}
     # +50 mV on the summing node and -20 mV on vap: 2 mA into VCMI and -0.8 mA into VCM (25 ohm)
-    deck = bench.swing_deck(1.2, {"vx": 0.70, "vap": 0.58})
+    deck = bench.swing_deck(1.2, {"vx": 0.65, "vap": 0.58})
     assert "Icmx 0 vcmi 0.002\n" in deck
     assert " icmo=-0.0008\n" in deck and "Icmo 0 vcm {icmo}\n" in deck
     # the VCM pin's current trimmed three times on vap's held common mode, after the precharge

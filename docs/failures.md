@@ -728,3 +728,56 @@ reads it), so the clean-clone runs did not show it.
 Fix: the bench's supplies ramp from zero over the first 0.4 ns, as the whole-stage frame's do;
 all four corners run with 0 faults, fire pulse 0.62 to 1.40 ns against the latch's need of 0.12 to
 0.29 ns (2026-12-25).
+
+## Residue error over 1 mV at the fast, hot crossings
+Symptom: the residue bench's inputs with -0.2 and +0.2 V added, at ff, 85 C, bcs (row
+residue_error_fast_hot of the crossings configuration), gave 1.70 mV at 1.32 V and 2.82 mV with
+two faulty conversions (LS from the timeout at -0.105 and +0.105 V) at 1.08 V, against 1.0 mV
+(2026-12-25, runs/residue_error.md 13). The residue bench ran only at the four sign-off corners,
+and ff only at -20 C, where A0 is 68 dB; the crossings had not taken the residue bench.
+Cause: a residue near zero fires LS within 0.5 ns of PHI2, so D corrects nearly the whole step
+through the CLS cap with the loop gain alone, and that gain had collapsed: A0 42.1 dB, A0 beta 49 at
+1.08 V. The pair's drain sits Vgs1 + Vgs2 - VCMI over the tail; both gate-source voltages fall with
+a fast process and heat, leaving the pair in triode (Vds - Vdsat -44 mV at 1.32 V, headroom
+bench on the schematic).
+Fix: VCMI 0.65 to 0.60 V, stage 2 at 0.7 um (14 um wide) to lift Vgs2, tail and bias mirrors at
+0.7 um, wider steered load and stage-2 cascode, nulling resistor to 3.8 um for the slower p2: A0
+beta 202 at 1.08 V and 385 at 1.32 V (loop bench, extracted core); residue figures in
+runs/residue_error.md 17.
+
+## Short tail lost the E phase's common-mode margin
+Symptom: with the tail at 0.5 um (attempt E1 of the fast, hot residue work) pm_cm fell to 37.7 deg
+at ff_cold, extracted core, against 45 (loop bench, 2026-12-25).
+Cause: not fully analysed. The tail's length alone moves the margin: on the schematic at ff_cold a
+1 um tail gave 18 deg more than 0.5 um. The tail's output resistance sets stage 1's common-mode
+gain, which lies inside the E phase's common-mode loop.
+Fix: tail at 0.7 um: pm_cm 47.6 deg at ff_cold with the layout change of the next note.
+
+## Wider stage 2 at 11 um slowed the step at ss_hot
+Symptom: with stage 2 at 11 um / 0.7 um and the nulling resistor at 4.0 um (attempt E3), settle was
+19.67 ns at ss_hot and 15.35 ns at tt, against 13.27 and 10.08 ns for the core before (extracted
+core, 2026-12-25).
+Cause: the narrower stage 2 runs at a higher overdrive, so the stage-1 differential swing in E is
+larger, and the charge it leaves on Cc kicks vap when D reconnects it.
+Fix: stage 2 at 14 um, resistor at 3.8 um: 13.89 ns at ss_hot, 10.28 ns at tt (E5).
+
+## vcmfb coupled to the load bias in the core's wiring
+Symptom: after the redraw for the fast, hot corners pm_cm was 42.4 deg at ff_cold, extracted core.
+Cause: the channel beside stage 1 carried vbp next to vcmfb, 10 fF of coupling that feeds the
+CMFB's output into the stage-1 load bias, a second path around the E-phase common-mode loop.
+Fix: the channel's tracks reordered so vbp sits between vbcp and cmx: 47.6 deg at ff_cold.
+
+## Loop bench's operating point fell back to a transient one in E
+Symptom: with the core for the fast, hot corners, the loop bench's E configuration found no
+operating point at ss_cold: gmin and source stepping failed with every node at NaN, then ngspice's
+transient fallback stopped or left vap railed near 1.1 V; earlier cuts of that work failed so at
+other corners.
+Cause: the frame's CMFB servo drove vcmfb plus vap's common-mode error, so vcmfb's own terms
+cancelled in its row of the Newton matrix and only the stage's common-mode gain was left there;
+an iterate that rails the stage makes that gain zero and the matrix singular. The detector's later
+stages, on in E, added a latch with two states to the search.
+Fix: the servo drives VCM plus 1000 times the error, held within the supply, and the detector's
+later stages stay off in every configuration of the loop bench. A 1 MH inductor in place of the
+servo's RC filter also converged the loop bench, but stopped the noise bench's precharge transient
+at ss, 1.08 V, 85 C, bcs. With the new servo vap's common mode sits within 0.2 mV of VCM, where
+the leakage into vcmfb through 100 Mohm had left it 15 to 56 mV off (runs/pm_dm.md 12).

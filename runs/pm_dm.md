@@ -41,3 +41,5 @@ All figures below are from the extracted core.
 | 9 | 2026-12-25 | core_loop with the core drivers and their precharge | `signoff sim signoff/valset_core.toml core_loop --corner tt --out build/c1_tt`, then `--corner ss_hot,ss_cold,ff_cold -j 2 --out build/c1_c` | core pm_dm 71.7 / 68.0 / 68.0 / 74.5 deg at tt / ss_hot / ss_cold / ff_cold (64.0 / 47.4 / 62.0 / 83.6 MHz); CI of 8192ea4 had 73.2, 69.4, 69.7 and 76.0 with B-sources |
 | 10 | 2026-12-25 | V2's test: settle bench's tau_d_ns against the loop bench's tau_d_pred_ns (row 8), decay_ns as received | `signoff sim signoff/valset.toml settle --corner tt --out build/s0_tt` and `--corner ss_hot,ss_cold -j 2 --out build/s2` | tau_d 1.43 / 1.88 / 1.62 ns at tt / ss_hot / ss_cold against 1.41 / 2.00 / 1.25 predicted: +1.2 %, -6.0 %, +29.7 %. Against 1/(2 pi f_c) the same tau_d reads -46 % at tt. A two-mode fit of the D-phase error (by hand, not a bench figure) gives a pole pair at 1.5 to 1.6 ns and 53 to 60 MHz at tt, and 1.5 ns and 36 to 42 MHz at ss_cold |
 | 11 | 2026-12-25 | decay_ns fits on an even 20 ps grid from the error's peak after COMP (docs/failures.md) | `python3 benches/measure.py settle settle.txt --skip 1` in the run folders of row 10 (the settle bench's post step on the same waveforms) | tau_d 1.41 / 1.86 / 1.52 ns at tt / ss_hot / ss_cold against 1.41 / 2.00 / 1.25 predicted: +0.2 %, -6.8 %, +21.6 %, within the 30 % at the three corners |
+| 12 | 2026-12-26 | the core for the fast, hot corners (VCMI 0.60 V, stage 2 at 0.7 um, tail at 0.7 um), extracted; the frame's servo at VCM plus 1000 times the error; the detector's later stages off | `signoff sim signoff/valset.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/l16` | pm_dm 77.3 / 75.5 / 80.3 / 78.9 deg, pm_cm 58.5 / 69.9 / 59.6 / 47.7 deg, pm_hold 44.8 / 41.6 / 46.0 / 47.8 deg, A0 66.3 / 60.8 / 65.7 / 72.4 dB, A0 beta 527 / 341 / 524 / 764 at tt / ss_hot / ss_cold / ff_cold; no transient fallback |
+| 13 | 2026-12-26 | the same at the fast, hot crossings | `signoff sim crossings/valset_crossings.toml loop --corner ff_hot_lowv,ff_hot_highv -j 2 --out build/l16x` | ff_hot_lowv: A0 55.1 dB, A0 beta 186 (49 with the core before), pm_dm 73.6, pm_cm 68.1, pm_hold 44.6 deg; ff_hot_highv: A0 62.8 dB, A0 beta 384, pm_dm 73.8, pm_cm 60.4, pm_hold 44.0 deg |

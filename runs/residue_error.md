@@ -78,3 +78,7 @@ The row `residue_error_fast_hot` of crossings/valset_crossings.toml runs benches
 | # | Date | Change | Command and corner | Result (extracted core) |
 |---|---|---|---|---|
 | 13 | 2026-12-25 | core of b14c2d9 | `signoff sim crossings/valset_crossings.toml residue_crossing --corner C --out build/rc0_C` | ff_hot_highv 1.70 mV, ff_hot_lowv 2.82 mV with 2 faulty conversions (LS from the timeout at -0.105 and +0.105 V): missed |
+| 14 | 2026-12-25 | D1: VCMI 0.60 V, pair at 0.6 um, tail at 0.5 um, stage 2 at 0.7 um | the same command on a copy of the tree with the change, `--schematic` | 0.355 mV ff_hot_highv, 0.638 mV ff_hot_lowv (core's schematic); settle 19.7 ns at ss_hot (`signoff sim signoff/valset.toml settle --corner ss_hot --schematic`): rejected for settle's margin |
+| 15 | 2026-12-25 | E1: pair back at 0.4 um, stage 2 11 um / 0.7 um, tail 0.5 um | `signoff sim signoff/valset.toml loop --corner ff_cold` on the redrawn core | pm_cm 37.7 deg at ff_cold, extracted, against 45: rejected (docs/failures.md) |
+| 16 | 2026-12-25 | E3: E1 with the tail at 0.7 um, nulling resistor 4.0 um | `signoff sim crossings/valset_crossings.toml residue_crossing --corner C`; settle at tt and ss_hot | 0.418 mV ff_hot_highv, 0.726 mV ff_hot_lowv, extracted; settle 19.67 ns ss_hot, 15.35 ns tt: rejected for settle (docs/failures.md) |
+| 17 | 2026-12-26 | E5: stage 2 14 um / 0.7 um, nulling resistor 3.8 um, tail 0.7 um, VCMI 0.60 V; core redrawn and extracted | `make crossings CROSSINGS_JOBS=8` (residue_crossing at both crossings) | 0.420 mV ff_hot_highv, 0.728 mV ff_hot_lowv, no faulty conversion: met; the four sign-off corners in the CI run (README) |
