@@ -139,7 +139,7 @@ $(SETTLE_TT): benches/settle.sp $(STAGE)
 $(SETTLE_SS): benches/settle.sp $(STAGE)
 	signoff sim signoff/valset.toml settle --corner ss_hot --out $(PLOTS)/settle_ss_hot
 
-$(RESIDUE_TT): benches/residue.sp $(STAGE)
+$(RESIDUE_TT): benches/residue.sp benches/residue_run.inc $(STAGE)
 	signoff sim signoff/valset.toml residue --corner tt --out $(PLOTS)/residue_tt
 
 $(HELD_TT): benches/held.sp $(STAGE)

@@ -142,10 +142,8 @@ Lxn xns vcmi 1e6
 * operating point at ss_cold); vap's common mode lands within (vcmfb - VCM) / 1000 plus the leakage
 * into vcmfb times 100 Mohm over 1000 of VCM. Where the PHI1 diode holds vcmfb, the servo's 10 nA
 * at most moves it by under 0.2 mV.
-* The detector's output starts from the levels its enable holds when low (out high, zcd low).
 Bfb vfbn 0 V=min(max(v(vcm)+1000*((v(vap)+v(van))/2-v(vcm)),0),v(vdda))
 Rff vfbn vfbf 1k
 Cff vfbf 0 1m
 Rfb fbs vfbf 100Meg
 .option rshunt=1e12
-.nodeset v(xzcd.out)=0.9 v(zcdo)=0.1

@@ -1,6 +1,12 @@
 VALSET loop: differential and common-mode loop gain, by double injection
 .include $ROOT/benches/dphase.inc
 
+* The detector's output starts the operating point's search from the levels its enable holds when
+* low (out high, zcd low): without it, E at ss, 1.08 V, 85 C, bcs fell to the transient fallback.
+* (The model bench's decks, which run a tf analysis, leave it out: ngspice's tf stops with a
+* segmentation fault on a deck with a nodeset.)
+.nodeset v(xzcd.out)=0.9 v(zcdo)=0.1
+
 .control
 * the 15 bootstraps of dphase.inc in the order of its bq_k: top plate, gate, the node it passes
 set cts = ( xsw.xbip.ct xsw.xbin.ct xsw.xbt.ct xsw.xbfp.ct xsw.xbfn.ct xsw.xbz.ct

@@ -103,8 +103,10 @@ BOOT_GATES = ("xsw.gip", "xsw.gin", "xsw.gt", "xsw.gfp", "xsw.gfn", "xsw.gz", "g
 BOOT_NODES = ("vinp", "vinn", "vcmi", "voutp", "voutn", "vcm", "s1p", "s1n", "s1p", "s1n", "vap", "van",
               "vcm", "vap", "van")
 # the phases the model's decks take, as the c_* parameters of dphase.inc
+# (the detector's later stages off in E, as in benches/loop.sp: the summing nodes see its first
+# preamplifier, on with en1, and the operating point no latch)
 PHASE_D = {"c_phi1": 0, "c_phi1e": 0, "c_phi2": 1, "c_ls": 1, "c_comp": 1, "c_holdc": 0, "c_en": 0, "c_en1": 1}
-PHASE_E = {"c_phi1": 0, "c_phi1e": 0, "c_phi2": 1, "c_ls": 0, "c_comp": 0, "c_holdc": 0, "c_en": 1, "c_en1": 1}
+PHASE_E = {"c_phi1": 0, "c_phi1e": 0, "c_phi2": 1, "c_ls": 0, "c_comp": 0, "c_holdc": 0, "c_en": 0, "c_en1": 1}
 # dphase.inc's logic sources with a precharge PWL, by the parameter that sets their phase level
 LOGIC_SOURCES = {"c_phi1": "vc1", "c_phi1e": "vc1e", "c_phi2": "vc2", "c_ls": "vcls", "c_comp": "vccp",
                  "c_holdc": "vch", "c_en": "vcen"}
@@ -335,7 +337,7 @@ def swing_deck(vddd, cm=None):
     dvx = 0.0 if cm is None else cm["vx"] - cm_v["vcmi"]
     dvap = 0.0 if cm is None else cm["vap"] - cm_v["vcm"]
     lines += [
-        f".param c_ls=0 c_comp=0 c_en=1 iq=0 icmo={dvap / PIN_OHM:.6g}",
+        f".param c_ls=0 c_comp=0 c_en=0 iq=0 icmo={dvap / PIN_OHM:.6g}",
         "Vsh vap van 0",
         "* the E phase's common modes: currents into the VCMI and VCM pins through their 25 ohm",
         f"Icmx 0 vcmi {dvx / PIN_OHM:.6g}",

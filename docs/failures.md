@@ -781,3 +781,26 @@ later stages stay off in every configuration of the loop bench. A 1 MH inductor 
 servo's RC filter also converged the loop bench, but stopped the noise bench's precharge transient
 at ss, 1.08 V, 85 C, bcs. With the new servo vap's common mode sits within 0.2 mV of VCM, where
 the leakage into vcmfb through 100 Mohm had left it 15 to 56 mV off (runs/pm_dm.md 12).
+
+## Detector bench fails at two crossings
+Symptom: `make crossings` (2026-12-26) ran the detector bench at the crossings for the first time
+since its offset storage: at ff, 1.32 V, 85 C its output makes more than one edge on the noisy
+0.5 mV/ns ramp, and at ss, 1.08 V, 85 C, bcs one of its two sequenced detectors falls to 0.38 V
+within 0.6 ns of phi2. The sub-ADC bench prints codes_ok = 0 at ss, 1.08 V, 85 C, bcs and at
+ff, 1.32 V, -20 C, wcs, as it did in the crossings run before.
+Cause: not analysed. No row reads these benches, and the whole-stage rows run at the fast, hot
+crossings (settle, residue_error_fast_hot with its function count) hold there.
+Fix: open (runs/crossings.md).
+
+## Model bench stopped with a segmentation fault in its loop deck
+Symptom: in the clean-clone CI run of b0a5939 the model bench's loop deck ended with exit -11 at
+every corner, after its operating points and before its first result, so model_agreement and the
+stretch row sfdr had no value.
+Cause: ngspice's tf analysis stops with a segmentation fault on a deck that holds a .nodeset; the
+frame (benches/dphase.inc) had taken the detector-output nodeset that the loop bench needs at ss,
+1.08 V, 85 C, bcs. Without it the model's E deck, with the detector's later stages on, also found
+no operating point at tt.
+Fix: the nodeset moved into benches/loop.sp, and the model's E decks keep the detector's later
+stages off, as the loop bench does: the model bench runs at all four corners with no transient
+fallback (`signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`,
+2026-12-26).
