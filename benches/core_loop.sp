@@ -83,13 +83,14 @@ Izn 0 xnc DC 0 AC {idm} 180
 * The summing nodes, the outputs and vcmfb have no DC path through capacitors. Each gets a very
 * large resistor to its level, vcmfb through a 0.16 Hz filter to where the CMFB's PHI1 diode
 * leaves it, the stage-2 balance with vap at VCM. That servo is the deck's only behavioural
-* source: Bfb senses vcmfb, vap, van and vcm without loading them and drives the bench node vfbn
-* alone, which reaches the IP only through the filter and 100 Mohm.
+* source: Bfb senses vap, van and vcm without loading them and drives the bench node vfbn alone,
+* which reaches the IP only through the filter and 100 Mohm. It drives VCM plus 1000 times vap's
+* common-mode error, held within the supply, as benches/dphase.inc's does and for its reason.
 Rxp xps vcmi 1G
 Rxn xns vcmi 1G
 Rop voutp vcm 1G
 Ron voutn vcm 1G
-Bfb vfbn 0 V=v(vcmfb)+(v(vap)+v(van))/2-v(vcm)
+Bfb vfbn 0 V=min(max(v(vcm)+1000*((v(vap)+v(van))/2-v(vcm)),0),v(vdda))
 Rff vfbn vfbf 1k
 Cff vfbf 0 1m
 Rfb vcmfb vfbf 100Meg
@@ -108,7 +109,9 @@ set vq = "$&vdq"
 * bootstrap's charge as its top plate over the node it passes; the operating point then holds
 * that over the node's own DC level (read in a first operating point), and each open one's top
 * plate at VDDD, where its recharge device holds it
-tran 0.01n 5n
+* (at a 0.005 ns step, as the noise bench's: at 0.01 ns the transient crawled past 30 minutes at
+* ss_hot on the core for the fast, hot corners)
+tran 0.005n 5n
 set boost = ( )
 set j = 1
 while $j le 9

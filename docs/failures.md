@@ -804,3 +804,15 @@ Fix: the nodeset moved into benches/loop.sp, and the model's E decks keep the de
 stages off, as the loop bench does: the model bench runs at all four corners with no transient
 fallback (`signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`,
 2026-12-26).
+
+## Core loop bench's precharge transient crawled past its time-out at ss_hot
+Symptom: in the clean-clone CI run of b0a5939 the core's own loop bench (core_pm_dm) had not
+finished after 30 minutes at ss_hot: its 5 ns precharge transient crawled at tiny steps;
+signoff/valset_core.toml failed on the missing value.
+Cause: the same first-step trouble as the noise bench's at ss_hot, on the core for the fast, hot
+corners; the bench still had the old CMFB servo form.
+Fix: the precharge at a 0.005 ns step and the frame's servo form (VCM plus 1000 times the error):
+core_pm_dm 74.1 / 69.6 / 72.7 / 77.4 deg at tt / ss_hot / ss_cold / ff_cold, each run about a
+minute, no transient fallback (`signoff sim signoff/valset_core.toml core_loop --corner
+tt,ss_hot,ss_cold,ff_cold -j 4`, 2026-12-26). Either change alone also finished at ss_hot (69.61
+and 69.64 deg).
