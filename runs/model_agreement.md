@@ -210,3 +210,19 @@ deck trimming vap's common mode after the precharge and each deck's precharge at
 The nominal mismatch deck at tt gives the transistors' gain error as +0.033 % (`signoff sim
 signoff/valset.toml mismatch --corner tt --samples 0`, same day): the model's static error is five
 times it, from its E run-past.
+
+## On the core for the fast, hot corners (2026-12-26)
+
+Not an attempt: the model bench as it stands, rerun on the core for the fast, hot corners (VCMI
+0.60 V, stage 2 at 0.7 um), with the model's E decks keeping the detector's later stages off
+(`signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/m17`).
+
+| Corner | Model settle | Transistors' settle | Gap | Model static error | SFDR (dB) |
+|---|---|---|---|---|---|
+| tt | 10.81 ns | 10.23 ns | 5.6 % | +0.182 % | 67.7 |
+| ss_hot | 13.39 ns | 13.75 ns | 2.6 % | +0.261 % | 66.1 |
+| ss_cold | 9.56 ns | 14.65 ns | 34.7 % | +0.182 % | 68.0 |
+| ff_cold | 9.14 ns | 8.17 ns | 11.9 % | +0.135 % | 68.8 |
+
+ff_cold now meets 15 %; ss_cold, at 6.7 % on the core before, misses: the model settles 5 ns before
+the transistors there. Not analysed.
