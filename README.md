@@ -62,45 +62,53 @@ Every row of the specification, with the whole stage at transistor level and the
 from its layout (capacitance only), as sign-off simulates it, from the clean-clone CI run named
 below. The model column is model/valset_model.py with its parameters from the model bench's block
 simulations at the same corner. The stage with the core's schematic was run at ss_hot for settle
-only on this tree (runs/schematic.md).
+only, on an earlier core (runs/schematic.md); this core was not.
 
 | Row | Limit | Extracted core, tt | Extracted core, every corner | Model | State |
 |---|---|---|---|---|---|
-| settle | at most 20 ns | 10.08 ns | worst ss_hot 13.27 ns (ss_cold 12.67, ff_cold 11.39) | 10.35 ns tt, 13.28 ss_hot, 11.81 ss_cold, 8.43 ff_cold | met |
-| residue_error | at most 1.0 mV | 0.326 mV | worst ss_hot 0.444 mV (ss_cold 0.284, ff_cold 0.271) | | met |
-| gain_error | within +/-0.25% at 3 sigma | 30 samples: mean +0.035%, sigma 0.026%, 3-sigma span -0.042% to +0.112% | tt only | static error +0.170% at tt (the transistors' nominal +0.033%) | met |
-| pm_dm | at least 60 deg | 75.2 deg | worst ss_hot 74.1 deg (74.1 to 76.3) | | met |
-| pm_cm | at least 45 deg | 66.9 deg | worst ff_cold 56.9 deg (56.9 to 75.8) | | met |
-| noise (estimate) | at most 300 uV | 235 uV (kT/C 182, amplifier 149) | worst ss_hot 244 uV (187 to 244) | | met |
-| supply_current | at most 1600 uA at tt | 986 uA | tt only (723 to 1228 uA over the corners) | | met |
-| model_agreement | at most 15% | 2.6% | worst ff_cold 26.0% (ss_hot 0.8, ss_cold 6.7) | model against the extracted stage | pending |
-| sfdr (stretch) | at least 66 dB | 68.5 dB, from the model | worst ss_hot 67.3 dB (67.3 to 70.1), from the model | worst of 8 mismatch draws, parameters from the extracted stage's block runs | met |
+| settle | at most 20 ns | 10.28 ns | worst ss_cold 14.65 ns (ss_hot 13.77, ff_cold 8.23) | 10.81 ns tt, 13.39 ss_hot, 9.56 ss_cold, 9.14 ff_cold | met |
+| residue_error | at most 1.0 mV | 0.283 mV | worst ss_cold 0.419 mV (ss_hot 0.407, ff_cold 0.212); at the fast, hot crossings, with -0.2 and +0.2 V added to the inputs, 0.420 mV at ff, 1.32 V, 85 C and 0.728 mV at ff, 1.08 V, 85 C (project row residue_error_fast_hot, `make crossings`, 2026-12-26) | | met |
+| gain_error | within +/-0.25% at 3 sigma | 30 samples: mean +0.069%, sigma 0.021%, 3-sigma span +0.005% to +0.133% | tt only | static error +0.182% at tt (the transistors' nominal +0.068%) | met |
+| pm_dm | at least 60 deg | 77.3 deg | worst ss_hot 75.5 deg (75.5 to 80.3) | | met |
+| pm_cm | at least 45 deg | 58.5 deg | worst ff_cold 47.7 deg (47.7 to 69.9) | | met |
+| noise (estimate) | at most 300 uV | 239 uV: kT/C 182 on the nominal Cs + Cf = 1 pF a side; amplifier 154 sampled through the noise bench's next-stage switch (a transmission gate of 4 um NMOS and 8 um PMOS into 0.5 pF a side), 212 unsampled | worst ss_hot 246 uV (188 to 246; amplifier 86 to 161 sampled, 196 to 227 unsampled) | | met |
+| supply_current | at most 1600 uA at tt | 1012 uA | tt only (752 to 1194 uA over the corners) | | met |
+| model_agreement | at most 15% | 5.6% | worst ss_cold 34.7% (ss_hot 2.6, ff_cold 11.9) | model against the extracted stage | pending |
+| sfdr (stretch) | at least 66 dB | 67.7 dB, from the model | worst ss_hot 66.1 dB (66.1 to 68.8), from the model | worst of 8 mismatch draws, parameters from the extracted stage's block runs | met |
 | function_typ | 0 faults | 0 | tt only | | met |
 | function | 0 faults | 0 | 0 at every corner | | met |
 | startup | at most 10 conversions | 1 | 1 at every corner | | met |
-| held_slowdown (stretch) | at least 30% | 113.6% | tt only | | met |
-| core_pm_dm (drawn core alone) | at least 60 deg | 71.7 deg | worst ss_hot 68.0 deg (ss_cold 68.0, ff_cold 74.5) | | met |
+| held_slowdown (stretch) | at least 30% | 108.6% | tt only | | met |
+| core_pm_dm (drawn core alone) | at least 60 deg | 74.1 deg | worst ss_hot 69.6 deg (ss_cold 72.7, ff_cold 77.4) | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | no corner | the expected LS and D edges are the model's (model/sequencer.py) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0; 0.797 ns; 0.118 ns | slow and fast Liberty corners, 5% derate | | met |
 
 The project's own rows, at tt: gain_error_nominal (the nominal part, the short deck the planted
-circuit faults rerun) +0.033 %; over the mismatch deck's 30 samples, ls_timeouts_mismatch 0 of 60
+circuit faults rerun) +0.068 %; over the mismatch deck's 30 samples, ls_timeouts_mismatch 0 of 60
 conversions and function_mismatch 0 faults with the stage's offset removed; stage_offset (stretch)
-mean -0.80 mV, sigma 2.90 mV at the output; over the detector's own 30 samples (zcd_mm), zcd_offset
-mean +0.24 mV, sigma 1.42 mV against 1.0 mV (pending) and zcd_delay_od5 (stretch) 0.60 to 0.92 ns.
+mean -0.65 mV, sigma 2.82 mV at the output; over the detector's own 30 samples (zcd_mm, inputs at
+VCMI), zcd_offset mean +0.26 mV, sigma 1.49 mV against 1.0 mV (pending) and zcd_delay_od5 (stretch)
+0.61 to 1.01 ns. In the crossings configuration, residue_error_fast_hot (the residue row at ff, 85 C,
+1.32 V and 1.08 V) is 0.420 and 0.728 mV.
 
-Beside the rows, at tt, ss_hot, ss_cold and ff_cold: the loop bench's A0 is 64.2, 59.6, 64.5 and
-68.4 dB and A0 beta 473, 318, 502 and 641, and its predicted D-phase decay 1.41, 2.00, 1.25 and
-1.01 ns against the settle bench's 1.40, 1.88, 1.54 and 1.37 ns; the settle bench's run-past at
-E-open is 12, 33, 39 and 6 mV, its charge across LS -0.15, -0.93, -0.69 and -0.62 % (under 1 %),
-and vout's common mode at 21.9 ns +35, -63, -89 and +55 mV against VCM (its aim of 20 mV is not
-met: runs/vout_cm.md). The detector fires LS 0.4 to 1.05 ns after PHI2 for one sign of the +/-20 mV
-residues, which sets the residue error above (docs/failures.md).
+Beside the rows, at tt, ss_hot, ss_cold and ff_cold: the loop bench's A0 is 66.3, 60.8, 65.7 and
+72.4 dB and A0 beta 527, 341, 524 and 764 (186 at ff, 1.08 V, 85 C and 384 at ff, 1.32 V, 85 C,
+runs/crossings.md), and its predicted D-phase decay 1.65, 1.82, 1.82 and 1.44 ns against the settle
+bench's 1.18, 1.77, 1.88 and 0.88 ns; the settle bench's run-past at E-open is 38, 43, 60 and 20 mV,
+its charge across LS -0.24, -0.93, -0.62 and -0.15 % (under 1 %), and vout's common mode at 21.9 ns
++14, -28, -75 and +42 mV against VCM (its aim of 20 mV is not met: runs/vout_cm.md). With the
+core before this one the detector fired LS 0.4 to 1.05 ns after PHI2 for one sign of the +/-20 mV
+residues (docs/failures.md); that reading was not repeated on this core.
 
-The run is the clean-clone `bash .ci/run` of commit 46aa5a8 on 2026-12-25 (23 minutes on 8 cores, 165.1 core-minutes of the stage's benches and 0.8 of the core's by .ci/bench_minutes.py's count; a second clean-clone run, of 60c2b04, gave every figure alike in 24 minutes and 172.8 + 0.7 core-minutes). No deck of a row's bench took an operating point from ngspice's transient fallback, but the model bench's own block decks did once each (its loop deck at ss_hot and its swing deck at ff_cold: docs/review.md, V10). The pending reasons are in `signoff/pending`, which CI prints; the attempts at the
-pending rows are in runs/model_agreement.md and runs/zcd.md, and those that met gain_error and residue_error in
-runs/gain_error.md and runs/residue_error.md. The crossings outside CI are in runs/crossings.md, run before the detector's offset storage and not rerun since;
-CI's cost in runs/ci_cost.md.
+The run is the clean-clone `bash .ci/run` of commit 191c607 on 2026-12-26 (33 minutes on 8 cores,
+233.0 core-minutes of the stage's benches and 1.4 of the core's by .ci/bench_minutes.py's count, over
+the 200 aimed at; two datasheet plot runs shared the machine for its first quarter hour). No deck of
+any bench, the model bench's included, took an operating point from ngspice's transient fallback.
+The pending reasons are in `signoff/pending`, which CI prints; the attempts at the pending rows are
+in runs/model_agreement.md and runs/zcd.md, and those that met gain_error and residue_error in
+runs/gain_error.md and runs/residue_error.md. The crossings outside CI, the fast, hot ones with the
+residue row among them, are in runs/crossings.md (`make crossings`, 2026-12-26); CI's cost in
+runs/ci_cost.md.
 
 ## Using it
 
