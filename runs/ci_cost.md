@@ -106,7 +106,6 @@ Two clean-clone `bash .ci/run`, counted by .ci/bench_minutes.py.
 |---|---|---|---|---|---|---|
 | b0a5939 | 57 | 198.1 | 0.7 (core_loop at ss_hot counted 0.0: its log stopped at the time-out) | 19.1 min (residue) | residue 69.4, mismatch 55.6, settle 16.9, loop 14.6, startup 12.5, model 10.9 (every corner stopped at its loop deck) | SIGNOFF OPEN on the stage, with model_agreement and sfdr not measured (the model bench's loop deck ended with a segmentation fault: docs/failures.md); core SIGNOFF FAIL: core_loop at ss_hot unfinished after 30 minutes; exit 1 |
 | 191c607 (nodeset in the loop bench alone, core loop precharge at 0.005 ns, pending reasons) | 33 | 233.0 | 1.4 | 20.1 min (residue at ff_cold) | residue 75.4, mismatch 61.2 (30 samples and the nominal), model 26.4, loop 20.2, settle 19.0, startup 12.7, zcd_mm 5.7, held 5.6, noise 2.2, the two circuit faults 1.7 each, flow 1.1 | SIGNOFF OPEN (model_agreement and zcd_offset pending); core SIGNOFF PASS; exit 0 |
-
 | 4ab6db6 (documents, plots and model/params_tt.json only) | 33 | 231.3 | 1.4 | 18.6 min (residue) | residue 71.0, mismatch 58.9, model 29.1, loop 21.9, settle 17.3, startup 13.5, held 6.0, zcd_mm 5.7, noise 3.0, flow 1.1 | every figure equal to 191c607's; SIGNOFF OPEN, as above; core SIGNOFF PASS; exit 0 |
 
 In the run of 191c607, two of the datasheet's plot runs (the residue bench at tt and the loop bench)
