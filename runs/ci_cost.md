@@ -100,7 +100,7 @@ The model bench runs two decks side by side at each corner, so it spends about t
 
 ## The core for the fast, hot corners (2026-12-26)
 
-Two clean-clone `bash .ci/run`, counted by .ci/bench_minutes.py.
+Three clean-clone `bash .ci/run`, counted by .ci/bench_minutes.py.
 
 | Run | Minutes on 8 cores | Stage's benches | Core's | Longest run | Largest items | Verdict |
 |---|---|---|---|---|---|---|
