@@ -104,7 +104,7 @@ BOOT_NODES = ("vinp", "vinn", "vcmi", "voutp", "voutn", "vcm", "s1p", "s1n", "s1
               "vcm", "vap", "van")
 # the phases the model's decks take, as the c_* parameters of dphase.inc
 # (the detector's later stages off in E, as in benches/loop.sp: the summing nodes see its first
-# preamplifier, on with en1, and the operating point no latch)
+# preamplifier, on with en1, and the operating point has no latch to settle)
 PHASE_D = {"c_phi1": 0, "c_phi1e": 0, "c_phi2": 1, "c_ls": 1, "c_comp": 1, "c_holdc": 0, "c_en": 0, "c_en1": 1}
 PHASE_E = {"c_phi1": 0, "c_phi1e": 0, "c_phi2": 1, "c_ls": 0, "c_comp": 0, "c_holdc": 0, "c_en": 0, "c_en1": 1}
 # dphase.inc's logic sources with a precharge PWL, by the parameter that sets their phase level

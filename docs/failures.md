@@ -816,3 +816,11 @@ core_pm_dm 74.1 / 69.6 / 72.7 / 77.4 deg at tt / ss_hot / ss_cold / ff_cold, eac
 minute, no transient fallback (`signoff sim signoff/valset_core.toml core_loop --corner
 tt,ss_hot,ss_cold,ff_cold -j 4`, 2026-12-26). Either change alone also finished at ss_hot (69.61
 and 69.64 deg).
+
+## CI over its core-minute budget on the core for the fast, hot corners
+Symptom: the clean-clone CI runs of 191c607 and 4ab6db6 counted 233.0 and 231.3 core-minutes of the
+stage's benches (residue 71 to 75, mismatch 59 to 61, model 26 to 29, loop 20 to 22), against the
+200 aimed at, in 33 minutes on 8 cores; the CI of 46aa5a8 had counted 165.1.
+Cause: not analysed. The same benches ran on a different core and machine between the two counts,
+and no run here separates the two.
+Fix: open (docs/review.md, V6 and R11; runs/ci_cost.md).
