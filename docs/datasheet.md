@@ -80,7 +80,7 @@ parameters from block simulations at the same corner. All from the CI run (Runs,
 | Row | Limit | Extracted core, tt | Extracted core, every corner | Model | State |
 |---|---|---|---|---|---|
 | settle | at most 20 ns | 10.28 ns | worst ss_cold 14.65 ns (ss_hot 13.77, ff_cold 8.23) | 10.81 ns tt, 13.39 ss_hot, 9.56 ss_cold, 9.14 ff_cold | met |
-| residue_error | at most 1.0 mV | 0.283 mV | worst ss_cold 0.419 mV (ss_hot 0.407, ff_cold 0.212); at the fast, hot crossings, with -0.2 and +0.2 V added to the inputs, 0.420 mV at ff, 1.32 V, 85 C and 0.728 mV at ff, 1.08 V, 85 C (project row residue_error_fast_hot, `make crossings`, 2026-12-26) | | met |
+| residue_error | at most 1.0 mV | 0.283 mV | tt's figure and these over the residue bench's 12 inputs, which leave out -0.2 and +0.2 V: worst ss_cold 0.419 mV (ss_hot 0.407, ff_cold 0.212); at the fast, hot crossings, with -0.2 and +0.2 V added to the inputs, 0.420 mV at ff, 1.32 V, 85 C and 0.728 mV at ff, 1.08 V, 85 C (project row residue_error_fast_hot, `make crossings`, 2026-12-26) | | met |
 | gain_error | within +/-0.25% at 3 sigma | 30 samples: mean +0.069%, sigma 0.021%, 3-sigma span +0.005% to +0.133% | tt only | static error +0.182% at tt (the transistors' nominal +0.068%) | met |
 | pm_dm | at least 60 deg | 77.3 deg | worst ss_hot 75.5 deg (75.5 to 80.3) | | met |
 | pm_cm | at least 45 deg | 58.5 deg | worst ff_cold 47.7 deg (47.7 to 69.9) | | met |
