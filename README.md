@@ -73,7 +73,7 @@ only, on an earlier core (runs/schematic.md); this core was not.
 | pm_cm | at least 45 deg | 58.5 deg | worst ff_cold 47.7 deg (47.7 to 69.9) | | met |
 | noise (estimate) | at most 300 uV | 239 uV: kT/C 182 on the nominal Cs + Cf = 1 pF a side; amplifier 154 sampled through the noise bench's next-stage switch (a transmission gate of 4 um NMOS and 8 um PMOS into 0.5 pF a side), 212 unsampled | worst ss_hot 246 uV (188 to 246; amplifier 86 to 161 sampled, 196 to 227 unsampled) | | met |
 | supply_current | at most 1600 uA at tt | 1012 uA | tt only (752 to 1194 uA over the corners) | | met |
-| model_agreement | at most 15% | 5.6% | worst ss_cold 34.7% (ss_hot 2.6, ff_cold 11.9) | model against the extracted stage | pending |
+| model_agreement | at most 15% | 5.6% | worst ss_cold 34.7% (ss_hot 2.6, ff_cold 11.9) | model against the extracted stage; unmet at ss_cold, where the model's block decks see the next stage through a transmission gate that hardly conducts and stage 1's common mode at rest, not the stage's in D; best there 21.9% as a bench, with ss_hot then out (runs/model_agreement.md, 2026-12-26) | pending |
 | sfdr (stretch) | at least 66 dB | 67.7 dB, from the model | worst ss_hot 66.1 dB (66.1 to 68.8), from the model | worst of 8 mismatch draws, parameters from the extracted stage's block runs | met |
 | function_typ | 0 faults | 0 | tt only | | met |
 | function | 0 faults | 0 | 0 at every corner | | met |

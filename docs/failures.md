@@ -824,3 +824,18 @@ stage's benches (residue 71 to 75, mismatch 59 to 61, model 26 to 29, loop 20 to
 Cause: not analysed. The same benches ran on a different core and machine between the two counts,
 and no run here separates the two.
 Fix: open (docs/review.md, V6 and R11; runs/ci_cost.md).
+
+## Model settled 5 ns before the stage at ss_cold on the core for the fast, hot corners
+Symptom: the model bench gave 9.56 ns against the transistors' 14.65 ns at ss_cold (34.7 %), where
+the core before had 6.7 %; tt, ss_hot and ff_cold stayed within 15 %.
+Cause: the model's D phase. The stage's D at ss_cold decays as one exponential of 1.88 ns; the
+model's D step falls to 1 % in 3.65 ns. Its decks see the next stage through dphase.inc's
+transmission gate, which hardly conducts at mid-rail at 1.08 V and -20 C (frame.inc uses a
+bootstrapped NMOS for that reason), and stage 1's common mode at rest, 0.513 V, where the stage
+carries 0.50 to 0.54 V through D after E pulled it to 0.42 V; at 0.533 V the D step falls as one
+exponential, as the stage's does. The model's E, 1.1 ns late, cancels part of it; its LS jump is
+half the stage's (vap runs on between E open and the LS switch closing) and its E run-past larger,
+which together give nearly the stage's error at D (117 against 124 mV).
+Fix: open. The frame's next-stage switch in the model's decks gave 21.9 % at ss_cold but 17.0 % at
+ss_hot and no figure at tt and ff_cold; D at the loop's slowest pole met ss_cold and missed tt and
+ff_cold; stage 1's CM in D is given by no block run (runs/model_agreement.md, attempts 8 to 10).

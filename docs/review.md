@@ -35,7 +35,7 @@ specification row.
 | V10 | operating points from ngspice's transient fallback | serious | bias-only DC paths in the small-signal benches; a 1 Tohm shunt on every node and references, common modes and inputs ramped with the supplies in the whole-stage frame | logs of every bench at every corner | covered: no deck of any bench, the model bench's block decks included, took its operating point from ngspice's transient fallback at any corner in the CI of 191c607 (the logs read for it); the model's E decks keep the detector's later stages off, as the loop bench does, and the frame's CMFB servo keeps vcmfb's Newton row regular (docs/failures.md) |
 | W1 | loop gain A0 beta of 78 corrects E's run-past | critical | gain from output resistance: cascoded stage-2 NMOS, 0.6 um stage-2 PMOS, cross-coupled stage-1 pair; E enable one gate from LS | loop bench prints a0_db, beta, a0beta at every corner; settle bench prints run_past_mv; mismatch and residue rows | covered for the rows: gain_error span +0.005 to +0.133 % over 30 samples, residue_error 0.21 to 0.42 mV (extracted core, CI of 191c607; runs/gain_error.md M4, runs/residue_error.md 12 and 17 for the loop-gain work); A0 66.3 dB tt, 60.8 ss_hot, 65.7 ss_cold, 72.4 ff_cold, 55.1 and 62.8 dB at ff, 85 C, 1.08 and 1.32 V, with the summing nodes at VCMI: the aims of 72 dB at tt and 66 dB at every corner are missed, A0 beta 341 to 764 meets its 300 at the four corners (186 at ff, 1.08 V, 85 C: W8); run-past at E-open 20 to 60 mV |
 | W2 | V4's island charge counted on nominal caps only | serious | charge from the switches' currents: bench replicas of the E and LS switches on their sensed terminal voltages, no element driving an IP net | settle bench (ls_charge_pct; island_nominal_pct, the old count, kept as a cross-check); known-capacitance deck `make island-test` (cadd = 100 fF a side); measurement tests (a known leak of either sign, the larger of two in both orders, an island with capacitance the nominal caps miss, missing replica currents fail) | covered: with 100 fF added at tt ls_charge_pct moves from -0.133 to -0.128 % while the nominal count moves from -2.72 to -3.57 % (2026-12-25, runs/ls_charge.md) |
-| W3 | model optimistic in static error, wrong in E's shape | serious | beta, island and E ramp from block runs | model bench at every corner | partly covered: beta (0.268 at DC against 0.425 in the loop's band at tt), the island (2.47 pF), E from the E configuration's DC sweep taken at the E phase's common modes (a block run through the flip) and D from the D configuration's step are block runs of the model bench at each corner, every deck on the stage's own drivers; settle gap 5.6 % tt, 2.6 % ss_hot, 34.7 % ss_cold, 11.9 % ff_cold (CI of 191c607; attempts 4 to 7 and the last section in runs/model_agreement.md); on the core before, ff_cold missed (26.0 %) on stage 1's E-phase common mode, which the DC sweep does not have; ss_cold's gap on this core is not analysed; static_err_model_pct +0.182 % at tt against the nominal mismatch deck's +0.068 %, the excess being the model's E run-past; sfdr 66.1 to 68.8 dB from the model: model_agreement stays in signoff/pending |
+| W3 | model optimistic in static error, wrong in E's shape | serious | beta, island and E ramp from block runs | model bench at every corner | partly covered: beta (0.268 at DC against 0.425 in the loop's band at tt), the island (2.47 pF), E from the E configuration's DC sweep taken at the E phase's common modes (a block run through the flip) and D from the D configuration's step are block runs of the model bench at each corner, every deck on the stage's own drivers; settle gap 5.6 % tt, 2.6 % ss_hot, 34.7 % ss_cold, 11.9 % ff_cold (CI of 191c607; attempts 4 to 7 and the last section in runs/model_agreement.md); on the core before, ff_cold missed (26.0 %) on stage 1's E-phase common mode, which the DC sweep does not have; ss_cold's gap on this core comes from the block decks' next stage, a transmission gate barely on there, and stage 1's common mode at rest in D; attempts 8 to 10 leave it unmet; static_err_model_pct +0.182 % at tt against the nominal mismatch deck's +0.068 %, the excess being the model's E run-past; sfdr 66.1 to 68.8 dB from the model: model_agreement stays in signoff/pending |
 | W4 | output common mode not held in D | serious | 300 fF sense caps on vout, PHI1 zero by diode-connecting the stage-2 PMOS sources | settle bench prints vout_cm_mv at every corner | open: +14 tt, -28 ss_hot, -75 ss_cold, +42 ff_cold mV against the 20 mV aim (settle, extracted core, CI of 191c607); the stage-1 level differs between PHI1 and D, runs/vout_cm.md and docs/failures.md |
 | W5 | B-sources drive the stage's gates in the loop benches | lesser | the stage's own drivers, bootstrap caps precharged by a transient into the phase and held by 1 MH inductors for the operating point; the CMFB bias servo is the only behavioural source, on a bench node | loop, core_loop, noise and headroom benches and the model bench's decks; a test holds the model's decks to dphase.inc | covered: no bench drives an IP net from a B-source. pm_dm 77.3 / 75.5 / 80.3 / 78.9 deg, pm_cm 58.5 / 69.9 / 59.6 / 47.7 deg, core pm_dm 74.1 / 69.6 / 72.7 / 77.4 deg at tt / ss_hot / ss_cold / ff_cold (extracted core, CI of 191c607, runs/pm_dm.md 12); noise 238.6 / 245.6 / 187.9 / 231.8 uV (same CI); the model bench on the same frame (runs/model_agreement.md 6f and its last section). pm_hold is 41.6 to 47.8 deg with the real drivers (55.1 at tt with the B-sources on an earlier core), see R9. The frame's CMFB servo drives VCM plus 1000 times vap's common-mode error and holds vap within 0.2 mV of VCM in the loop bench (runs/pm_dm.md 12); its form before left vap 15 to 56 mV off through leakage on its 100 Mohm (docs/failures.md) |
 | W6 | drawn core a third of the settling budget, halves unlike | serious | core redrawn mirrored about the pair's axis, each half's devices beside it, ports on the nearest edge | `make netcaps` prints each pair's capacitance and difference; settle extracted against schematic at ss_hot | covered: 38.9 fF stage-1 outputs, 46.9 fF amplifier outputs, halves within 0.35 % (`make netcaps`, printed by the CI of 191c607); DRC 0, LVS match, core_pm_dm 69.6 to 77.4 deg at the four corners with the core's own drivers (same CI); settle at ss_hot 13.77 ns extracted (same CI); the extracted-against-schematic comparison (16.48 against 12.91 ns with 150 fF CMFB caps) is the earlier core's, runs/schematic.md |

@@ -2,8 +2,8 @@
 
 Row: settle_gap_pct = |settle_ns (model) - settle_tr_ns (transistors)| / settle_tr_ns, at most 15 % at
 every corner, aim 5 %. The transistors' figure is the bench's own whole-stage +FS step
-(`step.sp` in the run folder); the netlist has not changed since head 491ad29 (only tests and the
-flow came in with the merge of main), so that head's transistor figures still hold.
+(`step.sp` in the run folder). Attempts 0 to 3 ran on the netlist of head 491ad29 (only tests and
+the flow came in with the merge of main, so that head's transistor figures held for them).
 
 Bench command (one corner per run while designing):
 `signoff sim signoff/valset.toml model --corner C -j 1 --out build/NAME`
@@ -16,11 +16,14 @@ Bench command (one corner per run while designing):
 | 0' | 2026-12-24 | base again after merging main (c1b5fa8: only the capacitor reader moved to model/netlist_caps.py) | `... model --corner tt -j 1 --out build/b_tt`; `... --corner ff_cold -j 1 --out build/b0` (b0 at 4ef6df3) | 13.63 / 13.51 / 0.9 %; -; -; 11.00 / 7.80 / 41.0 % | base (reproduces 0) |
 | 0'' | 2026-12-24 | bench after the reader change and the parameter file's source key (9ed1ad0); wrote model/params_tt.json | `... model --corner tt -j 1 --out build/b_tt2` | 13.63 / 13.51 / 0.9 %; -; -; - (ngspice 152 core-seconds; ff_cold 202 in build/b0) | base |
 | 3 | 2026-12-24 | E phase: the output slope may grow no faster than the second stage turns the stage-1 slew into current, du/dt <= gm2 I_tail / (C_s1 C_L) (Thesis 2.3.1, the two-stage Miller amplifier's stages; Lecture notes, slewing of the two-stage amplifier), gm2 and I_tail from the loop deck's D operating point (M2 and the tail devices' gm and ids, echoed in a copy of each corner's loop deck, 15 s a corner), C_s1 and C_L from the netlist's caps | loop decks copied from build/m7 with two echoes (`cd build/lx_C && ngspice -b run.sp`), then the model on build/m7's parameters with the limit (a scratch script, not committed) | 13.63 / 13.51 / 0.9 %; 18.03 / 19.06 / 5.4 %; 15.12 / 17.39 / 13.1 %; 11.00 / 7.80 / 41.0 % (limit 0.98, 0.55, 0.63, 1.67 V/ns^2) | dropped: the limit never binds; the transistors' slope grows at about 0.14 V/ns^2 at ff_cold, ten times below it |
-
 | 4 | 2026-12-25 | W3's rework (5115983 before its last sweep change): beta and the island from a 10 kHz DC run of the D configuration; E as two states, C1 ds/dt = i_pair(vx) - i_load(s) and C_E dv/dt = 2 i_2(s), with i_load and i_2 from the E configuration's DC sweep (output held, vap to van 0 V) and C1 from a charge step on the summing node; D as the D configuration's own step (a charge onto the island); the detector's delay and threshold from the bench's detector deck as before | `signoff sim signoff/valset.toml model --corner tt -j 1 --out build/m1_tt`; `... --corner ss_hot,ss_cold,ff_cold -j 1 --out build/m1_c` (extracted core) | 10.45 / 10.59 / 1.3 %; 13.99 / 13.65 / 2.5 %; 10.48 / 12.87 / 18.6 %; 8.40 / 11.80 / 28.8 % | kept, with 5 |
-| 5 | 2026-12-25 | 4 with the DC sweep taken from 0 mV outwards on one side and mirrored (at ss_cold the sweep from -160 mV read +0.106 V at +2 mV against -0.052 V at -2 mV: the cross-coupled pair's second state) | `signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/m2` (extracted core; 1.8 to 2.0 minutes of wall time and 3.1 to 3.2 ngspice core-minutes a corner) | 10.45 / 10.59 / 1.3 %; 13.99 / 13.65 / 2.5 %; 10.48 / 12.87 / 18.6 %; 8.40 / 11.80 / 28.8 % | kept: met at tt and ss_hot, missed at ss_cold and ff_cold || 6 | 2026-12-25 | 5 with the E configuration's DC sweep taken at the E phase's common modes: a block run (`ecm`: switch network, core, CMFB and detector on their own drivers and bootstraps, benches/dphase.inc, through PHI1 and the flip into E with the +FS input and code, no sequencer) gives the summing node's and vap's common modes, averaged from the flip's kick to vx's crossing; the swing deck moves VCMI and the servo's VCM to them by currents into the pins (vap trimmed on two operating points, fails beyond 3 mV); loop, swing and D-step decks still on dphase_ideal.inc | `signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/m6` (extracted core; 104 to 120 s of wall time a corner) | 10.43 / 10.59 / 1.6 %; 13.72 / 13.65 / 0.5 %; 9.75 / 12.87 / 24.3 %; 8.48 / 11.80 / 28.2 % | kept (the block run and its figures); missed at ss_cold and ff_cold |
+| 5 | 2026-12-25 | 4 with the DC sweep taken from 0 mV outwards on one side and mirrored (at ss_cold the sweep from -160 mV read +0.106 V at +2 mV against -0.052 V at -2 mV: the cross-coupled pair's second state) | `signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/m2` (extracted core; 1.8 to 2.0 minutes of wall time and 3.1 to 3.2 ngspice core-minutes a corner) | 10.45 / 10.59 / 1.3 %; 13.99 / 13.65 / 2.5 %; 10.48 / 12.87 / 18.6 %; 8.40 / 11.80 / 28.8 % | kept: met at tt and ss_hot, missed at ss_cold and ff_cold |
+| 6 | 2026-12-25 | 5 with the E configuration's DC sweep taken at the E phase's common modes: a block run (`ecm`: switch network, core, CMFB and detector on their own drivers and bootstraps, benches/dphase.inc, through PHI1 and the flip into E with the +FS input and code, no sequencer) gives the summing node's and vap's common modes, averaged from the flip's kick to vx's crossing; the swing deck moves VCMI and the servo's VCM to them by currents into the pins (vap trimmed on two operating points, fails beyond 3 mV); loop, swing and D-step decks still on dphase_ideal.inc | `signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/m6` (extracted core; 104 to 120 s of wall time a corner) | 10.43 / 10.59 / 1.6 %; 13.72 / 13.65 / 0.5 %; 9.75 / 12.87 / 24.3 %; 8.48 / 11.80 / 28.2 % | kept (the block run and its figures); missed at ss_cold and ff_cold |
 | 6f | 2026-12-25 | 6 with the loop, swing and D-step decks on benches/dphase.inc: the stage's own drivers and bootstraps drive every gate, each bootstrap precharged by a 5 ns transient into the deck's phase and held by its 1 MH inductor (the loop deck precharges into D and again into E for the E island run); no B-source of the model's decks drives an IP net | `signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/m7` (extracted core; 135 to 152 s of wall time a corner: the block decks' thread, 148 s at tt, now outlasts the step deck's 100 s) | 10.40 / 10.59 / 1.8 %; 13.47 / 13.65 / 1.3 %; 12.01 / 12.87 / 6.7 %; 8.46 / 11.80 / 28.4 % | kept: the bench as committed; model/params_tt.json from build/m7 at tt |
 | 7 | 2026-12-25 | 6f with stage 1's common mode also held at the E run's level in the sweep (the same current into both stage-1 outputs, trimmed by Newton steps on four operating points) | `signoff sim signoff/valset.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/m8`, stopped after tt | tt: no figure: the trim left stage 1 at 0.362 V against 0.405 V asked and vap at 0.619 against 0.611 V, the sweep's operating point at -5 mV failed (timestep too small at iref), and the points that ran read a starved stage (-0.22 V and 65 uA at 160 mV) | dropped: stage 1's local CM loop is too stiff and too nonlinear to be moved by a DC current; not committed |
+| 8 | 2026-12-26 | the core for the fast, hot corners; the loop, ecm, swing and D-step decks on a copy of benches/dphase.inc whose next-stage switch is benches/frame.inc's (a 6 um NMOS on its own bootstrap from PHI2, precharged as the stage's, two more bq inductors) in place of dphase.inc's transmission gate | head 4ea9b43 with the change, `signoff sim signoff/valset.toml model --corner ss_cold -j 1 --out build/a8`; `... --corner tt,ss_hot,ff_cold -j 3 --out build/a8b` (extracted core) | tt: no figure (the loop deck's precharge transient stopped, time step too small at vddd); 16.09 / 13.75 / 17.0 %; 11.44 / 14.65 / 21.9 %; ff_cold: no figure (the ecm deck ran past 8 minutes) | dropped: ss_hot out, tt and ff_cold not run through; not committed |
+| 9 | 2026-12-26 | the bench as committed, with D a single exponential from the D start toward the static error at the closed loop's slowest pole of the D loop's crossing and margin (benches/measure.py two_pole_decay, review V2) in place of the D configuration's step | the parameter files of build/a1 (tt, ss_hot, ff_cold) and build/a0 (ss_cold) below, a scratch script, not committed | 12.07 / 10.23 / 18.0 %; 14.75 / 13.75 / 7.3 %; 14.60 / 14.65 / 0.3 %; 10.06 / 8.17 / 23.2 % | dropped: at tt and ff_cold the stage's D decays faster than the loop's slowest pole |
+| 10 | 2026-12-26 | attempt 8's D-step deck at ss_cold (the next stage's gate held 0.95 V over the output by a source, not its bootstrap) with stage 1's CM reference, vcm1ref, raised 23 mV (stage 1's CM 0.533 V, the stage's own through D) and 40 mV (0.548 V); the model on build/a8's other parameters | copies of the D-step deck in build/scr_cm1_0.023 and build/scr_cm1_0.04 (`ngspice -b dstep.sp`, about 55 s of one core each), a scratch script | ss_cold only: 12.33 / 14.65 / 15.9 % at 0.533 V; 13.03 / 14.65 / 11.1 % at 0.548 V | not a bench: no block run gives stage 1's CM in D (below) |
 
 ## Whole stage at ff_cold, node by node (2026-12-24)
 
@@ -225,4 +228,66 @@ Not an attempt: the model bench as it stands, rerun on the core for the fast, ho
 | ff_cold | 9.14 ns | 8.17 ns | 11.9 % | +0.135 % | 68.8 |
 
 ff_cold now meets 15 %; ss_cold, at 6.7 % on the core before, misses: the model settles 5 ns before
-the transistors there. Not analysed.
+the transistors there (next section).
+
+## ss_cold on the core for the fast, hot corners (2026-12-26)
+
+The bench as committed, head 4ea9b43, extracted core: `signoff sim signoff/valset.toml model
+--corner ss_cold -j 1 --out build/a0` and `... --corner tt,ss_hot,ff_cold -j 3 --out build/a1`
+(4.3 to 5.3 minutes of wall time and 6.4 to 7.9 ngspice core-minutes a corner):
+
+| Corner | Model settle | Transistors' settle | Gap | D loop: crossing, margin | Model D step to 1 % | SFDR (dB) |
+|---|---|---|---|---|---|---|
+| tt | 10.81 ns | 10.23 ns | 5.6 % | 60.0 MHz, 77.3 deg | 6.35 ns | 67.7 |
+| ss_hot | 13.39 ns | 13.75 ns | 2.6 % | 45.0 MHz, 75.5 deg | 7.10 ns | 66.1 |
+| ss_cold | 9.56 ns | 14.65 ns | 34.7 % | 67.2 MHz, 80.3 deg | 3.65 ns | 68.0 |
+| ff_cold | 9.14 ns | 8.17 ns | 11.9 % | 78.6 MHz, 78.9 deg | 5.70 ns | 68.8 |
+
+The timeline at ss_cold, from PHI2 of the measured conversion: the model from its own parameters;
+the transistors from a copy of build/a0's step deck with vx, vap, s1, the CLS plates, vcmfb, the
+tail, the next stage's plates and the switch gates saved (`cd build/scr_sc && ngspice -b step.sp`,
+about 3 minutes of one core).
+
+| Event | Transistors | Model |
+|---|---|---|
+| vx crosses zero | 2.9 ns | 4.01 ns |
+| LS; error there | 3.49 ns; 42 mV | 4.63 ns; 56 mV |
+| E open; error there | between 3.5 and 3.75 ns; 43 to 47 mV | 4.82 ns; 73 mV |
+| jump as the LS switch closes | 82 mV (0.442 to 0.524 V) | 44 mV |
+| D from; error there | about 4.5 ns; 124 mV at 5.0 ns | 5.58 ns; 117 mV |
+| D's decay | one exponential, 0.587 per ns (1.88 ns) from 6 to 15 ns | 73, 75, 27, 7.6, 2.0 mV at 5 to 9 ns |
+| settled | 14.65 ns | 9.56 ns |
+
+What the block runs no longer describe at ss_cold:
+- The next stage. The model's decks take dphase.inc's, a transmission gate at the logic levels;
+  the step deck takes frame.inc's bootstrapped NMOS. In a copy of the D-step deck with the plates
+  saved (build/scr_ds) the next stage's plate is at 14 mV 1.9 ns after an 84 mV step of the output,
+  where the stage's lags its output by 5 mV at most while the output moves 45 mV a ns: the D step sees an island
+  without the next stage and falls to 1 % in 3.65 ns. With the frame's switch (attempt 8) the
+  loop deck reads 57.7 MHz and 73.7 deg, and the D step takes 5.55 ns. The loop and noise benches
+  have the same transmission gate (not changed here).
+- Stage 1's common mode in D. It is 0.42 V through E and 0.50 to 0.54 V through D in the stage
+  (0.536 V at 7 to 8 ns, 0.524 V at 21.9 ns), against 0.513 V at rest in the D decks. At 0.513 V
+  the D step with the frame's switch falls at 0.51 to 0.24 per ns and undershoots by 0.13 mV;
+  at 0.533 V it falls as one exponential at 0.48 per ns, at 0.548 V at 0.55 per ns, against the
+  stage's 0.587 per ns (attempt 10). The operating point at ss_cold (schematic, a copy of the
+  headroom deck, build/hr0) gives the cross-coupled pair's gm 44.6 uS at 0.513 V and 51.7 uS at
+  0.533 V against the input pair's gds of 93 uS. Moving the D decks' summing node 25 mV and the
+  output 50 mV to the stage's levels in D instead (build/scr_ds3) moved the D step from 5.45 to
+  5.65 ns only.
+- vap between E open and the LS switch closing. With E open and the LS switch not yet closed,
+  the amplifier output drives only its own node: vap - van rises from 0.46 V at 3.5 ns to 0.82 V
+  at 4.25 ns,
+  and the jump is 82 mV where the model's equation, vap held at the output's level, gives 44.
+- The E phase. The model crosses 1.1 ns after the stage; the ecm run itself crosses at 3.78 ns.
+
+The E phase late and the D phase early cancel in part; with the next stage mended alone
+(attempt 8) the gap falls to 21.9 %, with stage 1's CM too (attempt 10) to 15.9 %. Neither is a
+bench: the frame's switch breaks ss_hot (17.0 %) and the numerics at tt and ff_cold, and no block
+run gives stage 1's CM in D. The ecm run carried on through LS and D at its own crossing (a
+scratch copy, build/scr_ecmd, 34 s of one core) has stage 1's CM at 0.37 to 0.52 V through D and
+lets the output's CM fall from 0.40 to 0.32 V, where the stage's stays at 0.54 to 0.57 V.
+
+Best figures: tt 5.6 %, ss_hot 2.6 %, ss_cold 34.7 %, ff_cold 11.9 % with the bench as committed
+(the CI row); at ss_cold 21.9 % as a bench (attempt 8) and 15.9 % in a scratch D step at the
+stage's own stage-1 CM (attempt 10). The row stays unmet at ss_cold.
