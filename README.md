@@ -69,7 +69,7 @@ only, on an earlier core (runs/schematic.md); this core was not.
 | settle | at most 20 ns | 10.28 ns | worst ss_cold 14.65 ns (ss_hot 13.77, ff_cold 8.23) | 10.81 ns tt, 13.39 ss_hot, 9.56 ss_cold, 9.14 ff_cold | met |
 | residue_error | at most 1.0 mV | 0.283 mV | tt's figure and these over the residue bench's 12 inputs, which leave out -0.2 and +0.2 V: worst ss_cold 0.419 mV (ss_hot 0.407, ff_cold 0.212); at the fast, hot crossings, with -0.2 and +0.2 V added to the inputs, 0.420 mV at ff, 1.32 V, 85 C and 0.728 mV at ff, 1.08 V, 85 C (project row residue_error_fast_hot, `make crossings`, 2026-12-26) | | met |
 | gain_error | within +/-0.25% at 3 sigma | 30 samples: mean +0.069%, sigma 0.021%, 3-sigma span +0.005% to +0.133% | tt only | static error +0.182% at tt (the transistors' nominal +0.068%) | met |
-| pm_dm | at least 60 deg | 77.3 deg | worst ss_hot 75.5 deg (75.5 to 80.3) | | met |
+| pm_dm | at least 60 deg | 77.3 deg | worst ss_hot 75.5 deg (75.5 to 80.3), with the loop bench's next stage behind a transmission gate; the model's loop deck with the whole-stage benches' bootstrapped switch read 70.9 deg at ss_hot and 73.7 at ss_cold (runs/model_agreement.md, attempt 8, 2026-12-26) | | met |
 | pm_cm | at least 45 deg | 58.5 deg | worst ff_cold 47.7 deg (47.7 to 69.9) | | met |
 | noise (estimate) | at most 300 uV | 239 uV: kT/C 182 on the nominal Cs + Cf = 1 pF a side; amplifier 154 sampled through the noise bench's next-stage switch (a transmission gate of 4 um NMOS and 8 um PMOS into 0.5 pF a side), 212 unsampled | worst ss_hot 246 uV (188 to 246; amplifier 86 to 161 sampled, 196 to 227 unsampled) | | met |
 | supply_current | at most 1600 uA at tt | 1012 uA | tt only (752 to 1194 uA over the corners) | | met |

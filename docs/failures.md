@@ -839,3 +839,6 @@ which together give nearly the stage's error at D (117 against 124 mV).
 Fix: open. The frame's next-stage switch in the model's decks gave 21.9 % at ss_cold but 17.0 % at
 ss_hot and no figure at tt and ff_cold; D at the loop's slowest pole met ss_cold and missed tt and
 ff_cold; stage 1's CM in D is given by no block run (runs/model_agreement.md, attempts 8 to 10).
+The loop and noise benches take the same transmission gate: with the frame's switch the model's
+loop deck read 73.7 deg at ss_cold and 70.9 at ss_hot against 80.3 and 75.5; those benches were not
+changed.
