@@ -104,7 +104,7 @@ The run is the clean-clone `bash .ci/run` of commit 191c607 on 2026-12-26 (33 mi
 233.0 core-minutes of the stage's benches and 1.4 of the core's by .ci/bench_minutes.py's count, over
 the 200 aimed at); the clean-clone run of 4ab6db6, which changed only documents, the plots and
 model/params_tt.json, gave every figure alike in 33 minutes and 231.3 + 1.4 core-minutes with the
-machine to itself. No deck of
+machine to itself, and that of 8619b36 (documents only) in 27 minutes and 191.4 + 1.7. No deck of
 any bench, the model bench's included, took an operating point from ngspice's transient fallback.
 The pending reasons are in `signoff/pending`, which CI prints; the attempts at the pending rows are
 in runs/model_agreement.md and runs/zcd.md, and those that met gain_error and residue_error in

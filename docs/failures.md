@@ -822,7 +822,8 @@ Symptom: the clean-clone CI runs of 191c607 and 4ab6db6 counted 233.0 and 231.3 
 stage's benches (residue 71 to 75, mismatch 59 to 61, model 26 to 29, loop 20 to 22), against the
 200 aimed at, in 33 minutes on 8 cores; the CI of 46aa5a8 had counted 165.1.
 Cause: not analysed. The same benches ran on a different core and machine between the two counts,
-and no run here separates the two.
+and no run here separates the two; the clean-clone CI of 8619b36, same core and benches, counted
+191.4 + 1.7.
 Fix: open (docs/review.md, V6 and R11; runs/ci_cost.md).
 
 ## Model settled 5 ns before the stage at ss_cold on the core for the fast, hot corners

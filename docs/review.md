@@ -20,7 +20,7 @@ specification row.
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 246 uV at every corner (CI of 191c607, the noise bench on the stage's own drivers), 215 to 279 uV at the crossings (runs/crossings.md) |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | open: pm_hold_deg 41.6 to 47.8 deg over the corners with the stage's own drivers (loop bench, extracted core, CI of 191c607; runs/pm_dm.md 12), against the 60 deg the HOLDC section was sized for; it was 57 to 64 deg with the B-source gate drives, which hid the bootstrapped HOLDC switch's real resistance. The held bench's slowdown (stretch row, tt) is met, 108.6 % |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
-| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | open: the clean-clone `bash .ci/run` of 191c607 (2026-12-26) took 33 minutes on 8 cores and 233.0 + 1.4 core-minutes by .ci/bench_minutes.py's count, over the budget of 200, longest run 20.1 min (residue at ff_cold), with two plot runs sharing the machine for its first quarter hour; the run of 4ab6db6, alone on the machine, 33 minutes and 231.3 + 1.4, longest run 18.6 min; the CI of 46aa5a8 counted 165.9; runs/ci_cost.md |
+| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | open: the clean-clone `bash .ci/run` of 191c607 (2026-12-26) took 33 minutes on 8 cores and 233.0 + 1.4 core-minutes by .ci/bench_minutes.py's count, over the budget of 200, longest run 20.1 min (residue at ff_cold), with two plot runs sharing the machine for its first quarter hour; the run of 4ab6db6, alone on the machine, 33 minutes and 231.3 + 1.4, longest run 18.6 min; the run of 8619b36 (documents only), 27 minutes and 191.4 + 1.7, the model bench spending about 23 core-minutes more than counted; the CI of 46aa5a8 counted 165.9; runs/ci_cost.md |
 | R12 | loop bench operating point undefined | lesser | bias-only DC paths, stated in the bench | loop and noise benches: no transient fallback at any corner | covered |
 | R13 | output jump at LS | lesser | small CMFB sense caps; the jump is inside the D budget | settle bench, datasheet plot | covered |
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |
@@ -28,7 +28,7 @@ specification row.
 | V3 | stage 1 out of headroom at 1.08 V | critical | no NMOS cascode; PMOS cascode riding on the stage-1 level | `make headroom` prints the smallest Vds - Vdsat of the stacked devices, the stage-2 cascode included | open at ss_hot and ss_cold: the tail at 47.0 and 42.9 mV, under the 50 mV aim; 84.2 tt (the tail), 88.5 ff_cold (stage 2); the pair 126 mV or more at the four corners, 41.9 mV at ff, 1.32 V, 85 C and -6.6 mV at ff, 1.08 V, 85 C; the stage-2 cascode 109.8 mV or more (`make headroom` and its run at the fast, hot crossings, schematic, 2026-12-26, runs/headroom.md 3 and 4). The 0.7 um tail under VCMI 0.60 V gives the pair its headroom at the fast, hot corners (W8) at the tail's cost at ss |
 | V4 | E to LS not break-before-make | serious | E and the plate-to-VCM enables each one gate from LS, so both open (0.1 ns after LS at tt) before the plate's switch to vap closes (0.2 to 0.4 ns) | settle bench prints ls_charge_pct, the charge the E switches pass into the output island once the LS switches' channels conduct, from replicas of both switches on their sensed terminal voltages (W2); `make island-test` adds a known 100 fF a side | covered: -0.24 % tt, -0.93 % ss_hot, -0.62 % ss_cold, -0.15 % ff_cold, under 1 % at every corner (settle, extracted core, CI of 191c607, runs/ls_charge.md); the figure is an upper bound, since at ss_hot its window opens while E still carries the island (runs/ls_charge.md) |
 | V5 | mid-rail transmission gates at 1.08 V | serious | bootstrapped NMOS switches on every mid-rail node | size comments give the ss_cold resistance; settle at ss_cold | covered: settle and residue at ss_cold |
-| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | open: 233.0 + 1.4 counted core-minutes in 33 minutes on 8 cores, longest run 20.1 min (clean-clone CI of 191c607, 2026-12-26; two plot runs shared the machine for its first quarter hour), and 231.3 + 1.4 alone on the machine (clean-clone CI of 4ab6db6), over the 180 aimed at: residue 75.4, mismatch 61.2, model 26.4, loop 20.2, settle 19.0; the two planted circuit faults rerun the nominal mismatch deck (project row gain_error_nominal, 1.7 core-minutes each) in place of the residue deck; the CI of 46aa5a8 counted 165.1 + 0.8; runs/ci_cost.md |
+| V6 | CI at 420 core-minutes | serious | shorter decks, a leaner sequencer (476 of 650 transistors) | .ci/bench_minutes.py prints each run and the total | open: 233.0 + 1.4 counted core-minutes in 33 minutes on 8 cores, longest run 20.1 min (clean-clone CI of 191c607, 2026-12-26; two plot runs shared the machine for its first quarter hour), and 231.3 + 1.4 alone on the machine (clean-clone CI of 4ab6db6), 191.4 + 1.7 in 27 minutes (clean-clone CI of 8619b36, documents only), over the 180 aimed at: residue 75.4, mismatch 61.2, model 26.4, loop 20.2, settle 19.0; the two planted circuit faults rerun the nominal mismatch deck (project row gain_error_nominal, 1.7 core-minutes each) in place of the residue deck; the CI of 46aa5a8 counted 165.1 + 0.8; runs/ci_cost.md |
 | V7 | DAC reference carried the sub-ADC ladder current | lesser | the sub-ADC ladder has its own reference pins | residue bench at every corner | covered |
 | V8 | detector turned off by the edge it made | serious | crossing held in a kit latch; en_zcd follows the held state | sequencer bench prints the fire pulse against the latch's need at every corner | covered: fire pulse 0.62 to 1.40 ns against the latch's need of 0.12 to 0.29 ns, 0 faults, at tt, ss_hot, ss_cold and ff_cold (seq bench with the detector's offset storage and supplies ramped, `signoff sim signoff/valset.toml seq --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-25; not in CI, as no row reads it) |
 | V9 | gain fitted over +/-0.08 V | lesser | gain fitted over +/-0.084 V, the widest span inside D = 0 that a 14 mV 3-sigma latch offset and the ladder leave | mismatch bench | covered |

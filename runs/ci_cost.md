@@ -100,15 +100,17 @@ The model bench runs two decks side by side at each corner, so it spends about t
 
 ## The core for the fast, hot corners (2026-12-26)
 
-Three clean-clone `bash .ci/run`, counted by .ci/bench_minutes.py.
+Four clean-clone `bash .ci/run`, counted by .ci/bench_minutes.py.
 
 | Run | Minutes on 8 cores | Stage's benches | Core's | Longest run | Largest items | Verdict |
 |---|---|---|---|---|---|---|
 | b0a5939 | 57 | 198.1 | 0.7 (core_loop at ss_hot counted 0.0: its log stopped at the time-out) | 19.1 min (residue) | residue 69.4, mismatch 55.6, settle 16.9, loop 14.6, startup 12.5, model 10.9 (every corner stopped at its loop deck) | SIGNOFF OPEN on the stage, with model_agreement and sfdr not measured (the model bench's loop deck ended with a segmentation fault: docs/failures.md); core SIGNOFF FAIL: core_loop at ss_hot unfinished after 30 minutes; exit 1 |
 | 191c607 (nodeset in the loop bench alone, core loop precharge at 0.005 ns, pending reasons) | 33 | 233.0 | 1.4 | 20.1 min (residue at ff_cold) | residue 75.4, mismatch 61.2 (30 samples and the nominal), model 26.4, loop 20.2, settle 19.0, startup 12.7, zcd_mm 5.7, held 5.6, noise 2.2, the two circuit faults 1.7 each, flow 1.1 | SIGNOFF OPEN (model_agreement and zcd_offset pending); core SIGNOFF PASS; exit 0 |
 | 4ab6db6 (documents, plots and model/params_tt.json only) | 33 | 231.3 | 1.4 | 18.6 min (residue) | residue 71.0, mismatch 58.9, model 29.1, loop 21.9, settle 17.3, startup 13.5, held 6.0, zcd_mm 5.7, noise 3.0, flow 1.1 | every figure equal to 191c607's; SIGNOFF OPEN, as above; core SIGNOFF PASS; exit 0 |
+| 8619b36 (documents only) | 27 | 191.4 | 1.7 | 15.7 min | residue 59.7, mismatch 49.4, model 23.4, loop 17.3, settle 13.4, startup 11.6, held 5.1, zcd_mm 5.1, noise 2.2, the two circuit faults 1.6 each, flow 1.0 | every figure equal to 191c607's; SIGNOFF OPEN (model_agreement, zcd_offset), core SIGNOFF PASS; exit 0 |
 
 In the run of 191c607, two of the datasheet's plot runs (the residue bench at tt and the loop bench)
 shared the machine for its first quarter hour; the run of 4ab6db6 had the machine to itself and
-counted nearly the same. The count is over the 200 core-minutes aimed at (docs/review.md, V6 and
-R11).
+counted nearly the same. The run of 8619b36 counted 191.4 + 1.7, with the model bench's two decks
+side by side spending about 23 core-minutes more than its count: about 216 spent, over the 200
+core-minutes aimed at (docs/review.md, V6 and R11).
