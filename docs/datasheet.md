@@ -192,9 +192,9 @@ one's, less one. At tt the held run reaches its band at 21.3 ns, against 10.2 ns
 ## Runs
 
 CI is the clean-clone `bash .ci/run` of commit 191c607 (2026-12-26, 33 minutes on 8 cores, 233.0 +
-1.4 counted core-minutes; the clean-clone runs of 4ab6db6 and 8619b36 gave every figure alike, in 33
-minutes and 231.3 + 1.4, and in 27 minutes and 191.4 + 1.7): `signoff run` on signoff/valset.toml (SIGNOFF OPEN: model_agreement and
-zcd_offset pending) and on signoff/valset_core.toml (SIGNOFF PASS: DRC 0, LVS match, core_pm_dm met);
+1.4 counted core-minutes; the clean-clone runs of 4ab6db6 and 8619b36 gave every figure alike,
+in 33 minutes and 231.3 + 1.4, and in 27 minutes and 191.4 + 1.7): `signoff run` on
+signoff/valset.toml (SIGNOFF OPEN: model_agreement and zcd_offset pending) and on signoff/valset_core.toml (SIGNOFF PASS: DRC 0, LVS match, core_pm_dm met);
 the three planted faults of the stage (the two circuit faults on the nominal mismatch deck,
 gain_error_nominal) and the layout fault of the core were caught. The model column is that run's
 model bench (`model` in signoff/valset.toml, `python3 model/bench.py` at each corner);

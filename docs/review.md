@@ -20,7 +20,7 @@ specification row.
 | R8 | noise budget taken at 27 C | serious | budget at 85 C, gm1 of 1.7 mS | noise bench at every corner (an estimate) | covered: 188 to 246 uV at every corner (CI of 191c607, the noise bench on the stage's own drivers), 215 to 279 uV at the crossings (runs/crossings.md) |
 | R9 | HOLDC kept the SCT-sized Cc, under-compensated in estimation | serious (stretch) | added Cc section for HOLDC | loop bench prints pm_hold_deg; held bench | open: pm_hold_deg 41.6 to 47.8 deg over the corners with the stage's own drivers (loop bench, extracted core, CI of 191c607; runs/pm_dm.md 12), against the 60 deg the HOLDC section was sized for; it was 57 to 64 deg with the B-source gate drives, which hid the bootstrapped HOLDC switch's real resistance. The held bench's slowdown (stretch row, tt) is met, 108.6 % |
 | R10 | LS released while the next stage sampled | serious | LS held through the gap, cleared by PHI1 | residue bench reads the next stage's frozen charge | covered |
-| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | open: the clean-clone `bash .ci/run` of 191c607 (2026-12-26) took 33 minutes on 8 cores and 233.0 + 1.4 core-minutes by .ci/bench_minutes.py's count, over the budget of 200, longest run 20.1 min (residue at ff_cold), with two plot runs sharing the machine for its first quarter hour; the run of 4ab6db6, alone on the machine, 33 minutes and 231.3 + 1.4, longest run 18.6 min; the run of 8619b36 (documents only), 27 minutes and 191.4 + 1.7, the model bench spending about 23 core-minutes more than counted; the CI of 46aa5a8 counted 165.9; runs/ci_cost.md |
+| R11 | CI over its time | serious | a minutes budget for each bench | CI prints each run's minutes and the total core-minutes | open: the clean-clone `bash .ci/run` of 191c607 (2026-12-26) took 33 minutes on 8 cores and 233.0 + 1.4 core-minutes by .ci/bench_minutes.py's count, over the budget of 200, longest run 20.1 min (residue at ff_cold), with two plot runs sharing the machine for its first quarter hour; the run of 4ab6db6, alone on the machine, 33 minutes and 231.3 + 1.4, longest run 18.6 min; the run of 8619b36 (documents only), 27 minutes and 191.4 + 1.7, about 198 spent with the model bench's decks side by side; the CI of 46aa5a8 counted 165.9; runs/ci_cost.md |
 | R12 | loop bench operating point undefined | lesser | bias-only DC paths, stated in the bench | loop and noise benches: no transient fallback at any corner | covered |
 | R13 | output jump at LS | lesser | small CMFB sense caps; the jump is inside the D budget | settle bench, datasheet plot | covered |
 | V1 | residue read after the next stage's input side opened | critical | next stage opens its summing side at 22.0 ns and its input side at 22.2 ns; the residue is read between them | measurement tests (a capacitor that jumps after the input-side edge; missing or reversed edges fail) | covered |

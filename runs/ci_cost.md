@@ -111,6 +111,8 @@ Four clean-clone `bash .ci/run`, counted by .ci/bench_minutes.py.
 
 In the run of 191c607, two of the datasheet's plot runs (the residue bench at tt and the loop bench)
 shared the machine for its first quarter hour; the run of 4ab6db6 had the machine to itself and
-counted nearly the same. The run of 8619b36 counted 191.4 + 1.7, with the model bench's two decks
-side by side spending about 23 core-minutes more than its count: about 216 spent, over the 200
-core-minutes aimed at (docs/review.md, V6 and R11).
+counted nearly the same. The run of 8619b36 counted 191.4 + 1.7; the model bench's two decks side by
+side spend about 6 core-minutes more than its count (6.4 to 7.9 ngspice core-minutes a corner
+against 4.3 to 5.3 minutes of wall time in the runs of 2026-12-26, runs/model_agreement.md), about
+198 spent, within 200 with no margin; the runs of 191c607 and 4ab6db6 were over it (docs/review.md,
+V6 and R11).

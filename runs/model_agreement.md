@@ -262,8 +262,8 @@ What the block runs no longer describe at ss_cold:
 - The next stage. The model's decks take dphase.inc's, a transmission gate at the logic levels;
   the step deck takes frame.inc's bootstrapped NMOS. In a copy of the D-step deck with the plates
   saved (build/scr_ds) the next stage's plate is at 14 mV 1.9 ns after an 84 mV step of the output,
-  where the stage's lags its output by 5 mV at most while the output moves 45 mV a ns: the D step sees an island
-  without the next stage and falls to 1 % in 3.65 ns. With the frame's switch (attempt 8) the
+  where the stage's lags its output by 5 mV at most while the output moves 45 mV a ns: the D
+  step sees an island without the next stage and falls to 1 % in 3.65 ns. With the frame's switch (attempt 8) the
   loop deck reads 57.7 MHz and 73.7 deg, and the D step takes 5.55 ns. The loop and noise benches
   have the same transmission gate (not changed here).
 - Stage 1's common mode in D. It is 0.42 V through E and 0.50 to 0.54 V through D in the stage
@@ -277,8 +277,7 @@ What the block runs no longer describe at ss_cold:
   5.65 ns only.
 - vap between E open and the LS switch closing. With E open and the LS switch not yet closed,
   the amplifier output drives only its own node: vap - van rises from 0.46 V at 3.5 ns to 0.82 V
-  at 4.25 ns,
-  and the jump is 82 mV where the model's equation, vap held at the output's level, gives 44.
+  at 4.25 ns, and the jump is 82 mV where the model's equation, vap held at the output's level, gives 44.
 - The E phase. The model crosses 1.1 ns after the stage; the ecm run itself crosses at 3.78 ns.
 
 The E phase late and the D phase early cancel in part; with the next stage mended alone
